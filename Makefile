@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup rtl sim test measure-test signoff pending plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+build/rtl/ctrl.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s ctrl_cosim -o $@ rtl/ctrl.sv rtl/ctrl_cosim.sv
+
+rtl: build/rtl/ctrl.vvp
+
+# the whole transmitter at typical
+sim: setup rtl
+	signoff sim signoff/tyrgate.toml tx --corner tt
+
+measure-test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: measure-test signoff pending
+
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,259 @@
+"""tx: the whole transmitter on transistors, band and trim chosen, one 16-pulse record at 120 Mpps."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = pathlib.Path.cwd()
+RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+SLOT_NS = 1e3 / 120.0
+CLOCK_DELAY_NS = 1.0
+TARGET_GHZ = 7.7
+TARGET_WIDTH_NS = 1.0
+SETTLE_NS = 12.0
+STEP = "2p"
+
+# LSB first; runs of one to three, eight of each sign; bit 0 differs from pol_drv's reset (q low)
+WORD = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0]
+# the controller samples load at a falling edge; bit 0's pulse starts this many rising edges later
+LOAD_TO_FIRST_SLOTS = 3
+
+LEVELS = [
+    "ip/core.sp",
+    "ip/ctrl_io.sp",
+    "ip/tyrgate.sp",
+    "ip/wires/vco.sp",
+    "ip/wires/vco_buf.sp",
+    "ip/wires/bias.sp",
+    "ip/wires/pulse_gen.sp",
+    "ip/wires/pol_drv.sp",
+    "ip/wires/core.sp",
+    "benches/tank_noise.sp",
+]
+
+
+def clock_edge(slot):
+    """Time (s) of the rising clock edge's start in slot n."""
+    return (CLOCK_DELAY_NS + slot * SLOT_NS) * 1e-9
+
+
+def static(name, level, series="1k"):
+    return f"v{name} {name}_drive 0 {level}\nr{name} {name}_drive {name} {series}\n"
+
+
+def pwl_pin(name, changes, series="1k", edge=50e-12):
+    """A pin stepped between 0 and vdd at the given (time, level) changes, through its series resistor."""
+    points, last = ["0", f"{{{changes[0][1]}*vdd}}"], changes[0][1]
+    for time, level in changes[1:]:
+        if level != last:
+            points += [f"{time:.4e}", f"{{{last}*vdd}}", f"{time + edge:.4e}", f"{{{level}*vdd}}"]
+            last = level
+    return f"v{name} {name}_drive 0 pwl({' '.join(points)})\nr{name} {name}_drive {name} {series}\n"
+
+
+def common(supply=True):
+    includes = "".join(f".include {ROOT / path}\n" for path in LEVELS)
+    return (f".include {HEADER}\n.include {NETLIST}\n{includes}"
+            + (f"vsup vsup 0 {{vdd}}\nlsup vsup sup_l 1n\nrsup sup_l vdd 0.5\n" if supply else "")
+            + "vss vss 0 0\n"
+            "iib vsup ibias_src 50u\nrib ibias_src ibias 1\nrleak vsup ibias 1meg\n"
+            "vvt vt_drive 0 {vdd/2}\nrvt vt_drive vtune 10k\ncvt vtune 0 10p\n")
+
+
+def clock():
+    high = SLOT_NS / 2 - 0.05
+    return (f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 50p 50p {high:.4f}n {SLOT_NS:.4f}n)\n"
+            "rclk clk_drive clk 50\n")
+
+
+def noise(plus, minus):
+    return f"itank {plus} {minus} dc 0 trrandom(2 {{tank_noise_step}} 0 {{tank_noise_rms*noise_scale}} 0)\n"
+
+
+def load():
+    return "cop outp op_load 10p\nrop op_load 0 50\ncon outn on_load 10p\nron on_load 0 50\n"
+
+
+def band_pins(band):
+    return static("band1", f"{{{band >> 1}*vdd}}") + static("band0", f"{{{band & 1}*vdd}}")
+
+
+def vco_group():
+    return ("xbias vdd vss ibias vbt vbb vbd vsw bias\nxcoil tp tn vdd coil\n"
+            "xvco vdd vss tp tn vtune band1 band0 vbt vco\nxbuf vdd vss tp tn bp bn vbb vsw vco_buf\n"
+            "xwvco vss tp tn vtune band1 band0 wires_vco\nxwbuf vss bp bn wires_vco_buf\nxwbias vss vbt vbb vbd vsw wires_bias\n"
+            + noise("tp", "tn"))
+
+
+def simulate(name, body, stop_ns, vectors, lets):
+    deck = RUN / f"{name}.sp"
+    data = RUN / f"{name}.txt"
+    control = "\n".join([
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "save " + " ".join(vectors),
+        f"tran {STEP} {stop_ns:.3f}n 0 {STEP}",
+        *[f"let {left} = {right}" for left, right in lets.items()],
+        f"wrdata {data} {' '.join(lets)}", "quit", ".endc"])
+    deck.write_text(f"* {name}\n.options method=gear reltol=1e-4\n{body}{control}\n.end\n")
+    log = RUN / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode or "error" in text.lower() and "simulation(s) aborted" in text.lower() or not data.exists():
+        sys.exit(f"tx: ngspice failed in {name}; see {log}")
+    time, columns = measure.load_wrdata(data, list(lets))
+    return time, columns
+
+
+def band_search():
+    """One VCO run with the band code stepped every few ns; the code nearest the target wins."""
+    segment_ns = 4.0
+    codes = [0, 1, 2, 3]
+    stop = SETTLE_NS + segment_ns * len(codes)
+    body = common() + vco_group() + "xquad vss bp bn quad_off quad_off a b vsw gate_quad\nrqoff quad_off 0 100\n"
+    changes = [(0.0, codes[0])] + [((SETTLE_NS + segment_ns * (i - 1)) * 1e-9, code) for i, code in enumerate(codes) if i]
+    body += pwl_pin("band1", [(t, code >> 1) for t, code in changes])
+    body += pwl_pin("band0", [(t, code & 1) for t, code in changes])
+    time, columns = simulate("band", body, stop, ["v(tp)", "v(tn)"], {"tank": "v(tp)-v(tn)"})
+    found = {}
+    for i, code in enumerate(codes):
+        end = (SETTLE_NS + segment_ns * i) * 1e-9
+        found[code] = measure.frequency(time, columns["tank"], end - 2e-9, end)
+    best = min(found, key=lambda code: abs(found[code] - TARGET_GHZ * 1e9))
+    return best, found
+
+
+def trim_run(name, band, codes, pol_level=1):
+    """pulse_gen and the core with the VCO, fire held high, one trim code a pulse."""
+    body = common() + clock() + band_pins(band) + vco_group() + load()
+    body += static("rst_n", "{vdd}") + static("fire", "{vdd}") + static("pol", f"{{{pol_level}*vdd}}")
+    body += ("xpulse vdd vss clk fire rst_n trim3 trim2 trim1 trim0 gate goff pend pulse_gen\n"
+             "xpol vdd vss pend pol rst_n q qb pol_drv\n"
+             "xcore vdd vss bp bn gate goff q qb vsw vbd outp outn core\n"
+             "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n")
+    first = math.ceil((SETTLE_NS - CLOCK_DELAY_NS) / SLOT_NS)
+    for bit in range(4):
+        changes = [(0.0, codes[0] >> bit & 1)]
+        changes += [(clock_edge(first + k) - 3e-9, code >> bit & 1) for k, code in enumerate(codes)]
+        body += pwl_pin(f"trim{bit}", changes)
+    vectors = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(gate)", "v(clk)", "v(pend)"]
+    time, columns = simulate(name, body, clock_edge(first + len(codes)) * 1e9 + 0.8, vectors,
+                             {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)",
+                              "clk": "v(clk)", "pend": "v(pend)"})
+    keep = time >= clock_edge(first) - 1e-9
+    widths, rises = measure.envelope_widths(time[keep], columns["tank"][keep], columns["out"][keep],
+                                            columns["gate"][keep], VDD, SLOT_NS)
+    pend = measure.crossings(time, columns["pend"], VDD / 2)
+    clk_rise = clock_edge(first + np.arange(len(codes))) + 25e-12
+    pend_after = [pend[pend > edge][0] - edge for edge in clk_rise]
+    return dict(zip(codes, widths)), dict(zip(codes, pend_after))
+
+
+def trim_search(band):
+    """At most three short runs: four spread codes, then the three around the best guess."""
+    widths, pend = trim_run("trim1", band, [0, 5, 10, 15])
+    codes = sorted(widths)
+    guess = int(round(np.interp(TARGET_WIDTH_NS, [widths[c] for c in codes], codes)))
+    if not all(np.diff([widths[c] for c in codes]) > 0):
+        guess = min(widths, key=lambda c: abs(widths[c] - TARGET_WIDTH_NS))
+    near = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 15 and c not in widths]
+    if near:
+        more, _ = trim_run("trim2", band, near)
+        widths.update(more)
+    best = min(widths, key=lambda c: abs(widths[c] - TARGET_WIDTH_NS))
+    return best, widths, pend
+
+
+def record(band, trim):
+    """The 16-pulse record: reset, tank settles, one word loaded, one idle slot either side."""
+    load_slot = math.ceil((SETTLE_NS - CLOCK_DELAY_NS) / SLOT_NS)
+    load_fall = clock_edge(load_slot) + SLOT_NS / 2 * 1e-9
+    first_slot = load_slot + LOAD_TO_FIRST_SLOTS
+    stop_ns = (clock_edge(first_slot + len(WORD) + 1) * 1e9) + 0.05
+    body = common() + clock() + load()
+    body += band_pins(band)
+    body += "".join(static(f"trim{bit}", f"{{{trim >> bit & 1}*vdd}}") for bit in range(4))
+    body += pwl_pin("rst_n", [(0.0, 0), (4e-9, 1)])
+    body += pwl_pin("load", [(0.0, 0), (load_fall - SLOT_NS / 2 * 1e-9, 1), (load_fall + SLOT_NS / 2 * 1e-9, 0)])
+    body += "".join(static(f"data{bit}", f"{{{WORD[bit]}*vdd}}") for bit in range(16))
+    body += ".model ctrl_core d_cosim simulation=\"ivlng\" sim_args=[\"./ctrl.vvp\"] delay=50p\n"
+    data = " ".join(f"data{bit}" for bit in range(15, -1, -1))
+    body += (f"xdut vdd vss ibias vtune band1 band0 trim3 trim2 trim1 trim0 clk rst_n load {data} ready outp outn tyrgate\n"
+             + noise("xdut.tp", "xdut.tn"))
+    vectors = ["v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.gate)", "v(xdut.q)",
+               "v(xdut.pol)", "v(xdut.pend)", "v(clk)", "i(vsup)", "i(iib)"]
+    lets = {"tank": "v(xdut.tp)-v(xdut.tn)", "out": "v(outp)-v(outn)", "gate": "v(xdut.gate)", "q": "v(xdut.q)",
+            "pol": "v(xdut.pol)", "pend": "v(xdut.pend)", "supply": "-i(vsup)"}
+    time, columns = simulate("record", body, stop_ns, vectors, lets)
+    start = clock_edge(first_slot - 1)
+    keep = time >= start
+    result = measure.figures(time[keep], columns["tank"][keep], columns["out"][keep], columns["gate"][keep],
+                             columns["q"][keep], VDD, SLOT_NS, clock_edge(first_slot), WORD)
+    window = time >= clock_edge(first_slot - 1)
+    result["power_mw"] = 1e3 * VDD * np.trapezoid(columns["supply"][window], time[window]) / (time[-1] - time[window][0])
+    result["pol_setup_ns"], result["pol_hold_ns"] = pol_margins(time, columns["pol"], columns["pend"])
+    return result
+
+
+def pol_margins(time, pol, pend):
+    """Least time from pol's last change to pend's rise, and from that rise to pol's next change."""
+    changes = np.sort(np.concatenate([measure.crossings(time, pol, VDD / 2, True), measure.crossings(time, pol, VDD / 2, False)]))
+    rises = measure.crossings(time, pend, VDD / 2)
+    if len(changes) == 0 or len(rises) == 0:
+        raise measure.MeasureError("pol or pend never moved")
+    setup, hold = [], []
+    for rise in rises:
+        before, after = changes[changes <= rise], changes[changes > rise]
+        if len(before):
+            setup.append(rise - before[-1])
+        if len(after):
+            hold.append(after[0] - rise)
+    return 1e9 * min(setup), 1e9 * min(hold)
+
+
+def pend_at(code, pend):
+    codes = sorted(pend)
+    return float(np.interp(code, codes, [pend[c] for c in codes]))
+
+
+def main():
+    vvp = ROOT / "build/rtl/ctrl.vvp"
+    if not vvp.exists():
+        sys.exit("tx: build/rtl/ctrl.vvp is missing; run make rtl first")
+    link = RUN / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    band, frequencies = band_search()
+    trim, widths, pend = trim_search(band)
+    result = record(band, trim)
+    result["band"] = band
+    result["trim"] = trim
+    result["f_band_ghz"] = frequencies[band] / 1e9
+    # pol moves with the clock's fall whatever the trim, so its margin at the trim ends follows pend's shift
+    result["pol_setup_code0_ns"] = result["pol_setup_ns"] + 1e9 * (pend[0] - pend_at(trim, pend))
+    result["pol_setup_code15_ns"] = result["pol_setup_ns"] + 1e9 * (pend[15] - pend_at(trim, pend))
+    result["trim_runs"] = 1 + (len(widths) > 4)
+    # the leakage rows hold the extracted core; until it is drawn the schematic's figure goes under its own name
+    for name in ("leak_dbc", "leak_flip_dbc", "leak_noflip_dbc"):
+        if name in result:
+            result[name.replace("_dbc", "_schematic_dbc")] = result.pop(name)
+    for name, value in result.items():
+        print(f"{name} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"tx: {error}")

@@ -1,0 +1,170 @@
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+CASES = json.loads((ROOT / "tests/cases/measure.json").read_text())
+RECORD = CASES["record"]
+
+
+def synthetic(bits, tone_dbc=None, tone_phase_deg=0.0, held=None, tau_ns=0.5, peaks=None, flip_q=None):
+    """A gated carrier with trapezoid edges, one pulse a slot after an idle slot, on an uneven time grid."""
+    f = RECORD["carrier_ghz"] * 1e9
+    slot = RECORD["slot_ns"] * 1e-9
+    delay, width, edge = RECORD["gate_delay_ns"] * 1e-9, RECORD["gate_width_ns"] * 1e-9, RECORD["edge_ps"] * 1e-12
+    vdd, amplitude = RECORD["vdd"], RECORD["amplitude_v"]
+    stop = (len(bits) + 2) * slot
+    rng = np.random.default_rng(7)
+    steps = RECORD["step_ps"] * 1e-12 * rng.uniform(0.6, 1.0, int(stop / (RECORD["step_ps"] * 0.6e-12)) + 10)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    tank = np.sin(2 * np.pi * f * time)
+    out = np.zeros_like(time)
+    gate = np.zeros_like(time)
+    q = np.zeros_like(time)
+    held = held or {}
+    for k, bit in enumerate(bits):
+        start = (k + 1) * slot + delay
+        ramp = np.clip((time - start + edge / 2) / edge, 0, 1) * np.clip((start + width + edge / 2 - time) / edge, 0, 1)
+        gate += vdd * ramp
+        peak = peaks[k] if peaks else amplitude
+        sign = 1.0 if bit else -1.0
+        out += sign * peak * ramp * np.sin(2 * np.pi * f * time)
+        level = bit if flip_q is None or k != flip_q else 1 - bit
+        q += vdd * level * ((time >= (k + 1) * slot - 0.3 * slot) & (time < (k + 2) * slot - 0.3 * slot))
+        if k in held:
+            fall = start + width
+            after = time >= fall
+            out[after] += held[k] * peak * np.exp(-(time[after] - fall) / (tau_ns * 1e-9))
+    if tone_dbc is not None:
+        out += amplitude * 10 ** (tone_dbc / 20) * np.sin(2 * np.pi * f * time + math.radians(tone_phase_deg))
+    return time, tank, out, gate, q
+
+
+def run(record, bits):
+    time, tank, out, gate, q = record
+    return measure.figures(time, tank, out, gate, q, RECORD["vdd"], RECORD["slot_ns"], RECORD["slot_ns"] * 1e-9, bits)
+
+
+def held_step_dbc(share, tau_ns, pulse):
+    """The first whole tank period after the guard, for a step held at the fall and decaying."""
+    f = RECORD["carrier_ghz"] * 1e9
+    period, tau = 1 / f, tau_ns * 1e-9
+    fall = (pulse + 1) * RECORD["slot_ns"] * 1e-9 + (RECORD["gate_delay_ns"] + RECORD["gate_width_ns"]) * 1e-9
+    start = math.ceil((fall + measure.LEAK_GUARD_NS * 1e-9) * f) / f
+    level = share * math.exp(-(start - fall) / tau)
+    ratio = 2 / period * level * abs((1 - math.exp(-period / tau)) / complex(1 / tau, 2 * math.pi / period))
+    return 20 * math.log10(ratio)
+
+
+def test_steady_tone_reads_its_level():
+    case = CASES["steady_tone"]
+    result = run(synthetic(case["bits"], case["tone_dbc"], case["tone_phase_deg"]), case["bits"])
+    assert abs(result["leak_dbc"] - case["expect_leak_dbc"]) <= case["tolerance_db"]
+    assert result["bits_ok"] == 16
+
+
+def test_no_tone_reads_below_floor():
+    case = CASES["no_tone"]
+    result = run(synthetic(case["bits"]), case["bits"])
+    assert result["leak_dbc"] <= case["expect_leak_max_dbc"]
+    assert result["bits_ok"] == 16
+    assert abs(result["phase_deg"] - 180.0) < 1.0
+    assert abs(result["amp_lo_mv"] - 1e3 * RECORD["amplitude_v"]) < 0.3
+    assert result["imbal_db"] < 0.05
+
+
+def test_width_of_a_known_pulse():
+    case = CASES["no_tone"]
+    result = run(synthetic(case["bits"]), case["bits"])
+    # a trapezoid's envelope, averaged over each tank period, crosses half its peak at the 50% points
+    assert abs(result["width_lo_ns"] - RECORD["gate_width_ns"]) < 0.03
+    assert abs(result["width_hi_ns"] - RECORD["gate_width_ns"]) < 0.03
+
+
+def test_held_step_reads_its_computed_value():
+    case = CASES["held_step"]
+    pulse = case["held_pulse"]
+    result = run(synthetic(case["bits"], held={pulse: case["held_share"]}, tau_ns=case["tau_ns"]), case["bits"])
+    expect = held_step_dbc(case["held_share"], case["tau_ns"], pulse)
+    assert abs(result["leak_dbc"] - expect) <= case["tolerance_db"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_pulse_in_both_orders(order):
+    case = CASES["worst_in_both_orders"]
+    shares = case["held_shares"][::-1] if order else case["held_shares"]
+    peaks = case["peaks_v"][::-1] if order else case["peaks_v"]
+    result = run(synthetic(case["bits"], held=dict(enumerate(shares)), tau_ns=case["tau_ns"], peaks=peaks), case["bits"])
+    worst = max(shares)
+    expect = held_step_dbc(worst, case["tau_ns"], shares.index(worst))
+    assert abs(result["leak_dbc"] - expect) <= 0.2
+    assert abs(result["amp_lo_mv"] - 1e3 * min(peaks)) < 0.2
+    assert abs(result["amp_hi_mv"] - 1e3 * max(peaks)) < 0.2
+
+
+def test_wrong_sign_at_the_modulator_is_not_ok():
+    case = CASES["no_tone"]
+    result = run(synthetic(case["bits"], flip_q=5), case["bits"])
+    assert result["bits_ok"] == 15
+
+
+def test_inverted_output_reads_the_same_phase_difference():
+    case = CASES["no_tone"]
+    time, tank, out, gate, q = synthetic(case["bits"])
+    result = run((time, tank, -out, gate, q), case["bits"])
+    assert abs(result["phase_deg"] - 180.0) < 1.0
+
+
+def test_missing_pulse_and_stray_pulse_count_against():
+    bits = CASES["no_tone"]["bits"]
+    time, tank, out, gate, q = synthetic(bits)
+    result = measure.figures(time, tank, out, gate, q, RECORD["vdd"], RECORD["slot_ns"], 2 * RECORD["slot_ns"] * 1e-9, bits)
+    assert result["bits_ok"] < 16
+
+
+def test_flat_tank_fails():
+    case = CASES["no_tone"]
+    time, tank, out, gate, q = synthetic(case["bits"])
+    with pytest.raises(measure.MeasureError):
+        run((time, np.zeros_like(tank), out, gate, q), case["bits"])
+
+
+def test_no_gate_fails():
+    case = CASES["no_tone"]
+    time, tank, out, gate, q = synthetic(case["bits"])
+    with pytest.raises(measure.MeasureError):
+        run((time, tank, out, np.zeros_like(gate), q), case["bits"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(ROOT / "tests/cases/garbled.txt", ["tank", "out", "gate", "q"])
+
+
+def test_missing_vector_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(ROOT / "tests/cases/missing_q.txt", ["tank", "out", "gate", "q"])
+
+
+def test_absent_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(tmp_path / "none.txt", ["tank"])
+
+
+def test_file_round_trip(tmp_path):
+    case = CASES["steady_tone"]
+    record = synthetic(case["bits"], case["tone_dbc"], case["tone_phase_deg"])
+    path = tmp_path / "record.txt"
+    np.savetxt(path, np.column_stack(record), header="time tank out gate q", comments="")
+    time, columns = measure.load_wrdata(path, ["tank", "out", "gate", "q"])
+    result = run((time, columns["tank"], columns["out"], columns["gate"], columns["q"]), case["bits"])
+    assert abs(result["leak_dbc"] - case["expect_leak_dbc"]) <= case["tolerance_db"]
