@@ -5,17 +5,26 @@
 xmp tp tn tail vss sg13_lv_nmos w=80u l=0.13u ng=40 as=12.18p ad=11.6p ps=96.18u pd=91.6u
 xmn tn tp tail vss sg13_lv_nmos w=80u l=0.13u ng=40 as=12.18p ad=11.6p ps=96.18u pd=91.6u
 
-* tail, 40x the bias diode
-xmtail tail vbt vss vss sg13_lv_nmos w=72u l=0.26u ng=18 as=11.6p ad=10.44p ps=85.8u pd=77.22u
+* tail, 24x the bias diode, ~1.2 mA: the tank swings under 0.3 V a side even in band 00 at
+* vtune's top, so vdd + A stays near the 1.6 V drain-bulk limit at fast_cold [R4, R5]
+xmtail tail vbt vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.01p ad=6.86p ps=60.06u pd=51.48u
 
-* varactors, gate biased from vtune
-* source, drain and bulk at vss keep every terminal pair under vtune plus the gate swing.
-xccp tp vgp cap_cmim w=20u l=20u
-xmvp vss vgp vss vss sg13_lv_nmos w=60u l=0.5u ng=30 as=9.28p ad=8.7p ps=73.28u pd=68.7u
-xrvp vgp vtune vss rppd w=0.5u l=20u b=0
-xccn tn vgn cap_cmim w=20u l=20u
-xmvn vss vgn vss vss sg13_lv_nmos w=60u l=0.5u ng=30 as=9.28p ad=8.7p ps=73.28u pd=68.7u
-xrvn vgn vtune vss rppd w=0.5u l=20u b=0
+* varactors: inversion-mode nmos, source and drain on vtune, gate AC-coupled to the tank and
+* biased at 1/2 vdd, so vgs runs -0.5 V to +0.5 V over vtune's reach plus at most the coupled swing,
+* and no terminal pair nears the 1.6 V model limit at 1.32 V [R5]
+* divider for the varactor gate bias: rppd 80 + 80 squares, ~30 uA; cmim holds it quiet
+xrvb1 vdd vvb vss rppd w=0.5u l=40u b=0
+xrvb2 vvb vss vss rppd w=0.5u l=40u b=0
+xcvb vvb vss cap_cmim w=20u l=20u
+* coupling 1.1 pF a side, large against the varactor so its swing reaches the tank
+xccp tp vgp cap_cmim w=27u l=27u
+* 42 um: ~55 fF of differential tuning over vtune's reach, above the 42 fF band step so bands overlap
+xmvp vtune vgp vtune vss sg13_lv_nmos w=42u l=0.5u ng=21 as=6.38p ad=6.09p ps=50.38u pd=48.09u
+* 160 squares (~42 kohm) bias feed: light loss on the tank
+xrvp vgp vvb vss rppd w=0.5u l=80u b=0
+xccn tn vgn cap_cmim w=27u l=27u
+xmvn vtune vgn vtune vss sg13_lv_nmos w=42u l=0.5u ng=21 as=6.38p ad=6.09p ps=50.38u pd=48.09u
+xrvn vgn vvb vss rppd w=0.5u l=80u b=0
 
 * band select inverters
 xmi0n band0b band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -23,29 +32,36 @@ xmi0p band0b band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 xmi1n band1b band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmi1p band1b band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* band0 bank
+* band0 bank, about 42 fF differential a step, under the varactor's 60 fF so bands overlap
 * the floating switch carries the differential current; the small ones set its dc to vss.
-* off, the plates are held at vdd through rppd from the inverted band bit, so no junction
-* is forward biased by the swing and no current flows when the bank is on.
-xcb0p tp x0p cap_cmim w=9u l=9u
-xcb0n tn x0n cap_cmim w=9u l=9u
+* off, each plate sits at vdd/2 from an rppd divider on the inverted band bit, so the coupled
+* swing keeps every junction reverse-biased and no terminal pair nears 1.6 V [R5];
+* on, the inverted bit is low and the divider carries no current.
+xcb0p tp x0p cap_cmim w=8.2u l=8.2u
+xcb0n tn x0n cap_cmim w=8.2u l=8.2u
 xms0 x0p band0 x0n vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.06p ad=3.48p ps=32.06u pd=27.48u
 xmd0p x0p band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-xrb0p x0p band0b vss rppd w=0.5u l=20u b=0
+* 120 squares each way (~31 kohm), ~20 uA when off
+xrb0p x0p band0b vss rppd w=0.5u l=60u b=0
+xrg0p x0p vss vss rppd w=0.5u l=60u b=0
 xmd0n x0n band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-xrb0n x0n band0b vss rppd w=0.5u l=20u b=0
+xrb0n x0n band0b vss rppd w=0.5u l=60u b=0
+xrg0n x0n vss vss rppd w=0.5u l=60u b=0
 
 * band1 bank, twice band0
-xcb1p tp x1p cap_cmim w=18u l=9u
-xcb1n tn x1n cap_cmim w=18u l=9u
+xcb1p tp x1p cap_cmim w=16.4u l=8.2u
+xcb1n tn x1n cap_cmim w=16.4u l=8.2u
 xms1 x1p band1 x1n vss sg13_lv_nmos w=48u l=0.13u ng=24 as=7.54p ad=6.96p ps=59.54u pd=54.96u
 xmd1p x1p band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
-xrb1p x1p band1b vss rppd w=0.5u l=20u b=0
+xrb1p x1p band1b vss rppd w=0.5u l=60u b=0
+xrg1p x1p vss vss rppd w=0.5u l=60u b=0
 xmd1n x1n band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
-xrb1n x1n band1b vss rppd w=0.5u l=20u b=0
+xrb1n x1n band1b vss rppd w=0.5u l=60u b=0
+xrg1n x1n vss vss rppd w=0.5u l=60u b=0
 
-* fixed centre
-xcfix tp tn cap_cmim w=10u l=10u
+* fixed centre: sets band 00 at vtune's low end near 8.5 GHz at tt, so 7.2 to 8.2 GHz is held
+* with ~4% to spare at either end for the cap and MOS corners
+xcfix tp tn cap_cmim w=10.7u l=10.7u
 
 * supply decoupling
 xcdvdd vdd vss cap_cmim w=40u l=40u
