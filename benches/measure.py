@@ -36,9 +36,11 @@ def load_wrdata(path, names):
     if missing:
         raise MeasureError(f"{path}: no vector {', '.join(missing)}")
     time = columns[header[0].lower()]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, {name: columns[name.lower()] for name in names}
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time goes back")
+    # wrdata prints ten digits, so points closer than that share one time; keep the first of each
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return time[keep], {name: columns[name.lower()][keep] for name in names}
 
 
 def crossings(time, value, level, rising=True):

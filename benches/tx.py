@@ -23,6 +23,7 @@ TARGET_GHZ = 7.7
 TARGET_WIDTH_NS = 1.0
 SETTLE_NS = 12.0
 STEP = "2p"
+STARTS = []
 
 # LSB first; runs of one to three, eight of each sign; bit 0 differs from pol_drv's reset (q low)
 WORD = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0]
@@ -105,12 +106,24 @@ def simulate(name, body, stop_ns, vectors, lets):
         f"tran {STEP} {stop_ns:.3f}n 0 {STEP}",
         *[f"let {left} = {right}" for left, right in lets.items()],
         f"wrdata {data} {' '.join(lets)}", "quit", ".endc"])
-    deck.write_text(f"* {name}\n.options method=gear reltol=1e-4\n{body}{control}\n.end\n")
     log = RUN / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode or "error" in text.lower() and "simulation(s) aborted" in text.lower() or not data.exists():
+    for attempt in ("op", "ramp"):
+        text = body
+        if attempt == "ramp":
+            # the operating point can fail at a slow corner: start every node at zero instead
+            # and ramp the supply over 1 ns, which the settling time before any pulse absorbs
+            text = text.replace("vsup vsup 0 {vdd}\n", "vsup vsup 0 pwl(0 0 1n {vdd})\n")
+            control = control.replace(f"0 {STEP}\n", f"0 {STEP} uic\n")
+        deck.write_text(f"* {name}\n.options method=gear reltol=1e-4\n{text}{control}\n.end\n")
+        data.unlink(missing_ok=True)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace").lower()
+        if not (done.returncode or "simulation(s) aborted" in output or not data.exists()):
+            break
+        if attempt == "op" and "vsup vsup 0 {vdd}\n" in body and "operating point could not" in output:
+            STARTS.append(name)
+            continue
         sys.exit(f"tx: ngspice failed in {name}; see {log}")
     time, columns = measure.load_wrdata(data, list(lets))
     return time, columns
@@ -244,6 +257,7 @@ def main():
     result["pol_setup_code0_ns"] = result["pol_setup_ns"] + 1e9 * (pend[0] - pend_at(trim, pend))
     result["pol_setup_code15_ns"] = result["pol_setup_ns"] + 1e9 * (pend[15] - pend_at(trim, pend))
     result["trim_runs"] = 1 + (len(widths) > 4)
+    result["ramp_starts"] = len(STARTS)
     # the leakage rows hold the extracted core; until it is drawn the schematic's figure goes under its own name
     for name in ("leak_dbc", "leak_flip_dbc", "leak_noflip_dbc"):
         if name in result:

@@ -45,7 +45,21 @@ At tt the band search chose band 10 (7.72 GHz at vtune = vdd/2) and the trim sea
 
 ### Corner results
 
-CORNER_RESULTS
+From one `signoff run signoff/tyrgate.toml` on 2026-12-22, before the two bench fixes of that day (schematic):
+
+| figure | tt | fast_cold | slow_hot | slow_cold |
+|---|---|---|---|---|
+| vco f_lo / f_hi (GHz) | 6.81 / 8.68 | 7.00 / 8.84 | 6.65 / 8.52 | in the run's report |
+| vco overlap (MHz) | 260 | 341 | 179 | in the run's report |
+| vco startup_ns | 5.4 | 3.4 | 13.2 (missed) | in the run's report |
+| tx amp_lo / amp_hi (mV) | 24.5 / 25.1 | 35.4 / 36.1 | no value | no value |
+| tx width_lo / width_hi (ns) | 0.948 / 1.008 | 0.946 / 0.999 | no value | no value |
+| tx phase_deg | 180.04 | 180.05 | no value | no value |
+| tx bits_ok | 16 | 16 | no value | no value |
+| tx leak_schematic_dbc | -56.7 | -59.6 | no value | no value |
+| tx power_mw | 8.66 | 11.0 | | |
+
+The slow_hot record stopped because wrdata prints ten digits, so closely spaced points shared one time. The slow_cold trim run stopped because its operating point failed. measure.py now keeps the first of such points, and tx.py retries a failed operating point from a 1 ns supply ramp. Neither corner has been rerun since, so both stay pending. The 16 mismatch samples at tt ran, and their leakage is printed under leak_schematic_dbc only.
 
 ## Set-up and use
 
@@ -66,7 +80,8 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 |---|---|---|
 | one tx run at tt (band 10 s, two trim runs 2.5 min, record 7 min) | 9.7 min | 8 cores, run beside 16 mismatch samples |
 | one vco run at tt (8 settings and the quiet start-up run) | 1.3 min | 8 cores, alone |
-| the whole .ci/run | CI_WALL | 8 cores |
+| the whole `signoff run` (4 corners, 16 samples) | 27 min wall (spec check 1644 s), before the fixes | 8 cores |
+| the whole .ci/run on a clean clone | not run yet | |
 
 ## Layout of the project
 
