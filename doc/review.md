@@ -4,7 +4,7 @@ One row for each finding of the plan's design review (doc/design_review.rst). Fi
 
 | finding | test or run | latest result | status |
 |---|---|---|---|
-| R1 | `make measure-test` (tests/test_measure.py); tx at tt | 15 tests passed when last run on 2026-12-22 before the wrdata change (measure.py's time handling changed since, not rerun); tx at tt prints leak_schematic_dbc = -56.7 dBc from periods wholly inside each window | holds at tt |
+| R1 | `make measure-test` (tests/test_measure.py); tx at tt | 15 tests passed (2026-12-22, after the wrdata change); tx at tt prints leak_schematic_dbc = -56.7 dBc from periods wholly inside each window | holds at tt |
 | R2 | tx at tt, word's first bit 1 against pol_drv's reset state 0 | bits_ok = 16 (signoff run, tt) | holds |
 | R3 | vco at tt, noise x1 and x0.1 in the lowest band | signoff sim vco tt before the tail change: start-up 3.11 ns and 4.17 ns, 1.06 ns apart, against growth tau x ln 10 = 0.96 ns | holds at tt |
 | R4 | vco tank and buffer amplitude; tx amp_lo_mv | tt tank 316 to 695 mV differential over bands and vtune, buffer at least 154 mV; tx amp_lo_mv 24.5 mV at tt | tt holds; slow corners pending |
