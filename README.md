@@ -59,7 +59,7 @@ From one `signoff run signoff/tyrgate.toml` on 2026-12-22, before the two bench 
 | tx leak_schematic_dbc | -56.7 | -59.6 | no value | no value |
 | tx power_mw | 8.66 | 11.0 | | |
 
-The slow_hot record stopped because wrdata prints ten digits, so closely spaced points shared one time. The slow_cold trim run stopped because its operating point failed. measure.py now keeps the first of such points, and tx.py retries a failed operating point from a 1 ns supply ramp. Neither corner has been rerun since, so both stay pending. The 16 mismatch samples at tt ran, and their leakage is printed under leak_schematic_dbc only.
+The slow_hot record stopped because it held one time three times at a clock breakpoint. The slow_cold trim run stopped because its operating point failed. measure.py now keeps the first of such points, and tx.py retries a failed operating point from a 1 ns supply ramp. Neither corner has been rerun since, so both stay pending. The 16 mismatch samples at tt ran, and their leakage is printed under leak_schematic_dbc only.
 
 ## Set-up and use
 

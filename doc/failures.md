@@ -43,3 +43,7 @@ Each entry gives what failed, its cause and the fix. Entries marked open are sti
 **Control-block parameters.** Parameters used inside a control section need `.csparam`.
 
 **Controller reset in Icarus.** d_cosim passes only changes to Icarus, so a reset held low from time zero was never seen. The tx bench raises rst_n after 4 ns, which gives Icarus an edge.
+
+**Repeated time points in a record.** At slow_hot the tx record held one time three times at a clock breakpoint, and measure.py stopped on it. measure.py now keeps the first of equal times and still fails on a time that goes back. Not rerun at slow_hot yet.
+
+**Operating point failed at slow_cold.** A trim run's operating point failed on the supply node. tx.py now retries such a run from a 1 ns supply ramp with every node at zero, and prints how many runs needed it (ramp_starts). Not rerun at slow_cold yet.
