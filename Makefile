@@ -24,12 +24,13 @@ signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
-	done; exit $$status
+	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: measure-test signoff pending
+# the pending list is printed by the signoff recipe, pass or fail
+test: measure-test signoff
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

@@ -1,29 +1,20 @@
 """tx: the whole transmitter on transistors, band and trim chosen, one 16-pulse record at 120 Mpps."""
 
 import math
-import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
-
-ROOT = pathlib.Path.cwd()
-RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
+from runner import ROOT, RUN, VDD, includes, transient  # noqa: E402
 
 SLOT_NS = 1e3 / 120.0
 CLOCK_DELAY_NS = 1.0
 TARGET_GHZ = 7.7
 TARGET_WIDTH_NS = 1.0
 SETTLE_NS = 12.0
-STEP = "2p"
-STARTS = []
 
 # LSB first; runs of one to three, eight of each sign; bit 0 differs from pol_drv's reset (q low)
 WORD = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0]
@@ -64,9 +55,8 @@ def pwl_pin(name, changes, series="1k", edge=50e-12):
 
 
 def common(supply=True):
-    includes = "".join(f".include {ROOT / path}\n" for path in LEVELS)
-    return (f".include {HEADER}\n.include {NETLIST}\n{includes}"
-            + (f"vsup vsup 0 {{vdd}}\nlsup vsup sup_l 1n\nrsup sup_l vdd 0.5\n" if supply else "")
+    return (includes(LEVELS)
+            + ("vsup vsup 0 {vdd}\nlsup vsup sup_l 1n\nrsup sup_l vdd 0.5\n" if supply else "")
             + "vss vss 0 0\n"
             "iib vsup ibias_src 50u\nrib ibias_src ibias 1\nrleak vsup ibias 1meg\n"
             "vvt vt_drive 0 {vdd/2}\nrvt vt_drive vtune 10k\ncvt vtune 0 10p\n")
@@ -98,35 +88,7 @@ def vco_group():
 
 
 def simulate(name, body, stop_ns, vectors, lets):
-    deck = RUN / f"{name}.sp"
-    data = RUN / f"{name}.txt"
-    control = "\n".join([
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran {STEP} {stop_ns:.3f}n 0 {STEP}",
-        *[f"let {left} = {right}" for left, right in lets.items()],
-        f"wrdata {data} {' '.join(lets)}", "quit", ".endc"])
-    log = RUN / f"{name}.log"
-    for attempt in ("op", "ramp"):
-        text = body
-        if attempt == "ramp":
-            # the operating point can fail at a slow corner: start every node at zero instead
-            # and ramp the supply over 1 ns, which the settling time before any pulse absorbs
-            text = text.replace("vsup vsup 0 {vdd}\n", "vsup vsup 0 pwl(0 0 1n {vdd})\n")
-            control = control.replace(f"0 {STEP}\n", f"0 {STEP} uic\n")
-        deck.write_text(f"* {name}\n.options method=gear reltol=1e-4\n{text}{control}\n.end\n")
-        data.unlink(missing_ok=True)
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
-        output = log.read_text(errors="replace").lower()
-        if not (done.returncode or "simulation(s) aborted" in output or not data.exists()):
-            break
-        if attempt == "op" and "vsup vsup 0 {vdd}\n" in body and "operating point could not" in output:
-            STARTS.append(name)
-            continue
-        sys.exit(f"tx: ngspice failed in {name}; see {log}")
-    time, columns = measure.load_wrdata(data, list(lets))
-    return time, columns
+    return transient("tx", name, body, stop_ns, vectors, lets)
 
 
 def band_search():
@@ -257,7 +219,6 @@ def main():
     result["pol_setup_code0_ns"] = result["pol_setup_ns"] + 1e9 * (pend[0] - pend_at(trim, pend))
     result["pol_setup_code15_ns"] = result["pol_setup_ns"] + 1e9 * (pend[15] - pend_at(trim, pend))
     result["trim_runs"] = 1 + (len(widths) > 4)
-    result["ramp_starts"] = len(STARTS)
     # the leakage rows hold the extracted core; until it is drawn the schematic's figure goes under its own name
     for name in ("leak_dbc", "leak_flip_dbc", "leak_noflip_dbc"):
         if name in result:

@@ -7,23 +7,15 @@ constant and not the noise seed [R3].
 """
 
 import math
-import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from runner import VDD, includes, transient  # noqa: E402
 
-ROOT = pathlib.Path.cwd()
-RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
-
-STEP = "2p"
 STOP_NS = 20.0
 RAMP_NS = 1.0
 SETTLED_FROM_NS = 16.0
@@ -41,9 +33,8 @@ DEVICE_PAIRS = {
 
 
 def deck(band, vtune, noise_scale):
-    includes = "".join(f".include {ROOT / path}\n" for path in LEVELS)
-    return (f".include {HEADER}\n.include {NETLIST}\n{includes}"
-            f".param noise_scale={noise_scale}\n"
+    return (includes(LEVELS)
+            + f".param noise_scale={noise_scale}\n"
             f"vramp sup 0 pwl(0 0 {RAMP_NS}n {{vdd}})\nlsup sup sup_l 1n\nrsup sup_l vdd 0.5\nvss vss 0 0\n"
             "iib sup ibias_src 50u\nrib ibias_src ibias 1\nrleak sup ibias 1meg\n"
             f"vvt vt_drive 0 {vtune}\nrvt vt_drive vtune 10k\ncvt vtune 0 10p\n"
@@ -63,21 +54,9 @@ def simulate(name, body):
         for k, (plus, minus) in enumerate(pairs):
             lets[f"{group}{k}"] = plus if minus == "0" else f"{plus}-{minus}"
     nodes = sorted({node for pairs in DEVICE_PAIRS.values() for pair in pairs for node in pair if node != "0"})
-    data = RUN / f"{name}.txt"
-    control = "\n".join([
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "save v(tp) v(tn) v(bp) v(bn) i(vramp) " + " ".join(nodes),
-        f"tran {STEP} {STOP_NS}n 0 {STEP}",
-        *[f"let {left} = {right}" for left, right in lets.items()],
-        f"wrdata {data} {' '.join(lets)}", "quit", ".endc"])
-    path = RUN / f"{name}.sp"
-    path.write_text(f"* vco {name}\n.options method=gear reltol=1e-4\n{body}{control}\n.end\n")
-    log = RUN / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode or not data.exists():
-        sys.exit(f"vco: ngspice failed in {name}; see {log}")
-    return measure.load_wrdata(data, list(lets))
+    save = ["v(tp)", "v(tn)", "v(bp)", "v(bn)", "i(vramp)", *nodes]
+    # the supply already ramps from zero, so the operating point is the unpowered circuit's
+    return transient("vco", name, body, STOP_NS, save, lets)
 
 
 def envelope(time, tank):

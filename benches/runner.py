@@ -1,0 +1,48 @@
+"""The command benches' shared runner: the run's settings from signoff, and one transient deck
+through ngspice into wrdata columns, read back by measure.load_wrdata."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import measure
+
+ROOT = pathlib.Path.cwd()
+RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+STEP = "2p"  # the specification's largest time step
+# rshunt: the trim capacitors of pulse_gen hang on transmission gates, and a switched-off one is held
+# only by leakage, which at slow_cold is too small for the operating point to converge (it failed
+# there). 10 Gohm to ground, 0.1 nA at 1 V against microampere bias currents, stands in for it.
+OPTIONS = ".options method=gear reltol=1e-4 rshunt=1e10"
+
+
+def includes(levels):
+    """The kit's models, signoff's cells, then the levels and wire loads the deck needs."""
+    return f".include {HEADER}\n.include {NETLIST}\n" + "".join(f".include {ROOT / path}\n" for path in levels)
+
+
+def transient(bench, name, body, stop_ns, save, lets):
+    """Run body for stop_ns at the bench step; return time and the columns named by lets.
+    A failed operating point fails the bench: a transient started from a guessed state would
+    leave the bias capacitors far from their levels (doc/failures.md)."""
+    deck = RUN / f"{name}.sp"
+    data = RUN / f"{name}.txt"
+    log = RUN / f"{name}.log"
+    control = "\n".join([
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "save " + " ".join(save), f"tran {STEP} {stop_ns:.3f}n 0 {STEP}",
+        *[f"let {left} = {right}" for left, right in lets.items()],
+        f"wrdata {data} {' '.join(lets)}", "quit", ".endc"])
+    deck.write_text(f"* {bench} {name}\n{OPTIONS}\n{body}{control}\n.end\n")
+    data.unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace").lower()
+    if done.returncode or "simulation(s) aborted" in output or "operating point could not" in output or not data.exists():
+        sys.exit(f"{bench}: ngspice failed in {name}; see {log}")
+    return measure.load_wrdata(data, list(lets))
