@@ -2,7 +2,8 @@
 * bias: 50 uA from ibias into one diode; mirrors for the vco tail (vbt), the buffer (vbb),
 * the driver (vbd) and the switch level (vsw). rppd is about 260 ohm/sq, cap_cmim 1.5 fF/um2.
 
-* reference diode, also the vco tail gate: same L as the tail (48u/0.26u), so 24x gives ~1.2 mA
+* reference diode, also the vco tail gate: same W a finger and L as the tail's 2u/0.26u units,
+* so each unit carries ~50 uA (0.8 to 1.5 mA over the bands)
 xm0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * ~1 kohm (4 sq) into 0.94 pF: a 160 MHz pole keeps the diode's noise and the tail's kickback off vbt
 xrbt ibias vbt vss rppd w=0.5u l=2u b=0
@@ -20,17 +21,21 @@ xmp3 vsw pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 
 * buffer bias: 20 uA in a 0.5u/0.13u diode; each 10u/0.13u buffer half mirrors it 20x, ~0.4 mA
 xmbb vbb vbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-* 0.6 pF holds vbb against the RF the buffer gates couple back through their 10 kohm feeds
-xcbb vbb vss cap_cmim w=20u l=20u
+* 0.15 pF holds vbb against the RF the buffer gates couple back through their 10 kohm feeds
+* (140 ohm at 7.7 GHz against 10 kohm), and lets 20 uA bias the buffer within ~6 ns of power-up;
+* 0.6 pF took over 20 ns, past the end of the vco bench's runs
+xcbb vbb vss cap_cmim w=10u l=10u
 
 * driver bias: 10 uA in one 1u/0.13u diode; the driver's pair is sized from it for ~1 mA a side
 xmbd vbd vbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xcbd vbd vss cap_cmim w=20u l=20u
 
-* switch level: 10 uA in a 64u diode runs it in weak inversion, so vsw sits near threshold
-* (0.41 V in the slow_cold operating point) and the quad's switches see vdd - vsw of drive;
-* 2.4 pF holds it against the RF
-xmsw vsw vsw vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=9.28p ad=9.28p ps=72u pd=72u
+* switch level: 10 uA from the mirror into 20 kohm of rppd (77 sq) gives vsw ~0.2 V at every
+* corner. A diode replica here tracked the threshold upward and sat at 0.41 V at slow_cold, which
+* left the quad's and the commutator's switches vdd - vsw - Vth of only ~0.1 V and the output
+* at 5 mV (doc/failures.md). 0.2 V keeps the switches' overdrive, and still lets bp, bn swing
+* ~0.2 V a side before a junction nears forward bias. 2.4 pF holds it against the RF (48 ns).
+xrsw vsw vss vss rppd w=0.5u l=38.5u b=0
 xcsw vsw vss cap_cmim w=40u l=40u
 
 * supply decoupling beside the mirrors, 0.6 pF

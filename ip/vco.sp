@@ -5,9 +5,18 @@
 xmp tp tn tail vss sg13_lv_nmos w=80u l=0.13u ng=40 as=12.18p ad=11.6p ps=96.18u pd=91.6u
 xmn tn tp tail vss sg13_lv_nmos w=80u l=0.13u ng=40 as=12.18p ad=11.6p ps=96.18u pd=91.6u
 
-* tail, 24x the bias diode, ~1.2 mA: the tank swings under 0.3 V a side even in band 00 at
-* vtune's top, so vdd + A stays near the 1.6 V drain-bulk limit at fast_cold [R4, R5]
-xmtail tail vbt vss vss sg13_lv_nmos w=48u l=0.26u ng=12 as=8.01p ad=6.86p ps=60.06u pd=51.48u
+* tail, switched with the band: the low bands carry more capacitance for the same coil, so
+* their parallel loss is higher and they need more current to start, while band 00 swings the
+* most per mA. One current for all bands either started band 11 slowly at slow_hot (1.2 mA:
+* 13.2 ns) or drove a tank node past the 1.6 V drain-bulk limit at fast_cold [R4, R5].
+* Units of 2u/0.26u mirror the 50 uA bias diode: 16 always on (0.8 mA), 5 more on band0,
+* 9 more on band1, so bands 00, 01, 10, 11 run 0.8, 1.05, 1.25, 1.5 mA.
+xmtail tail vbt vss vss sg13_lv_nmos w=32u l=0.26u ng=16 as=9.28p ad=9.28p ps=73.28u pd=73.28u
+xmt0 t0 vbt vss vss sg13_lv_nmos w=10u l=0.26u ng=5 as=2.9p ad=2.9p ps=22.9u pd=22.9u
+* series switches twice the width of their units, so they take little of the units' headroom
+xmst0 tail band0 t0 vss sg13_lv_nmos w=20u l=0.13u ng=10 as=5.8p ad=5.8p ps=45.8u pd=45.8u
+xmt1 t1 vbt vss vss sg13_lv_nmos w=18u l=0.26u ng=9 as=5.22p ad=5.22p ps=41.22u pd=41.22u
+xmst1 tail band1 t1 vss sg13_lv_nmos w=36u l=0.13u ng=18 as=10.44p ad=10.44p ps=82.44u pd=82.44u
 
 * varactors: inversion-mode nmos, source and drain on vtune, gate AC-coupled to the tank and
 * biased at 1/2 vdd, so vgs runs -0.5 V to +0.5 V over vtune's reach plus at most the coupled swing,

@@ -18,48 +18,32 @@ The technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitter
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), with estimated wire loads, the seeded tank noise current (a noise estimate sized from .noise) and the kit's corner models. The transmitter figures come from `signoff sim signoff/tyrgate.toml tx --corner tt` (benches/tx.py), run on 2026-12-22; the VCO figures from `signoff sim signoff/tyrgate.toml vco --corner CORNER` (benches/vco.py) on the same day. Corners other than tt are filled in from `signoff run` and listed under "Corner results" below. A row marked pending is on signoff/pending with its reason.
+All figures are from the schematic (no block is drawn yet), with estimated wire loads, the seeded tank noise current (a noise estimate sized from .noise) and the kit's corner models. They come from `signoff sim signoff/tyrgate.toml tx --corner CORNER --samples 0` (benches/tx.py) and `signoff sim signoff/tyrgate.toml vco --corner CORNER` (benches/vco.py), run on 2026-12-22 at each of the four corners on the design as committed, except that the tx runs had vbb's earlier 0.6 pF decoupling (now 0.15 pF; tx at slow_hot rerun with 0.15 pF gave amp_lo_mv = 15.61 against 15.61 and the other figures within 0.01 %); the whole `signoff run` of .ci/run repeats them. A row marked pending is on signoff/pending with its reason.
 
-| row | figure | limit | tt | status | source |
-|---|---|---|---|---|---|
-| leakage | tx.leak_dbc | at most -30 dBc, extracted | -56.7 dBc (schematic, printed as leak_schematic_dbc) | pending: needs the extracted core | schematic |
-| leakage_mismatch | tx.leak_dbc, worst of 16 samples | at most -25 dBc, extracted | see corner results | pending: needs the extracted core | schematic |
-| vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.81 GHz | met at tt | schematic |
-| vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.68 GHz | met at tt | schematic |
-| vco_bands | vco.overlap_mhz | at least 0 MHz | 260 MHz | met at tt | schematic |
-| width_short | tx.width_lo_ns | at least 0.8 ns | 0.948 ns | met at tt | schematic |
-| width_long | tx.width_hi_ns | at most 1.2 ns | 1.008 ns | met at tt | schematic |
-| phase | tx.phase_deg | 170 to 190 deg | 180.04 deg | met at tt | schematic |
-| amplitude_low | tx.amp_lo_mv | at least 15 mV | 24.5 mV | met at tt | schematic |
-| amplitude_high | tx.amp_hi_mv | at most 60 mV | 25.1 mV | met at tt | schematic |
-| power | tx.power_mw | at most 14 mW at tt | 8.66 mW | met | schematic |
-| function_typ | tx.bits_ok | 16 at tt | 16 | met | schematic |
-| function | tx.bits_ok | 16 at every corner | 16 | see corner results | schematic |
-| vco_startup | vco.startup_ns | at most 10 ns | 5.4 ns | pending: 13.2 ns at slow_hot | schematic |
-| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.04 dB | met at tt | schematic |
-| model_agreement | model.agree_db | at most 3 dB | not built | pending | none |
-| ctrl_bench, ctrl_coverage, ctrl_reset | ctrl.* | 0 errors, 1000 checked, 0 unknowns | not built | pending | none |
-| flow_routed, flow_setup/hold_slow/fast | flow.* | 0 violations, no negative slack | not built | pending | none |
+| row | figure | limit | tt | slow_hot | slow_cold | fast_cold | status | source |
+|---|---|---|---|---|---|---|---|---|
+| leakage | tx.leak_dbc | at most -30 dBc, extracted | -57.9 | -56.2 | -56.6 | -60.4 | pending: needs the extracted core; schematic figure printed as leak_schematic_dbc | schematic |
+| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc, extracted | in the signoff run | | | | pending: needs the extracted core | schematic |
+| vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.82 | 6.65 | 6.64 | 7.01 | met | schematic |
+| vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.66 | 8.48 | 8.46 | 8.85 | met | schematic |
+| vco_bands | vco.overlap_mhz | at least 0 MHz | 270 | 191 | 201 | 344 | met | schematic |
+| vco_startup | vco.startup_ns | at most 10 ns | 5.14 | 9.45 | 5.54 | 3.80 | met | schematic |
+| width_short | tx.width_lo_ns | at least 0.8 ns | 0.967 | 0.980 | 0.976 | 0.994 | met | schematic |
+| width_long | tx.width_hi_ns | at most 1.2 ns | 1.018 | 1.044 | 1.033 | 1.038 | met | schematic |
+| phase | tx.phase_deg | 170 to 190 deg | 180.02 | 180.10 | 179.98 | 179.97 | met | schematic |
+| amplitude_low | tx.amp_lo_mv | at least 15 mV | 28.3 | 15.6 | 18.4 | 43.7 | met | schematic |
+| amplitude_high | tx.amp_hi_mv | at most 60 mV | 28.9 | 15.8 | 18.7 | 44.5 | met | schematic |
+| power | tx.power_mw | at most 14 mW at tt | 8.51 | 6.50 | 6.27 | 11.39 | met | schematic |
+| function_typ | tx.bits_ok | 16 at tt | 16 | | | | met | schematic |
+| function | tx.bits_ok | 16 at every corner | 16 | 16 | 16 | 16 | met | schematic |
+| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.018 | 0.021 | 0.009 | 0.010 | met | schematic |
+| model_agreement | model.agree_db | at most 3 dB | not built | | | | pending | none |
+| ctrl_bench, ctrl_coverage, ctrl_reset | ctrl.* | 0 errors, 1000 checked, 0 unknowns | not built | | | | pending | none |
+| flow_routed, flow_setup/hold_slow/fast | flow.* | 0 violations, no negative slack | not built | | | | pending | none |
 
-At tt the band search chose band 10 (7.72 GHz at vtune = vdd/2) and the trim search chose code 7 in two short runs.
+At tt the band search chose band 10 (7.72 GHz at vtune = vdd/2) and the trim search code 7, in two short runs. amplitude_low at slow_hot stands only 0.6 mV over its limit.
 
-### Corner results
-
-From one `signoff run signoff/tyrgate.toml` on 2026-12-22, before the two bench fixes of that day (schematic):
-
-| figure | tt | fast_cold | slow_hot | slow_cold |
-|---|---|---|---|---|
-| vco f_lo / f_hi (GHz) | 6.81 / 8.68 | 7.00 / 8.84 | 6.65 / 8.52 | in the run's report |
-| vco overlap (MHz) | 260 | 341 | 179 | in the run's report |
-| vco startup_ns | 5.4 | 3.4 | 13.2 (missed) | in the run's report |
-| tx amp_lo / amp_hi (mV) | 24.5 / 25.1 | 35.4 / 36.1 | no value | no value |
-| tx width_lo / width_hi (ns) | 0.948 / 1.008 | 0.946 / 0.999 | no value | no value |
-| tx phase_deg | 180.04 | 180.05 | no value | no value |
-| tx bits_ok | 16 | 16 | no value | no value |
-| tx leak_schematic_dbc | -56.7 | -59.6 | no value | no value |
-| tx power_mw | 8.66 | 11.0 | | |
-
-The slow_hot record stopped because it held one time three times at a clock breakpoint. The slow_cold trim run stopped because its operating point failed. measure.py now keeps the first of such points, and tx.py retries a failed operating point from a 1 ns supply ramp. Neither corner has been rerun since, so both stay pending. The 16 mismatch samples at tt ran, and their leakage is printed under leak_schematic_dbc only.
+VCO device voltages and amplitudes (vco bench, same runs): the largest pair voltage is 1.424 V at tt and 1.5965 V at fast_cold, against the models' 1.6 V; the tank swings 290 to 433 mV differential at tt and at most 271 mV a side at fast_cold; the buffer gives at least 179 mV differential at tt and 140 mV at slow_hot.
 
 ## Set-up and use
 
@@ -78,9 +62,9 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 | run | time | machine |
 |---|---|---|
-| one tx run at tt (band 10 s, two trim runs 2.5 min, record 7 min) | 9.7 min | 8 cores, run beside 16 mismatch samples |
-| one vco run at tt (8 settings and the quiet start-up run) | 1.3 min | 8 cores, alone |
-| the whole `signoff run` (4 corners, 16 samples) | 27 min wall (spec check 1644 s), before the fixes | 8 cores |
+| one tx run at tt (band search, two trim runs 3.9 min, record 13.3 min) | 17.5 min | 8 cores, run beside the tx runs of the three other corners |
+| one vco run at tt (8 settings and the quiet start-up run) | 2.8 min | 8 cores, beside the vco runs of the three other corners |
+| the whole `signoff run` in .ci/run (4 corners, 16 samples), an earlier design | spec check 1751 s; the CI run failed on its pending list | 8 cores |
 | the whole .ci/run on a clean clone | not run yet | |
 
 ## Layout of the project

@@ -12,9 +12,18 @@ Each entry gives what failed, its cause and the fix. Entries marked open are sti
 
 **Tuning too strong after the re-bias.** The re-biased varactor swung the tank by 110 fF and band 00 reached 10.1 GHz. Its width was halved and the fixed capacitor enlarged, which gives 6.81 to 8.68 GHz at tt.
 
-**Tank drain over the drain-bulk limit at fast_cold (open).** With the centre tap at vdd, a tank node peaks at vdd plus its swing. The tail current was cut from about 1.8 mA to 1.2 mA, but band 00 at vtune's top still peaks at 1.73 V at fast_cold, against 1.6 V. The swing there is set by the coil's parallel loss at 8.7 GHz. An amplitude set per band, or a lower centre-tap level, is the next step.
+**Tank drain over the drain-bulk limit at fast_cold, and slow start-up at slow_hot.** With the centre tap at vdd, a tank node peaks at vdd plus its swing. The tail current was cut from about 1.8 mA to 1.2 mA, but band 00 at vtune's top still peaked at 1.73 V at fast_cold, against 1.6 V; and at that same 1.2 mA band 11 at vtune's low end started in 13.2 ns at slow_hot, against 10 ns, settling at only 225 mV differential. One current cannot serve both: the low bands carry more capacitance for the same coil, so their parallel loss is higher. Three attempts, each one vco run at slow_hot and one at fast_cold (`signoff sim` with a copy of the configuration, 2026-12-22, schematic):
 
-**Slow start-up in the lowest band at slow_hot (open).** Band 11 at vtune's low end starts in 13.2 ns at slow_hot and settles at only 225 mV differential, so the pair's gain margin over the tank loss is small there. vco_startup is pending.
+| tail per band 00 / 01 / 10 / 11 (mA) | startup_ns, slow_hot | largest pair voltage, fast_cold |
+|---|---|---|
+| 1.2 for all (before) | 13.2 | 1.73 V |
+| 0.8 / 1.0 / 1.2 / 1.4 | 11.7 | 1.589 V |
+| 0.7 / 0.95 / 1.2 / 1.45 | 12.2 | 1.591 V |
+| 0.8 / 1.05 / 1.3 / 1.55 | 8.2 | 1.612 V |
+| 0.8 / 1.05 / 1.25 / 1.5 (kept) | 9.1 | 1.603 V |
+| 0.8 / 1.05 / 1.3 / 1.55 with a 0.35 um varactor | 8.1 | 1.609 V |
+
+The tail is now switched with the band bits (ip/vco.sp). With the band-switched tail the largest swing at fast_cold moved to band 11 at vtune's top, and there the start-up need at slow_hot and the drain-bulk limit at fast_cold leave almost no window for one current. After the later vsw and vbb changes (below) the vco bench reads startup_ns = 9.45 ns at slow_hot and a largest pair voltage of 1.5965 V at fast_cold (vco at all four corners, `signoff sim`, 2026-12-22, schematic): both met, with 0.55 ns and 3.5 mV to spare. Those margins are thin; an amplitude that does not follow the corner, from a lower centre-tap level or an amplitude loop, would widen them.
 
 **The first vco deck did not run.** The plain ngspice deck looped over band codes in its control section and stopped on invalid vectors after the first transient. It was replaced by a command bench that writes one deck a setting and measures with the same period-by-period routine as the transmitter.
 
@@ -34,7 +43,9 @@ Each entry gives what failed, its cause and the fix. Entries marked open are sti
 
 **Held sample through the output coupling.** The 10 pF off-chip coupling of the load stretched the decay of the sample held at turn-off. The restore resistors on a and b were cut from 840 ohm to 480 ohm.
 
-**Amplitude short at the slow corners with a 200 ohm source.** With the buffer's source impedance the core gave 11.1 to 11.5 mV at the slow corners in its own bench. The buffer's output impedance must come down to about 100 ohm (open, amplitude_low at the slow corners).
+**Amplitude short at the slow corners: the switch level tracked the threshold.** With the new runner the tx bench read amp_lo_mv = 5.2 mV at slow_cold and 10.0 mV at slow_hot, against at least 15 mV (tx at both corners, `signoff sim` with --samples 0, 2026-12-22, schematic). vsw came from a weak-inversion diode replica and sat at 0.41 V in the slow_cold operating point, so the quad's and the commutator's switches, their gates at vdd = 1.08 V, had only ~0.1 V over their threshold. The core bench at slow_cold, with its carrier source at vsw = 0.41, 0.3, 0.2 and 0.15 V, gave 4.7, 11.1, 16.1 and 17.9 mV, and at 0.2 V it gave 19.0 mV at tt and 20.2 mV at fast_cold, so a fixed low level also flattens the spread over corners. Fix: vsw is now 10 uA from the bias mirror into 20 kohm of rppd, ~0.2 V (ip/bias.sp), and the core bench's carrier sits at 0.2 V. This departs from the architecture's "vsw ~0.3 V from a diode-connected replica"; the change has not had a design review (signoff/pending, review-vsw).
+
+**Buffer bias still settling at the end of the vco runs.** The vco bench's 20 ns runs start from a supply ramp with the bias inside the bench. vbb's 0.6 pF, charged by 20 uA, took over 20 ns: at tt the buffer's drain was still falling at 20 ns and its swing still growing, so buf_diff_min_mv (154 mV at tt) was read before the buffer was biased. vbb's capacitor is now 0.15 pF.
 
 ## Benches and tools
 
@@ -44,6 +55,6 @@ Each entry gives what failed, its cause and the fix. Entries marked open are sti
 
 **Controller reset in Icarus.** d_cosim passes only changes to Icarus, so a reset held low from time zero was never seen. The tx bench raises rst_n after 4 ns, which gives Icarus an edge.
 
-**Repeated time points in a record.** At slow_hot the tx record held one time three times at a clock breakpoint, and measure.py stopped on it. measure.py now keeps the first of equal times and still fails on a time that goes back. Not rerun at slow_hot yet.
+**Repeated time points in a record.** At slow_hot the tx record held one time three times at a clock breakpoint, and measure.py stopped on it. measure.py now keeps the first of equal times and still fails on a time that goes back. The slow_hot record has run through since (tx at slow_hot, `signoff sim`, 2026-12-22).
 
-**Operating point failed at slow_cold.** A trim run's operating point failed on the supply node. tx.py now retries such a run from a 1 ns supply ramp with every node at zero, and prints how many runs needed it (ramp_starts). Not rerun at slow_cold yet.
+**Operating point failed at slow_cold, and its retry spoiled the record.** A trim run's operating point failed on the supply node at slow_cold. A first fix retried such a run from a 1 ns supply ramp with every node at zero (uic). In the next `signoff run` (CI, 2026-12-22) that retry left the bias capacitors uncharged: vsw's 2.4 pF fed by 10 uA needs about 100 ns, so the slow_cold record ran unbiased and read amp_lo_mv = 1.23 mV and bits_ok = 11. Cause of the failed operating point: the pulse generator's trim capacitors hang on transmission gates, and behind an off gate a node is held only by leakage, and at slow_cold that operating point did not converge; with rshunt it does. Fix: every bench deck now sets rshunt = 10 Gohm (benches/runner.py), which holds such nodes without loading any real one, and the ramp retry is gone; a failed operating point now fails the bench.
