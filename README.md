@@ -18,12 +18,12 @@ The technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitter
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), with estimated wire loads, the seeded tank noise current (a noise estimate sized from .noise) and the kit's corner models. They come from `signoff sim signoff/tyrgate.toml tx --corner CORNER --samples 0` (benches/tx.py) and `signoff sim signoff/tyrgate.toml vco --corner CORNER` (benches/vco.py), run on 2026-12-22 at each of the four corners on the design as committed, except that the tx runs had vbb's earlier 0.6 pF decoupling (now 0.15 pF; tx at slow_hot rerun with 0.15 pF gave amp_lo_mv = 15.61 against 15.61 and the other figures within 0.01 %); the whole `signoff run` of .ci/run repeats them. A row marked pending is on signoff/pending with its reason.
+All figures are from the schematic (no block is drawn yet), with estimated wire loads, the seeded tank noise current (a noise estimate sized from .noise) and the kit's corner models. They come from the whole `signoff run signoff/tyrgate.toml` in .ci/run on a clean clone of commit 17a6f89 (2026-12-22, verdict SIGNOFF OPEN, everything open on signoff/pending): benches/tx.py and benches/vco.py at each of the four corners and tx at 16 mismatch samples at tt. Earlier `signoff sim` runs at each corner that day gave the same figures to within 0.1 %. A row marked pending is on signoff/pending with its reason.
 
 | row | figure | limit | tt | slow_hot | slow_cold | fast_cold | status | source |
 |---|---|---|---|---|---|---|---|---|
 | leakage | tx.leak_dbc | at most -30 dBc, extracted | -57.9 | -56.2 | -56.6 | -60.4 | pending: needs the extracted core; schematic figure printed as leak_schematic_dbc | schematic |
-| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc, extracted | in the signoff run | | | | pending: needs the extracted core | schematic |
+| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc, extracted | -56.7 (worst of 16, schematic) | | | | pending: needs the extracted core | schematic |
 | vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.82 | 6.65 | 6.64 | 7.01 | met | schematic |
 | vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.66 | 8.48 | 8.46 | 8.85 | met | schematic |
 | vco_bands | vco.overlap_mhz | at least 0 MHz | 270 | 191 | 201 | 344 | met | schematic |
@@ -43,7 +43,9 @@ All figures are from the schematic (no block is drawn yet), with estimated wire 
 
 At tt the band search chose band 10 (7.72 GHz at vtune = vdd/2) and the trim search code 7, in two short runs. amplitude_low at slow_hot stands only 0.6 mV over its limit.
 
-VCO device voltages and amplitudes (vco bench, same runs): the largest pair voltage is 1.424 V at tt and 1.5965 V at fast_cold, against the models' 1.6 V; the tank swings 290 to 433 mV differential at tt and at most 271 mV a side at fast_cold; the buffer gives at least 179 mV differential at tt and 140 mV at slow_hot.
+In the 16 mismatch samples at tt, amp_lo_mv ran from 25.1 to 35.6 mV and bits_ok was 16 in each.
+
+VCO device voltages and amplitudes (vco bench, same run): the largest pair voltage is 1.424 V at tt and 1.5965 V at fast_cold, against the models' 1.6 V; the tank swings 290 to 433 mV differential at tt and at most 271 mV a side at fast_cold; the buffer gives at least 179 mV differential at tt and 140 mV at slow_hot.
 
 ## Set-up and use
 
@@ -62,10 +64,11 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 | run | time | machine |
 |---|---|---|
-| one tx run at tt (band search, two trim runs 3.9 min, record 13.3 min) | 17.5 min | 8 cores, run beside the tx runs of the three other corners |
-| one vco run at tt (8 settings and the quiet start-up run) | 2.8 min | 8 cores, beside the vco runs of the three other corners |
-| the whole `signoff run` in .ci/run (4 corners, 16 samples), an earlier design | spec check 1751 s; the CI run failed on its pending list | 8 cores |
-| the whole .ci/run on a clean clone | not run yet | |
+| one tx run at tt (band search, two trim runs, one record) | 17.7 min in .ci/run; 17.5 min in `signoff sim` (two trim runs 3.9 min, record 13.3 min) | 8 cores, beside the other tx runs |
+| one vco run at tt (8 settings and the quiet start-up run) | 1.9 min in .ci/run; 2.8 min in `signoff sim` beside three other vco runs | 8 cores |
+| the whole .ci/run on a clean clone of 17a6f89, empty HOME (4 corners of tx and vco, 16 tx mismatch samples) | 2774 s (46 min), spec check 2766 s, passed | 8 cores |
+
+The whole .ci/run is over the 30-minute aim: 20 tx runs of about 17 minutes each, a 16-pulse record at a 2 ps step being most of each, share 8 cores.
 
 ## Layout of the project
 

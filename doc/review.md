@@ -11,7 +11,7 @@ One row for each finding of the plan's design review (doc/design_review.rst). Fi
 | R5 | vco largest device voltages, every band and both vtune ends | tt: pair 1.42 V, varactor 1.27 V, bank 1.02 V; fast_cold: pair 1.5965 V, varactor 1.43 V, at most 271 mV a side (signoff sim vco, 2026-12-22) | holds; 3.5 mV to spare at fast_cold |
 | R6 | tx pol set-up margin at pend, trim codes 0 and 15 | tt: 5.04 ns and 5.74 ns; fast_cold: 4.78 ns and 5.38 ns; slow_hot: 5.49 ns and 6.31 ns (signoff sim tx, 2026-12-22) | holds |
 | R7 | netlist: SC and SD share goff | ip/gate_quad.sp, xsc and xsd gates on goff | holds |
-| R8 | CPU table in the README | tx run 17.5 min at tt beside three other tx runs, vco run 2.8 min; the clean-clone .ci/run time is in the README | see the README |
+| R8 | CPU table in the README | tx run 17.7 min at tt, vco run 1.9 min, whole .ci/run 2774 s on 8 cores on a clean clone (2026-12-22) | recorded; over the 30-minute aim |
 | R9 | reltol comparison of leak_dbc | not run; belongs to the corners work | pending |
 | R10 | tx, leakage after a flip against after no flip | tt: -57.9 dBc after a flip, -58.7 dBc after no flip; slow_cold: -56.6 and -56.7 dBc (schematic) | holds |
 | R11 | pulse_gen, code 0, pulse 1 against pulse 10 | tt: 0.700 ns and 0.700 ns; slow_hot: 1.0095 ns and 1.0095 ns (signoff sim pulse_gen, 2026-12-22, schematic) | holds at tt and slow_hot |
