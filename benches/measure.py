@@ -38,7 +38,7 @@ def load_wrdata(path, names):
     time = columns[header[0].lower()]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time goes back")
-    # a record can hold one time twice (seen at slow_hot at a clock breakpoint); keep the first
+    # a record can hold one time more than once (seen at slow_hot at a clock breakpoint); keep the first
     keep = np.concatenate([[True], np.diff(time) > 0])
     return time[keep], {name: columns[name.lower()][keep] for name in names}
 

@@ -26,7 +26,8 @@ xmbb vbb vbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 * 0.6 pF took over 20 ns, past the end of the vco bench's runs
 xcbb vbb vss cap_cmim w=10u l=10u
 
-* driver bias: 10 uA in one 1u/0.13u diode; the driver's pair is sized from it for ~1 mA a side
+* driver bias: 10 uA in one 1u/0.13u diode; the driver's 100u pair mirrors it, ~2.3 mA a side
+* at tt by the narrow-width and drain-voltage effects (ip/driver.sp, doc/failures.md)
 xmbd vbd vbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xcbd vbd vss cap_cmim w=20u l=20u
 

@@ -13,5 +13,5 @@ One row for each finding of the plan's design review (doc/design_review.rst). Fi
 | R7 | netlist: SC and SD share goff | ip/gate_quad.sp, xsc and xsd gates on goff | holds |
 | R8 | CPU table in the README | tx run 17.7 min at tt, vco run 1.9 min, whole .ci/run 2774 s on 8 cores on a clean clone (2026-12-22) | recorded; over the 30-minute aim |
 | R9 | reltol comparison of leak_dbc | not run; belongs to the corners work | pending |
-| R10 | tx, leakage after a flip against after no flip | tt: -57.9 dBc after a flip, -58.7 dBc after no flip; slow_cold: -56.6 and -56.7 dBc (schematic) | holds |
+| R10 | tx, leakage after a flip against after no flip | tt: -57.9 dBc after a flip, -58.7 dBc after no flip; slow_cold: -56.6 and -56.7 dBc (signoff sim tx, 2026-12-22, schematic) | holds |
 | R11 | pulse_gen, code 0, pulse 1 against pulse 10 | tt: 0.700 ns and 0.700 ns; slow_hot: 1.0095 ns and 1.0095 ns (signoff sim pulse_gen, 2026-12-22, schematic) | holds at tt and slow_hot |
