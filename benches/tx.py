@@ -108,23 +108,36 @@ def band_search():
     return best, found
 
 
-def trim_run(name, band, codes, pol_level=1):
-    """pulse_gen and the core with the VCO, fire held high, one trim code a pulse."""
+def gated_run(name, band, codes, pols=None, vectors=()):
+    """pulse_gen and the core with the VCO, fire held high, one trim code a pulse. pols gives each
+    pulse's q, moved at the clock's fall a slot ahead as the controller moves pol; None holds pol high."""
     body = common() + clock() + band_pins(band) + vco_group() + LOAD
-    body += static("rst_n", "{vdd}") + static("fire", "{vdd}") + static("pol", f"{{{pol_level}*vdd}}")
+    body += static("rst_n", "{vdd}") + static("fire", "{vdd}")
+    first = math.ceil((SETTLE_NS - CLOCK_DELAY_NS) / SLOT_NS)
+    if pols is None:
+        body += static("pol", "{vdd}")
+    else:
+        changes = [(0.0, pols[0])] + [(clock_edge(first + k - 1) - SLOT_NS / 2 * 1e-9, pol) for k, pol in enumerate(pols)]
+        body += pwl_pin("pol", changes)
     body += ("xpulse vdd vss clk fire rst_n trim3 trim2 trim1 trim0 gate goff pend pulse_gen\n"
              "xpol vdd vss pend pol rst_n q qb pol_drv\n"
              "xcore vdd vss bp bn gate goff q qb vsw vbd outp outn core\n"
              "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n")
-    first = math.ceil((SETTLE_NS - CLOCK_DELAY_NS) / SLOT_NS)
     for bit in range(4):
         changes = [(0.0, codes[0] >> bit & 1)]
         changes += [(clock_edge(first + k) - 3e-9, code >> bit & 1) for k, code in enumerate(codes)]
         body += pwl_pin(f"trim{bit}", changes)
-    vectors = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(gate)", "v(clk)", "v(pend)"]
-    time, columns = simulate(name, body, clock_edge(first + len(codes)) * 1e9 + 0.8, vectors,
-                             {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)",
-                              "clk": "v(clk)", "pend": "v(pend)"})
+    lets = {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)", "clk": "v(clk)", "pend": "v(pend)"}
+    lets.update(dict(vectors))
+    saves = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(gate)", "v(clk)", "v(pend)"] + [
+        vector for expression in dict(vectors).values() for vector in expression.replace("-", " ").split()]
+    time, columns = simulate(name, body, clock_edge(first + len(codes)) * 1e9 + 0.8, saves, lets)
+    return first, time, columns
+
+
+def trim_run(name, band, codes):
+    """Envelope widths and pend's delay after the clock for each code."""
+    first, time, columns = gated_run(name, band, codes)
     keep = time >= clock_edge(first) - 1e-9
     widths, rises = measure.envelope_widths(time[keep], columns["tank"][keep], columns["out"][keep],
                                             columns["gate"][keep], VDD, SLOT_NS)
@@ -149,18 +162,27 @@ def trim_search(band):
     return best, widths, pend, clamped
 
 
-def record(band, trim):
-    """The 16-pulse record: reset, tank settles, one word loaded, one idle slot either side."""
+def record_timing():
+    """The record's times (s): reset's release, load's edges, the first pulse's and the record's ends."""
     # load is taken at the first falling clock edge after the tank has settled
     load_slot = math.ceil((SETTLE_NS - CLOCK_DELAY_NS - SLOT_NS / 2) / SLOT_NS)
     load_fall = clock_edge(load_slot) + SLOT_NS / 2 * 1e-9
     first_slot = load_slot + LOAD_TO_FIRST_SLOTS
-    stop_ns = (clock_edge(first_slot + len(WORD) + 1) * 1e9) + 0.05
+    return {"reset": 4e-9, "load_rise": load_fall - SLOT_NS / 2 * 1e-9, "load_fall": load_fall + SLOT_NS / 2 * 1e-9,
+            "taken": load_fall, "first_slot": first_slot, "first": clock_edge(first_slot),
+            "start": clock_edge(first_slot - 1), "stop": clock_edge(first_slot + len(WORD) + 1) + 0.05e-9}
+
+
+def record(band, trim):
+    """The 16-pulse record: reset, tank settles, one word loaded, one idle slot either side."""
+    timing = record_timing()
+    first_slot = timing["first_slot"]
+    stop_ns = timing["stop"] * 1e9
     body = common() + clock() + LOAD
     body += band_pins(band)
     body += "".join(static(f"trim{bit}", f"{{{trim >> bit & 1}*vdd}}") for bit in range(4))
-    body += pwl_pin("rst_n", [(0.0, 0), (4e-9, 1)])
-    body += pwl_pin("load", [(0.0, 0), (load_fall - SLOT_NS / 2 * 1e-9, 1), (load_fall + SLOT_NS / 2 * 1e-9, 0)])
+    body += pwl_pin("rst_n", [(0.0, 0), (timing["reset"], 1)])
+    body += pwl_pin("load", [(0.0, 0), (timing["load_rise"], 1), (timing["load_fall"], 0)])
     body += "".join(static(f"data{bit}", f"{{{WORD[bit]}*vdd}}") for bit in range(16))
     body += ".model ctrl_core d_cosim simulation=\"ivlng\" sim_args=[\"./ctrl.vvp\"] delay=50p\n"
     data = " ".join(f"data{bit}" for bit in range(15, -1, -1))
@@ -172,7 +194,7 @@ def record(band, trim):
             "ab": "v(xdut.xcore.a)-v(xdut.xcore.b)", "pol": "v(xdut.pol)", "pend": "v(xdut.pend)", "supply": "-i(vsup)"}
     time, columns = simulate("record", body, stop_ns, vectors, lets, RECORD_STEP)
     # the tank must have grown out of its start-up seed by the time the word is loaded
-    settled = measure.settled_share(time, columns["tank"], load_fall, clock_edge(first_slot))
+    settled = measure.settled_share(time, columns["tank"], timing["taken"], clock_edge(first_slot))
     if settled < SETTLED_SHARE:
         raise measure.MeasureError(f"the tank held only {settled:.2f} of its amplitude when the word was loaded")
     start = clock_edge(first_slot - 1)
@@ -207,13 +229,18 @@ def pend_at(code, pend):
     return float(np.interp(code, codes, [pend[c] for c in codes]))
 
 
-def main():
+def link_controller():
+    """The record's d_cosim loads the controller from the run folder."""
     vvp = ROOT / "build/rtl/ctrl.vvp"
     if not vvp.exists():
-        sys.exit("tx: build/rtl/ctrl.vvp is missing; run make rtl first")
+        sys.exit("build/rtl/ctrl.vvp is missing; run make rtl first")
     link = RUN / "ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
+
+
+def main():
+    link_controller()
     band, frequencies = band_search()
     trim, widths, pend, clamped = trim_search(band)
     result = record(band, trim)
