@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl layout layout-png sim test measure-test signoff pending crossings vco-mismatch clean
+.PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -24,6 +24,12 @@ layout:
 
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py
+
+# the controller through the kit's OpenROAD flow; FLOW_WORK moves its outputs
+FLOW_WORK ?= build/flow
+
+flow:
+	flow/run.sh $(FLOW_WORK)
 
 # the whole transmitter at typical
 sim: setup rtl
