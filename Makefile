@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean
+.PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean spectrum tuning plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -83,3 +83,22 @@ vco-mismatch:
 
 clean:
 	rm -rf build
+
+# the model's long record of random words at tt, slow_hot and fast_cold, outside CI: spectrum into the
+# two 50 ohm loads, its 10 dB bandwidth and its peak in 1 MHz against -41.3 dBm/MHz (model figures)
+SPECTRUM_CORNERS := tt,slow_hot,fast_cold
+
+spectrum: rtl build/layout/core.gds
+	@mkdir -p build/spectrum
+	signoff sim benches/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j 3 \
+	  --out build/spectrum > build/spectrum/spectrum.log 2>&1; status=$$?; \
+	  cat build/spectrum/spectrum.log; exit $$status
+
+# the VCO's frequency against vtune for each band at tt, slow_hot and fast_cold, outside CI (schematic)
+TUNING_CORNERS := tt,slow_hot,fast_cold
+
+tuning: rtl build/layout/core.gds
+	@mkdir -p build/tuning
+	signoff sim benches/spectrum.toml tuning --corner $(TUNING_CORNERS) --samples 0 -j 3 \
+	  --out build/tuning > build/tuning/tuning.log 2>&1; status=$$?; \
+	  cat build/tuning/tuning.log; exit $$status

@@ -22,7 +22,8 @@ CENTRAL_NS = 0.5
 HOLD_FIT_NS = (0.6, 1.8)
 HOLD_TAUS_NS = np.linspace(0.1, 3.0, 291)
 SAMPLE_S = 2e-12
-SOURCES = ["rtl/ctrl.sv", "model/tyrgate_model.sv", "tb/model_record_tb.sv"]
+ENVELOPE_EDGE_LEAST_S = 10e-12
+SOURCES = ["rtl/ctrl.sv", "model/tyrgate_model.sv"]
 
 
 def ratio(numerator, denominator):
@@ -147,6 +148,10 @@ def block_parameters(band, frequencies, trim):
     pole_delay = 1.0 / (2 * math.pi * pole_hz)
     on_delay = np.mean([pulse["centre"] - pulse["width"] / 2 - pulse["rise"] for pulse in found]) - pole_delay
     off_delay = np.mean([pulse["centre"] + pulse["width"] / 2 - pulse["fall"] for pulse in found]) - pole_delay
+    # below the gate's 10% point vgs is negative and the switches are off, so the envelope starts there at
+    # the earliest; the period phasors are too coarse to see its edge, which is taken as the gate's or less
+    on_delay = max(on_delay, ENVELOPE_EDGE_LEAST_S / 2)
+    envelope_edge = min(float(np.mean(edges)), 2 * on_delay)
 
     parameters = {
         "F_BAND0_HZ": frequencies[0], "F_BAND1_HZ": frequencies[1],
@@ -156,8 +161,7 @@ def block_parameters(band, frequencies, trim):
         "TRIM_STEP_S": float(step), "GATE_EDGE_S": float(np.mean(edges)),
         "PEND_DELAY_S": float(np.mean(pends)), "Q_DELAY_S": float(np.mean(q_delays)),
         "ENV_ON_DELAY_S": float(on_delay), "ENV_OFF_DELAY_S": float(off_delay),
-        # the period phasors are too coarse for the switches' own edge; they follow the gate's
-        "ENV_EDGE_S": float(np.mean(edges)),
+        "ENV_EDGE_S": float(envelope_edge),
         "ON_GAIN": abs(on), "ON_PHASE_DEG": math.degrees(cmath.phase(on)),
         "OFF_GAIN": abs(off), "OFF_PHASE_DEG": math.degrees(cmath.phase(off)),
         "HOLD_GAIN": hold_gain, "HOLD_PHASE_DEG": hold_phase, "HOLD_TAU_S": hold_tau,
@@ -169,39 +173,63 @@ def block_parameters(band, frequencies, trim):
     return parameters
 
 
-def model_record(parameters, band, trim):
-    """The tx record's stimulus on the model, through Icarus."""
-    timing = tx.record_timing()
-    lines = [f"localparam real VDD_V = {VDD};", f"localparam logic [1:0] BAND = 2'd{band};",
-             f"localparam logic [3:0] TRIM = 4'd{trim};",
-             "localparam logic [15:0] WORD = 16'b" + "".join(str(bit) for bit in reversed(tx.WORD)) + ";",
-             f"localparam real CLOCK_DELAY_S = {tx.CLOCK_DELAY_NS * 1e-9:.6e};",
-             f"localparam real RESET_S = {timing['reset']:.6e};",
-             f"localparam real LOAD_RISE_S = {timing['load_rise']:.6e};",
-             f"localparam real LOAD_FALL_S = {timing['load_fall']:.6e};",
-             f"localparam real START_S = {timing['start'] - 2e-9:.6e};",
-             f"localparam real STOP_S = {timing['stop']:.6e};",
-             f"localparam real SAMPLE_S = {SAMPLE_S:.6e};",
-             "`define MODEL_PARAMETERS " + ", ".join(f".{name}({value:.9e})" for name, value in parameters.items())]
-    (RUN / "record.svh").write_text("\n".join(lines) + "\n")
-    build = ["iverilog", "-g2012", "-I", str(RUN), "-s", "model_record_tb", "-o", str(RUN / "model.vvp")]
-    for command in (build + [str(ROOT / source) for source in SOURCES], ["vvp", "-n", str(RUN / "model.vvp")]):
+def run_model(testbench, lines, parameters):
+    """Compile and run a model testbench in the run folder, with its settings in TESTBENCH.svh."""
+    lines = lines + ["`define MODEL_PARAMETERS " + ", ".join(f".{name}({value:.9e})" for name, value in parameters.items())]
+    (RUN / f"{testbench.removeprefix('model_').removesuffix('_tb')}.svh").write_text("\n".join(lines) + "\n")
+    sources = [str(ROOT / source) for source in SOURCES] + [str(ROOT / "tb" / f"{testbench}.sv")]
+    build = ["iverilog", "-g2012", "-I", str(RUN), "-s", testbench, "-o", str(RUN / f"{testbench}.vvp")] + sources
+    for command in (build, ["vvp", "-n", str(RUN / f"{testbench}.vvp")]):
         with open(RUN / "model.log", "a") as log:
             done = subprocess.run(command, cwd=RUN, stdout=log, stderr=subprocess.STDOUT)
         if done.returncode:
             sys.exit(f"model: {command[0]} failed; see {RUN / 'model.log'}")
+
+
+def settings(band, trim):
+    return [f"localparam real VDD_V = {VDD};", f"localparam logic [1:0] BAND = 2'd{band};",
+            f"localparam logic [3:0] TRIM = 4'd{trim};",
+            f"localparam real CLOCK_DELAY_S = {tx.CLOCK_DELAY_NS * 1e-9:.6e};"]
+
+
+def model_record(parameters, band, trim):
+    """The tx record's stimulus on the model, measured as the transistors' record is."""
+    timing = tx.record_timing()
+    lines = settings(band, trim) + [
+        "localparam logic [15:0] WORD = 16'b" + "".join(str(bit) for bit in reversed(tx.WORD)) + ";",
+        f"localparam real RESET_S = {timing['reset']:.6e};",
+        f"localparam real LOAD_RISE_S = {timing['load_rise']:.6e};",
+        f"localparam real LOAD_FALL_S = {timing['load_fall']:.6e};",
+        f"localparam real START_S = {timing['start'] - 2e-9:.6e};",
+        f"localparam real STOP_S = {timing['stop']:.6e};",
+        f"localparam real SAMPLE_S = {SAMPLE_S:.6e};"]
+    run_model("model_record_tb", lines, parameters)
     time, columns = measure.load_wrdata(RUN / "model_record.txt", ["tank", "out", "gate", "q", "ab"])
     keep = time >= timing["start"]
     return measure.figures(time[keep], columns["tank"][keep], columns["out"][keep], columns["gate"][keep],
                            columns["q"][keep], columns["ab"][keep], VDD, tx.SLOT_NS, timing["first"], tx.WORD, tx.SIGN_DEG)
 
 
-def main():
+def parameters_at_corner():
+    """Band, trim and the model's parameters from the block runs at this corner."""
     tx.link_controller()
     (RUN / "model.log").unlink(missing_ok=True)
     band, frequencies = tx.band_search()
     trim, _, _, _ = tx.trim_search(band)
-    parameters = block_parameters(band, frequencies, trim)
+    return band, trim, block_parameters(band, frequencies, trim)
+
+
+def print_parameters(parameters):
+    units = {"_HZ": ("ghz", 1e-9), "_S": ("ns", 1e9), "_V": ("mv", 1e3), "_DEG": ("deg", 1.0)}
+    for name, value in parameters.items():
+        suffix = next((end for end in units if name.endswith(end)), None)
+        label, scale = units[suffix] if suffix else ("", 1.0)
+        stem = name[: -len(suffix)] if suffix else name
+        print(f"{stem.lower()}{'_' + label if label else ''} = {value * scale:.6g}")
+
+
+def main():
+    band, trim, parameters = parameters_at_corner()
     model = model_record(parameters, band, trim)
     transistors = tx.record(band, trim)
     for name in ("leak_dbc", "amp_lo_mv", "amp_hi_mv", "width_lo_ns", "width_hi_ns", "phase_deg", "imbal_db", "bits_ok"):
@@ -211,12 +239,7 @@ def main():
     print(f"agree_db = {abs(model['leak_dbc'] - transistors['leak_dbc']):.6g}")
     print(f"band = {band}")
     print(f"trim = {trim}")
-    units = {"_HZ": ("ghz", 1e-9), "_S": ("ns", 1e9), "_V": ("mv", 1e3), "_DEG": ("deg", 1.0)}
-    for name, value in parameters.items():
-        suffix = next((end for end in units if name.endswith(end)), None)
-        label, scale = units[suffix] if suffix else ("", 1.0)
-        stem = name[: -len(suffix)] if suffix else name
-        print(f"{stem.lower()}{'_' + label if label else ''} = {value * scale:.6g}")
+    print_parameters(parameters)
 
 
 if __name__ == "__main__":
