@@ -157,7 +157,7 @@ def block_parameters(band, frequencies, trim):
         "F_BAND0_HZ": frequencies[0], "F_BAND1_HZ": frequencies[1],
         "F_BAND2_HZ": frequencies[2], "F_BAND3_HZ": frequencies[3],
         "TANK_V": tank_v,
-        "GATE_DELAY_S": float(np.mean(delays)), "GATE_WIDTH_S": float(at_zero + step * trim),
+        "GATE_DELAY_S": float(np.mean(delays)), "GATE_WIDTH_S": float(at_zero + step * trim), "TRIM_REF": trim,
         "TRIM_STEP_S": float(step), "GATE_EDGE_S": float(np.mean(edges)),
         "PEND_DELAY_S": float(np.mean(pends)), "Q_DELAY_S": float(np.mean(q_delays)),
         "ENV_ON_DELAY_S": float(on_delay), "ENV_OFF_DELAY_S": float(off_delay),
@@ -175,7 +175,8 @@ def block_parameters(band, frequencies, trim):
 
 def run_model(testbench, lines, parameters):
     """Compile and run a model testbench in the run folder, with its settings in TESTBENCH.svh."""
-    lines = lines + ["`define MODEL_PARAMETERS " + ", ".join(f".{name}({value:.9e})" for name, value in parameters.items())]
+    lines = lines + ["`define MODEL_PARAMETERS " + ", ".join(
+        f".{name}({value})" if isinstance(value, int) else f".{name}({value:.9e})" for name, value in parameters.items())]
     (RUN / f"{testbench.removeprefix('model_').removesuffix('_tb')}.svh").write_text("\n".join(lines) + "\n")
     sources = [str(ROOT / source) for source in SOURCES] + [str(ROOT / "tb" / f"{testbench}.sv")]
     build = ["iverilog", "-g2012", "-I", str(RUN), "-s", testbench, "-o", str(RUN / f"{testbench}.vvp")] + sources

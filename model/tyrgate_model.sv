@@ -122,7 +122,7 @@ module tyrgate_model #(
     always @(posedge clk) begin
         if (fire_latched && rst_n) begin
             rise_time = $realtime * 1.0e-12 + GATE_DELAY_S;
-            fall_time = rise_time + GATE_WIDTH_S + TRIM_STEP_S * (trim - TRIM_REF);
+            fall_time = rise_time + GATE_WIDTH_S + TRIM_STEP_S * ($itor(trim) - $itor(TRIM_REF));
             held = 1'b0;
         end
     end
