@@ -15,7 +15,7 @@ import tx  # noqa: E402
 from runner import ROOT, RUN, VDD  # noqa: E402
 
 # both signs, flips and runs; each pulse's code, for the width line
-CODES = [0, 5, 10, 15, 10, 5]
+CODES = tx.TRIM_CODES + [10, 5]
 POLS = [1, 1, 0, 0, 1, 0]
 CENTRAL_NS = 0.5
 # the held sample is fitted where it alone is left: after the carrier's own tail, across the window's start
@@ -78,8 +78,9 @@ def fit_hold(time, out, found, begin, end, signs, phases, tank_v):
     return math.hypot(along, across), math.degrees(math.atan2(across, along)), tau
 
 
-def block_parameters(band, frequencies, trim):
-    """pulse_gen, pol_drv and the core with the VCO and its buffers, one code and one sign a pulse."""
+def block_parameters(band, frequencies):
+    """pulse_gen, pol_drv and the core with the VCO and its buffers, one code and one sign a pulse;
+    its first four pulses, at tx's trim codes, also choose the trim as tx's trim run does."""
     vectors = {"ab": "v(xcore.a)-v(xcore.b)", "q": "v(q)"}
     first, time, columns = tx.gated_run("core", band, CODES, POLS, vectors.items())
     keep = time >= tx.clock_edge(first) - 1e-9
@@ -92,6 +93,7 @@ def block_parameters(band, frequencies, trim):
     _, _, ab_phasors = measure.phasors(time, tank, ab)
     _, _, tank_phasors = measure.phasors(time, tank, tank)
     mid = (begin + end) / 2
+    trim, _ = tx.trim_choice({code: 1e9 * pulse["width"] for code, pulse in zip(CODES, found[:len(tx.TRIM_CODES)])})
     frequency = measure.frequency(time, tank, found[0]["rise"], found[-1]["rise"] + tx.SLOT_NS * 1e-9)
     tank_v = float(np.median(np.abs(tank_phasors)))
     signs = [1.0 if np.interp(pulse["centre"], time, q) > VDD / 2 else -1.0 for pulse in found]
@@ -170,7 +172,7 @@ def block_parameters(band, frequencies, trim):
     }
     # the band chosen runs at the core run's own frequency, with the gating's pull in it
     parameters[f"F_BAND{band}_HZ"] = frequency
-    return parameters
+    return trim, parameters
 
 
 def run_model(testbench, lines, parameters):
@@ -216,8 +218,8 @@ def parameters_at_corner():
     tx.link_controller()
     (RUN / "model.log").unlink(missing_ok=True)
     band, frequencies = tx.band_search()
-    trim, _, _, _ = tx.trim_search(band)
-    return band, trim, block_parameters(band, frequencies, trim)
+    trim, parameters = block_parameters(band, frequencies)
+    return band, trim, parameters
 
 
 def print_parameters(parameters):

@@ -41,6 +41,18 @@ def spectral_density(time, out):
     return np.fft.rfftfreq(length, step), density
 
 
+def bandwidth(frequency, density):
+    """The edges (Hz) where the density, smoothed over SMOOTH_BINS bins, first falls 10 dB below its peak
+    on either side of it."""
+    smooth = np.convolve(density, np.ones(SMOOTH_BINS) / SMOOTH_BINS, mode="same")
+    centre = int(np.argmax(smooth))
+    below = np.nonzero(smooth < smooth[centre] / 10.0)[0]
+    lower, upper = below[below < centre], below[below > centre]
+    if len(lower) == 0 or len(upper) == 0:
+        raise measure.MeasureError("the spectrum does not fall 10 dB on both sides of its peak")
+    return frequency[lower[-1] + 1], frequency[upper[0] - 1]
+
+
 def main():
     band, trim, parameters = model.parameters_at_corner()
     parameters["STEP_S"] = STEP_S
@@ -54,22 +66,15 @@ def main():
     frequency, density = spectral_density(time, columns["out"])
     per_mhz = 10 * np.log10(np.maximum(density * RESOLUTION_HZ, 1e-30) / 1e-3)
     peak = int(np.argmax(per_mhz))
-    # the bandwidth from the density smoothed over 21 MHz, outwards from its peak
-    smooth = 10 * np.log10(np.convolve(density, np.ones(SMOOTH_BINS) / SMOOTH_BINS, mode="same") * RESOLUTION_HZ / 1e-3)
-    centre = int(np.argmax(smooth))
-    below = np.nonzero(smooth < smooth[centre] - 10.0)[0]
-    lower, upper = below[below < centre], below[below > centre]
-    if len(lower) == 0 or len(upper) == 0:
-        raise measure.MeasureError("the spectrum does not fall 10 dB on both sides of its peak")
-    inside = [lower[-1] + 1, upper[0] - 1]
+    low, high = bandwidth(frequency, density)
     np.savetxt(RUN / "psd.csv", np.column_stack([frequency, per_mhz]), delimiter=",",
                header="frequency_hz,psd_dbm_mhz", comments="")
     print(f"psd_peak_dbm_mhz = {per_mhz[peak]:.6g}")
     print(f"psd_margin_db = {MASK_DBM_MHZ - per_mhz[peak]:.6g}")
     print(f"peak_ghz = {frequency[peak] * 1e-9:.6g}")
-    print(f"bw_10db_ghz = {(frequency[inside[-1]] - frequency[inside[0]]) * 1e-9:.6g}")
-    print(f"low_10db_ghz = {frequency[inside[0]] * 1e-9:.6g}")
-    print(f"high_10db_ghz = {frequency[inside[-1]] * 1e-9:.6g}")
+    print(f"bw_10db_ghz = {(high - low) * 1e-9:.6g}")
+    print(f"low_10db_ghz = {low * 1e-9:.6g}")
+    print(f"high_10db_ghz = {high * 1e-9:.6g}")
     print(f"power_dbm = {10 * np.log10(np.trapezoid(density, frequency) / 1e-3):.6g}")
     print(f"band = {band}")
     print(f"trim = {trim}")

@@ -147,10 +147,9 @@ def trim_run(name, band, codes):
     return dict(zip(codes, widths)), dict(zip(codes, pend_after))
 
 
-def trim_search(band):
-    """One short run of four spread codes; the code for 1.0 ns is read off the line through the two
-    that bracket it, as the width rises by about 0.05 ns a code."""
-    widths, pend = trim_run("trim", band, TRIM_CODES)
+def trim_choice(widths):
+    """The code for 1.0 ns, read off the line through the two measured codes that bracket it, as the
+    width rises by about 0.05 ns a code; and whether 1.0 ns lay outside the codes' reach."""
     codes = sorted(widths)
     values = [widths[code] for code in codes]
     if all(np.diff(values) > 0):
@@ -158,7 +157,13 @@ def trim_search(band):
         best = int(round(float(np.interp(TARGET_WIDTH_NS, values, codes))))
     else:
         best = min(widths, key=lambda code: abs(widths[code] - TARGET_WIDTH_NS))
-    clamped = not values[0] <= TARGET_WIDTH_NS <= values[-1]
+    return best, not values[0] <= TARGET_WIDTH_NS <= values[-1]
+
+
+def trim_search(band):
+    """One short run of four spread codes."""
+    widths, pend = trim_run("trim", band, TRIM_CODES)
+    best, clamped = trim_choice(widths)
     return best, widths, pend, clamped
 
 

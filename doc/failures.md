@@ -98,3 +98,9 @@ The tail is now switched with the band bits (ip/vco.sp). With the band-switched 
 **Gate strap contacts too near the strap's ends.** The kit's DRC deck (`signoff run --only drc`, 2026-12-22) found four Cnt.d errors, GatPoly enclosure of Cont under 0.07 um. The driver's poly strap stopped 0.3 um inside the diffusion's ends, which left 0.025 um of poly beyond the outer fingers' contacts. The strap now stops 0.2 um inside.
 
 **Gain lost to the drawn wiring.** The first extraction gave the core 1.0 to 1.4 dB less gain than its schematic without wire loads (core bench, `signoff sim signoff/core.toml core --samples 0` with and without `--schematic`, 2026-12-22): -13.55 against -12.54 dB at tt and -17.04 against -15.64 dB at slow_hot. Removing the extracted capacitors of one net pair at a time from that tt netlist showed where it goes: mp and mn about 0.5 dB, gp and gn about 0.5 dB (mostly the coupling caps' bottom plates to the substrate), a and b 0.15 dB, outp and outn 0.1 dB. The mp/mn and bp/bn tracks were narrowed from 1.0 to 0.6 um and spaced 2.2 um apart, which cut the mp to mn capacitance from 2.4 to 1.45 fF and gave back under 0.1 dB (-13.48 dB at tt, -16.98 dB at slow_hot, `signoff run signoff/core.toml`). The rest is the plates and the switches' own bars (open: the transmitter's amplitude at slow_hot has not yet been run on the extracted core).
+
+## Model
+
+**The model's envelope spilled into the leakage window.** The first model record at tt read leak_dbc = -46.8 dBc against the transistors' -56.43 dBc (the model bench, `signoff sim signoff/tyrgate.toml model --corner tt --samples 0`, 2026-12-23, extracted core). Its worst pulse was not the turn-off tail but the window's last period, just before the next gate's 10% point. Cause: the switches' conduction envelope was given the gate's own edge, 72 ps, centred on the output's half point, which the block run puts only about 20 ps after the gate's 10% point once the driver pole's delay is taken off, so the envelope began to rise before the gate reached 10% of vdd. Below that point the switches' vgs is negative and the transistors pass nothing. Fix: the envelope starts at the gate's 10% point at the earliest, so its edge is at most twice its delay from there (benches/model.py). The same record then read -55.85 dBc.
+
+**The trim code's offset wrapped.** At slow_hot the model's gate never fell before the next clock edge, and measure.py stopped with "its leakage window lies outside the record" (the model bench at slow_hot, 2026-12-23). Cause: the width was GATE_WIDTH_S + TRIM_STEP_S * (trim - TRIM_REF), and a 4-bit unsigned trim less an integer is an unsigned difference in SystemVerilog, so code 0 less the default reference 7 gave about 4.3e9 codes. Fix: both are converted to reals before the subtraction, and the bench passes the reference code with the width it measured there.
