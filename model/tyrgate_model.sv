@@ -1,51 +1,51 @@
 `timescale 1ps / 1fs
 
 module tyrgate_model #(
-    // time step of the analog equations
+    // time step of the analog equations; the defaults below are the model bench's figures at tt
     parameter real STEP_S = 1.0e-12,
 
     // vco: frequency by band code at vtune = VTUNE_REF_V, tuning slope, differential tank amplitude
-    parameter real F_BAND0_HZ = 6.9e9,
-    parameter real F_BAND1_HZ = 7.3e9,
-    parameter real F_BAND2_HZ = 7.65e9,
-    parameter real F_BAND3_HZ = 8.1e9,
+    parameter real F_BAND0_HZ = 8.527e9,
+    parameter real F_BAND1_HZ = 8.066e9,
+    parameter real F_BAND2_HZ = 7.644e9,
+    parameter real F_BAND3_HZ = 7.300e9,
     parameter real KVCO_HZ_PER_V = 0.0,
     parameter real VTUNE_REF_V = 0.6,
-    parameter real TANK_V = 0.35,
+    parameter real TANK_V = 0.390,
 
     // pulse_gen: clk's rise to the gate's 10% rise, gate width (10% rise to 50% fall) at TRIM_REF,
     // width per trim code, gate edge (0 to 100%), clk's rise to pend, pend to q
-    parameter real GATE_DELAY_S = 0.40e-9,
-    parameter real GATE_WIDTH_S = 1.05e-9,
+    parameter real GATE_DELAY_S = 0.250e-9,
+    parameter real GATE_WIDTH_S = 1.048e-9,
     parameter integer TRIM_REF = 7,
-    parameter real TRIM_STEP_S = 45.0e-12,
-    parameter real GATE_EDGE_S = 80.0e-12,
-    parameter real PEND_DELAY_S = 1.2e-9,
-    parameter real Q_DELAY_S = 0.5e-9,
+    parameter real TRIM_STEP_S = 46.8e-12,
+    parameter real GATE_EDGE_S = 72.3e-12,
+    parameter real PEND_DELAY_S = 1.305e-9,
+    parameter real Q_DELAY_S = 0.341e-9,
 
     // switch conduction envelope: half points after the gate's 10% rise and 50% fall, edge (0 to 100%)
-    parameter real ENV_ON_DELAY_S = 0.05e-9,
-    parameter real ENV_OFF_DELAY_S = 0.0,
-    parameter real ENV_EDGE_S = 60.0e-12,
+    parameter real ENV_ON_DELAY_S = 20.5e-12,
+    parameter real ENV_OFF_DELAY_S = -9.6e-12,
+    parameter real ENV_EDGE_S = 41.0e-12,
 
     // quad: a - b over the tank, on and off
-    parameter real ON_GAIN = 0.25,
-    parameter real ON_PHASE_DEG = 0.0,
-    parameter real OFF_GAIN = 1.0e-4,
-    parameter real OFF_PHASE_DEG = 0.0,
+    parameter real ON_GAIN = 0.2336,
+    parameter real ON_PHASE_DEG = 143.2,
+    parameter real OFF_GAIN = 3.9e-7,
+    parameter real OFF_PHASE_DEG = 48.2,
 
     // sample held at turn-off, at the driver's input, over the tank: out = s H sin(phase at the fall) exp(-t / tau)
-    parameter real HOLD_GAIN = 0.01,
-    parameter real HOLD_PHASE_DEG = 0.0,
-    parameter real HOLD_TAU_S = 0.7e-9,
+    parameter real HOLD_GAIN = 0.0103,
+    parameter real HOLD_PHASE_DEG = -110.7,
+    parameter real HOLD_TAU_S = 0.88e-9,
 
     // driver: inverting gain and its one-pole band limit
-    parameter real DRIVER_GAIN = 0.4,
-    parameter real DRIVER_POLE_HZ = 6.5e9,
+    parameter real DRIVER_GAIN = 0.634,
+    parameter real DRIVER_POLE_HZ = 5.73e9,
 
     // output residue that does not follow the commutator, over the tank
-    parameter real DIRECT_GAIN = 0.0,
-    parameter real DIRECT_PHASE_DEG = 0.0
+    parameter real DIRECT_GAIN = 7.8e-8,
+    parameter real DIRECT_PHASE_DEG = -168.4
 ) (
     input  real         vdd,
     input  real         vss,
@@ -136,8 +136,10 @@ module tyrgate_model #(
     always @(negedge clk) pend = 1'b0;
     always @(negedge rst_n) q = 1'b0;
 
-    initial if (ibias < 25.0e-6 && ibias != 0.0)
-        $display("tyrgate_model: ibias %g A is far from the 50 uA the parameters were taken at", ibias);
+    // the parameters hold at the bench's bias alone
+    always @(posedge rst_n)
+        if (ibias < 45.0e-6 || ibias > 55.0e-6)
+            $display("tyrgate_model: ibias %g A is outside 50 uA +-10%%, where the parameters were taken", ibias);
 
     always #(STEP_PS) begin : analog
         real now, sign, rise_share, fall_share, x, slope;
