@@ -4,7 +4,8 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean spectrum tuning plots
+.PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean spectrum tuning plots \
+  plots-setup plots-tx
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -85,20 +86,39 @@ clean:
 	rm -rf build
 
 # the model's long record of random words at tt, slow_hot and fast_cold, outside CI: spectrum into the
-# two 50 ohm loads, its 10 dB bandwidth and its peak in 1 MHz against -41.3 dBm/MHz (model figures)
+# two 50 ohm loads, its 10 dB bandwidth and its peak in 1 MHz against -41.3 dBm/MHz (model figures);
+# the log sits beside the run folder, as signoff refuses an --out holding files it did not write
 SPECTRUM_CORNERS := tt,slow_hot,fast_cold
 
 spectrum: rtl build/layout/core.gds
-	@mkdir -p build/spectrum
+	@mkdir -p build
 	signoff sim benches/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j 3 \
-	  --out build/spectrum > build/spectrum/spectrum.log 2>&1; status=$$?; \
-	  cat build/spectrum/spectrum.log; exit $$status
+	  --out build/spectrum > build/spectrum.log 2>&1; status=$$?; \
+	  cat build/spectrum.log; exit $$status
 
 # the VCO's frequency against vtune for each band at tt, slow_hot and fast_cold, outside CI (schematic)
 TUNING_CORNERS := tt,slow_hot,fast_cold
 
 tuning: rtl build/layout/core.gds
-	@mkdir -p build/tuning
+	@mkdir -p build
 	signoff sim benches/spectrum.toml tuning --corner $(TUNING_CORNERS) --samples 0 -j 3 \
-	  --out build/tuning > build/tuning/tuning.log 2>&1; status=$$?; \
-	  cat build/tuning/tuning.log; exit $$status
+	  --out build/tuning > build/tuning.log 2>&1; status=$$?; \
+	  cat build/tuning.log; exit $$status
+
+# the datasheet's curves (doc/*.png) from the tx runs below, make spectrum and make tuning, outside CI;
+# one data target after another, 22.5 min of wall time on 8 cores beside other runs (2026-12-23)
+plots: plots-setup plots-tx spectrum tuning layout-png
+	$(PYTHON) doc/plots.py
+
+plots-setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
+
+# tx at the four corners for the pulse and leakage plots (extracted core); each run's record.txt
+# and command.log go to build/plots/tx/spec/tx/CORNER/
+PLOTS_TX_CORNERS := tt,slow_hot,slow_cold,fast_cold
+
+plots-tx: rtl build/layout/core.gds
+	@mkdir -p build/plots
+	signoff sim signoff/tyrgate.toml tx --corner $(PLOTS_TX_CORNERS) --samples 0 -j 4 \
+	  --out build/plots/tx > build/plots/tx.log 2>&1; status=$$?; \
+	  cat build/plots/tx.log; exit $$status
