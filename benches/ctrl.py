@@ -12,7 +12,7 @@ OUT = pathlib.Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") e
 TIMEOUT_S = 600
 
 BENCHES = {
-    "ctrl_tb": (["tb/ctrl_tb.sv", "model/tyrgate_model.sv", "rtl/ctrl.sv"], ["errors", "checked"]),
+    "ctrl_tb": (["tb/ctrl_tb.sv", "tb/slot_clock.sv", "model/tyrgate_model.sv", "rtl/ctrl.sv"], ["errors", "checked"]),
     "ctrl_reset_tb": (["tb/ctrl_reset_tb.sv", "rtl/ctrl.sv"], ["unknowns"]),
 }
 

@@ -23,7 +23,7 @@ HOLD_FIT_NS = (0.6, 1.8)
 HOLD_TAUS_NS = np.linspace(0.1, 3.0, 291)
 SAMPLE_S = 2e-12
 ENVELOPE_EDGE_LEAST_S = 10e-12
-SOURCES = ["rtl/ctrl.sv", "model/tyrgate_model.sv"]
+SOURCES = ["rtl/ctrl.sv", "model/tyrgate_model.sv", "tb/slot_clock.sv"]
 
 
 def ratio(numerator, denominator):

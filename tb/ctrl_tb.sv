@@ -28,7 +28,7 @@ module ctrl_tb;
     real  outp, outn;
     logic [1:0]  band = 2'd2;
     logic [3:0]  trim = 4'd7;
-    logic clk = 1'b0;
+    logic clk;
     logic rst_n;
     logic load = 1'b0;
     logic [15:0] data = 16'd0;
@@ -39,15 +39,7 @@ module ctrl_tb;
         .clk(clk), .rst_n(rst_n), .load(load), .data(data), .ready(ready), .outp(outp), .outn(outn)
     );
 
-    initial begin
-        #(SLOT_PS / 4.0);
-        forever begin
-            clk = 1'b1;
-            #(SLOT_PS / 2.0);
-            clk = 1'b0;
-            #(SLOT_PS / 2.0);
-        end
-    end
+    slot_clock #(.FIRST_PS(SLOT_PS / 4.0)) clock (.clk(clk));
 
     // pulse measures of the current slot
     logic gate_rose = 1'b0;

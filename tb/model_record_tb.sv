@@ -12,7 +12,7 @@ module model_record_tb;
     real  ibias = 50.0e-6;
     real  vtune = VDD_V / 2.0;
     real  outp, outn;
-    logic clk = 1'b0;
+    logic clk;
     logic rst_n;
     logic load = 1'b0;
     logic ready;
@@ -24,15 +24,7 @@ module model_record_tb;
     );
 
     // clk's 50% points, as the tx bench's 50 ps edges put them
-    initial begin
-        #(CLOCK_DELAY_S * 1.0e12 + 25.0);
-        forever begin
-            clk = 1'b1;
-            #(SLOT_PS / 2.0);
-            clk = 1'b0;
-            #(SLOT_PS / 2.0);
-        end
-    end
+    slot_clock #(.FIRST_PS(CLOCK_DELAY_S * 1.0e12 + 25.0)) clock (.clk(clk));
 
     // from x, so the controller's asynchronous reset sees a falling edge
     initial begin
