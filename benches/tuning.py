@@ -1,4 +1,5 @@
-"""tuning: the VCO's frequency against vtune for each band code, five points from end to end."""
+"""tuning: the VCO's frequency against vtune for each band code, five points from end to end, each a
+settled run of the vco bench from the operating point."""
 
 import pathlib
 import sys
@@ -17,8 +18,7 @@ def main():
     rows = []
     for band in range(4):
         for vtune in np.linspace(0.1, VDD - 0.1, POINTS):
-            time, columns = vco.simulate(f"b{band}_{vtune:.3f}", vco.deck(band, round(float(vtune), 4), 1))
-            run = vco.analyse(time, columns)
+            run = vco.settled_run(f"b{band}_{vtune:.3f}", band, round(float(vtune), 4))
             if not run["started"]:
                 raise measure.MeasureError(f"band {band} at vtune {vtune:.3f} V did not start")
             rows.append((band, vtune, run["f"] / 1e9))

@@ -251,7 +251,7 @@ def draw_tuning(plt, curves):
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    axis.set_title("VCO tuning, 16 to 20 ns after power-up, schematic (make tuning)", fontsize=8)
+    axis.set_title("VCO tuning, settled from the operating point, schematic (make tuning)", fontsize=8)
     fig.tight_layout()
     return fig
 

@@ -91,6 +91,17 @@ The tail is now switched with the band bits (ip/vco.sp). With the band-switched 
 
 **The planted dummy-gate slip was not caught on the extracted core.** With the dummies' gates joined to the active gate in the schematic and in the layout, the schematic core read leak_dbc = +9.1 dBc at tt, but the extracted core read -39 to -44 dBc at the four corners (`signoff run signoff/core.toml`, faults check, 2026-12-22): the pulse and the leakage both fell by about 75 dB, and the row is their ratio. The core's circuit fault is now the commutator's a input taken from bp, which leaves the pulse and carries the carrier ungated (-2.2 to -3.0 dBc).
 
+**The vco bench read its frequencies before the varactor bias had settled.** Each vco run was 20 ns from a 1 ns supply ramp, its frequency read from 16 to 20 ns. The varactor gates, AC-coupled from the tank and fed from their vdd/2 bias through about 42 kohm, then still sat 0.20 to 0.33 V above the level they hold in a run from the operating point, and were falling, so each band's foot read 0.5 to 3.1% low while its top moved by under 0.05%: f_lo read low and every overlap high. A 300 ns ramp run of band 00 at vtune's foot at slow_cold read 7.745 GHz from 16 to 20 ns and 7.944 GHz from 280 to 300 ns, still rising with a time constant of about 125 ns towards 7.989 GHz; from the operating point the same setting reads 7.987 GHz. The ramp runs against the same settings from the operating point, 30 ns read from 20 to 30 ns (scratch copies of the bench's decks, 2026-12-23, schematic):
+
+| corner | f_lo, band 11 at vtune's foot (GHz) | f_hi, band 00 at vtune's top (GHz) | overlap (MHz) |
+|---|---|---|---|
+| tt | 6.795 / 6.848 | 8.551 / 8.550 | 244.5 / 181.9, band 11's top to band 10's foot |
+| slow_hot | 6.704 / 6.784 | 8.519 / 8.516 | 165.4 / 49.3, band 10's top to band 01's foot |
+| slow_cold | 6.690 / 6.818 | 8.482 / 8.480 | 174.4 / -12.1, band 01's top to band 00's foot |
+| fast_cold | 6.898 / 6.929 | 8.591 / 8.592 | 310.5 / 274.8, band 11's top to band 10's foot |
+
+Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating point, the oscillation grown from the same seeded noise, gives the frequencies, the amplitudes, the swing and the power from 7.5 ns on; that window reads within 0.03% of the 20 to 30 ns one, and the bench fails if the frequency moves by more than 0.1% from the window's first half to its second (f_drift_ppm, at most 129 ppm over the corners). An 11.5 ns ramp run gives start-up, to 90% of the first run's amplitude, and with the first the largest device voltages; it ends 0.5 ns past the start-up row's 10 ns, so a start-up that misses the row reads as missed. Start-up, the device voltages and vsw read as before. The tuning bench reads the same settled runs: band 10 at vtune = vdd/2 at tt now reads 7.652 GHz, against 7.534 GHz before (`make tuning`, 2026-12-23). power_mw rose from 6.38 to 11.46 mW at tt, as the driver's bias, which settles 31 ns after the ramp (bias bench), is now settled. The vco bench now reads f_lo 6.849, 6.786, 6.820 and 6.930 GHz, f_hi 8.550, 8.515, 8.480 and 8.592 GHz and overlap 181.3, 48.9, -13.7 and 274.4 MHz at tt, slow_hot, slow_cold and fast_cold (vco at the four corners, `signoff sim --samples 0`, 2026-12-23, schematic), with 8% more time points than before. Open: at slow_cold band 01's top, 7.975 GHz, sits 13.7 MHz under band 00's foot, 7.989 GHz, so vco_bands is missed there.
+
 ## Core layout
 
 **Driver outputs open in the first extraction.** The first `signoff extract signoff/core.toml core` (2026-12-22) found outp and outn open from the driver's drains and the termination. The metal2 riser from the termination's far end met the drain bar only at a corner, and the port label sat 0.07 um off the metal. The riser now overlaps the drain bar and carries the label.
