@@ -26,12 +26,13 @@ xrvb2 vvb vss vss rppd w=0.5u l=40u b=0
 xcvb vvb vss cap_cmim w=20u l=20u
 * coupling 1.1 pF a side, large against the varactor so its swing reaches the tank
 xccp tp vgp cap_cmim w=27u l=27u
-* 42 um: ~55 fF of differential tuning over vtune's reach, above the 42 fF band step so bands overlap
-xmvp vtune vgp vtune vss sg13_lv_nmos w=42u l=0.5u ng=21 as=6.38p ad=6.09p ps=50.38u pd=48.09u
+* 56 um: ~73 fF of differential tuning over vtune's reach, well above the ~39 fF band step, so bands
+* overlap by 127 MHz or more with the varactor bias settled (vco bench, slow_cold)
+xmvp vtune vgp vtune vss sg13_lv_nmos w=56u l=0.5u ng=28 as=8.41p ad=8.12p ps=67.01u pd=64.12u
 * 160 squares (~42 kohm) bias feed: light loss on the tank
 xrvp vgp vvb vss rppd w=0.5u l=80u b=0
 xccn tn vgn cap_cmim w=27u l=27u
-xmvn vtune vgn vtune vss sg13_lv_nmos w=42u l=0.5u ng=21 as=6.38p ad=6.09p ps=50.38u pd=48.09u
+xmvn vtune vgn vtune vss sg13_lv_nmos w=56u l=0.5u ng=28 as=8.41p ad=8.12p ps=67.01u pd=64.12u
 xrvn vgn vvb vss rppd w=0.5u l=80u b=0
 
 * band select inverters
@@ -40,13 +41,13 @@ xmi0p band0b band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 xmi1n band1b band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmi1p band1b band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* band0 bank, about 42 fF differential a step, under the varactor's ~55 fF so bands overlap
+* band0 bank, about 39 fF differential a step, under the varactor's ~73 fF so bands overlap
 * the floating switch carries the differential current; the small ones set its dc to vss.
 * off, each plate sits at vdd/2 from an rppd divider on the inverted band bit, so the coupled
 * swing keeps every junction reverse-biased and no terminal pair nears 1.6 V [R5];
 * on, the inverted bit is low and the divider carries no current.
-xcb0p tp x0p cap_cmim w=8.2u l=8.2u
-xcb0n tn x0n cap_cmim w=8.2u l=8.2u
+xcb0p tp x0p cap_cmim w=7.9u l=7.9u
+xcb0n tn x0n cap_cmim w=7.9u l=7.9u
 xms0 x0p band0 x0n vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.06p ad=3.48p ps=32.06u pd=27.48u
 xmd0p x0p band0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 * 120 squares each way (~31 kohm), ~20 uA when off
@@ -57,8 +58,8 @@ xrb0n x0n band0b vss rppd w=0.5u l=60u b=0
 xrg0n x0n vss vss rppd w=0.5u l=60u b=0
 
 * band1 bank, twice band0
-xcb1p tp x1p cap_cmim w=16.4u l=8.2u
-xcb1n tn x1n cap_cmim w=16.4u l=8.2u
+xcb1p tp x1p cap_cmim w=15.8u l=7.9u
+xcb1n tn x1n cap_cmim w=15.8u l=7.9u
 xms1 x1p band1 x1n vss sg13_lv_nmos w=48u l=0.13u ng=24 as=7.54p ad=6.96p ps=59.54u pd=54.96u
 xmd1p x1p band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
 xrb1p x1p band1b vss rppd w=0.5u l=60u b=0
@@ -67,9 +68,8 @@ xmd1n x1n band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7
 xrb1n x1n band1b vss rppd w=0.5u l=60u b=0
 xrg1n x1n vss vss rppd w=0.5u l=60u b=0
 
-* fixed centre: 7.2 to 8.2 GHz is held with 1.6% or more to spare at either end over the corners and
-* the crossings of MOS against cap corners
-xcfix tp tn cap_cmim w=7.65u l=7.65u
+* fixed centre: 7.2 to 8.2 GHz is held with 3.9% or more to spare at either end over the four corners
+xcfix tp tn cap_cmim w=7.0u l=7.0u
 
 * centre tap feed: ~120 ohm drops the tank's level by I x 120 ohm, so a drain's peak,
 * vdd - I Rct + A with A ~ I Rp / pi, follows the tail current at about half the rate and

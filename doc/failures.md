@@ -27,6 +27,18 @@ The tail is now switched with the band bits (ip/vco.sp). With the band-switched 
 
 **The tail's reference mismatch was larger than the start-up and drain-voltage margins (R13).** One 2u/0.26u diode set all 30 tail units, about 5% of tail current per sigma, while start-up at slow_hot and the largest pair voltage at fast_cold moved about 0.25 ns and 2.7 mV per 1% of tail current. The design review's eight mismatch samples gave 7.3 to 11.0 ns and 1.573 to 1.607 V, three of eight over each limit. With the tank noise as a seeded PWL the nominal run read 9.85 ns at slow_hot (band 00, vtune low) and 1.596 V at fast_cold (vco at both corners, `signoff sim`, 2026-12-22, schematic). Cause: the 80u pair's gm was only 1.35 times the tank loss at slow_hot in band 00 (small-signal, from an AC run of that setting), so start-up hung on the tail current, and with the centre tap at vdd a drain peaked at vdd plus a swing that follows the same current. Fix, in three parts: the tail's reference is four separate 1u/1u units at 12.5 uA and the tail is built of the same unit (59, 18 and 33 of them), about 1.1% of tail current per sigma (a 40-sample DC Monte Carlo of the mirror at tt); the pair is 160u, which lifts gm to 1.56 times the loss, and xcfix gives back the capacitance it adds; the centre tap is fed from vdd through 120 ohm of rppd, decoupled by 4 pF, so the tank's level falls by I x 120 ohm as its swing grows. The band currents were cut by 8% (0.74 to 1.38 mA) to keep the swing at tt where it was. The vco bench now reads 3.83 ns at slow_hot and 1.432 V at fast_cold (2026-12-23). With every tail unit 5% wider and then 5% narrower, start-up at slow_hot read 3.57 and 4.21 ns and the largest pair voltage at fast_cold 1.441 and 1.423 V (vco at both corners, scratch copies, 2026-12-23), about 0.065 ns and 1.8 mV per 1% of tail current. Under 16 mismatch samples (`make vco-mismatch`, 2026-12-23) start-up at slow_hot ran 3.70 to 3.95 ns and the largest device voltage at fast_cold 1.427 to 1.436 V. After the chain bias merged (8794caa's design) the same run gave 3.68 to 4.99 ns and 1.425 to 1.436 V.
 
+**Bands did not overlap once the varactor bias had settled.** With the vco bench reading settled frequencies (Benches and tools, below), band 01's top at slow_cold sat 13.7 MHz under band 00's foot and slow_hot kept only 48.9 MHz. Cause: at the slow corners the varactor's 55 fF of tuning left little over the 42 fF band step once its gates sat at their vdd/2 bias, and the ramp runs had hidden it by reading the feet low. Four attempts, each vco at slow_cold and fast_cold (`signoff sim`, scratch copies, 2026-12-23, schematic):
+
+| band step cmim, varactor width, xcfix | overlap at slow_cold (MHz) | f_lo at fast_cold (GHz) | f_hi at slow_cold (GHz) |
+|---|---|---|---|
+| 8.2u, 42u, 7.65u (before) | -13.7 | 6.930 | 8.480 |
+| 7.6u, 42u, 7.65u | 58.0 | 7.066 | 8.486 |
+| 8.2u, 52u, 7.2u | 66.2 | 6.872 | 8.574 |
+| 7.9u, 50u, 7.3u | 84.2 | 6.949 | 8.556 |
+| 7.9u, 56u, 7.0u (kept) | 127.4 | 6.921 | 8.616 |
+
+Shrinking the step alone pushed f_lo towards 7.2 GHz at fast_cold; a wider varactor widens every band's reach at both ends. The varactor is now 56u, the band step cmim 7.9u (band1 twice it) and xcfix 7.0u.
+
 **Tail gate kicked high at power-up.** With tail units of L = 2u (reference four 1.6u/2u, 0.6% per sigma), vbt rose from 0.484 V at the operating point to 0.567 V just after the 1 ns supply ramp and still averaged 0.518 V from 16 to 20 ns, so at fast_cold the vco group drew 4.19 mA in band 11, against 3.32 mA with the old tail, while the bench read its settled figures (vco at fast_cold, 2026-12-22). Cause: as the tail's drain rises from 0 V into saturation its several pF of gate give up channel charge to vbt, and the reference (about 1 kohm) needed well over 10 ns to remove it through xrbt's 1 kohm and xcbt's 0.94 pF. Fix: L = 1u units (a quarter of the gate), xcbt removed and xrbt cut to one square. vbt now averages within 0.3 mV of its dc value from 16 ns on (fast_cold, band 11, vtune high). The kick still raises the current in the first nanoseconds and so shortens start-up: with vbt held at its dc value, start-up at slow_hot in band 00 at vtune's low end takes 5.63 ns against the bench's 3.83 ns (the old design: 10.24 ns against 9.85 ns).
 
 **The wider pair pulled the bands down.** Doubling the pair's width added about 90 fF across the tank and moved f_hi at slow_hot from 8.48 to 7.57 GHz (vco, 2026-12-22). xcfix was cut from 10.7u to 7.65u square, which puts the band's ends 1.9% and 2.0% inside 7.2 and 8.2 GHz at the worst crossings. The review's two further cases (E1: slow MOS with fast passives and fast MOS with slow passives, both at 1.08 V and 0 C) put them 2.2% and 1.6% inside (vco, `make crossings`, 2026-12-23).
@@ -100,7 +112,7 @@ The tail is now switched with the band bits (ip/vco.sp). With the band-switched 
 | slow_cold | 6.690 / 6.818 | 8.482 / 8.480 | 174.4 / -12.1, band 01's top to band 00's foot |
 | fast_cold | 6.898 / 6.929 | 8.591 / 8.592 | 310.5 / 274.8, band 11's top to band 10's foot |
 
-Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating point, the oscillation grown from the same seeded noise, gives the frequencies, the amplitudes, the swing and the power from 7.5 ns on; that window reads within 0.03% of the 20 to 30 ns one, and the bench fails if the frequency moves by more than 0.1% from the window's first half to its second (f_drift_ppm, at most 129 ppm over the corners). An 11.5 ns ramp run gives start-up, to 90% of the first run's amplitude, and with the first the largest device voltages; it ends 0.5 ns past the start-up row's 10 ns, so a start-up that misses the row reads as missed. Start-up, the device voltages and vsw read as before. The tuning bench reads the same settled runs: band 10 at vtune = vdd/2 at tt now reads 7.652 GHz, against 7.534 GHz before (`make tuning`, 2026-12-23). power_mw rose from 6.38 to 11.46 mW at tt, as the driver's bias, which settles 31 ns after the ramp (bias bench), is now settled. The vco bench now reads f_lo 6.849, 6.786, 6.820 and 6.930 GHz, f_hi 8.550, 8.515, 8.480 and 8.592 GHz and overlap 181.3, 48.9, -13.7 and 274.4 MHz at tt, slow_hot, slow_cold and fast_cold (vco at the four corners, `signoff sim --samples 0`, 2026-12-23, schematic), with 8% more time points than before. Open: at slow_cold band 01's top, 7.975 GHz, sits 13.7 MHz under band 00's foot, 7.989 GHz, so vco_bands is missed there.
+Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating point, the oscillation grown from the same seeded noise, gives the frequencies, the amplitudes, the swing and the power from 7.5 ns on; that window reads within 0.03% of the 20 to 30 ns one, and the bench fails if the frequency moves by more than 0.1% from the window's first half to its second (f_drift_ppm, at most 129 ppm over the corners). An 11.5 ns ramp run gives start-up, to 90% of the first run's amplitude, and with the first the largest device voltages; it ends 0.5 ns past the start-up row's 10 ns, so a start-up that misses the row reads as missed. Start-up, the device voltages and vsw read as before. The tuning bench reads the same settled runs: band 10 at vtune = vdd/2 at tt now reads 7.652 GHz, against 7.534 GHz before (`make tuning`, 2026-12-23). power_mw rose from 6.38 to 11.46 mW at tt, as the driver's bias, which settles 31 ns after the ramp (bias bench), is now settled. The vco bench now reads f_lo 6.849, 6.786, 6.820 and 6.930 GHz, f_hi 8.550, 8.515, 8.480 and 8.592 GHz and overlap 181.3, 48.9, -13.7 and 274.4 MHz at tt, slow_hot, slow_cold and fast_cold (vco at the four corners, `signoff sim --samples 0`, 2026-12-23, schematic), with 8% more time points than before. At slow_cold band 01's top, 7.975 GHz, then sat 13.7 MHz under band 00's foot, 7.989 GHz, so vco_bands was missed there; the VCO section gives the fix.
 
 ## Core layout
 
