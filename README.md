@@ -55,6 +55,8 @@ VCO (same run): the largest device voltage is 1.276 V at tt and 1.430 V at fast_
 
 At tt the band search chose band 10 (7.64 GHz at vtune = vdd/2) and the trim search code 7. At slow_cold the trim search held code 0 (trim_clamped 1): 1.0 ns lies below the shortest width there, 0.981 ns, which stays inside the width rows.
 
+The project's row trim_linearity (pulse_gen.trim_inl_lsb, at most 0.5 LSB, in signoff/tyrgate.toml) is not in that run. The pulse_gen bench steps one pulse generator through codes 0 to 15, one a pulse, and reads 0.148, 0.183, 0.269 and 0.069 LSB at tt, slow_hot, slow_cold and fast_cold, with mean steps of 46.3, 53.5, 52.3 and 39.4 ps and no step under 0.85 of the mean (pulse_gen, `signoff sim`, 2026-12-23, extracted core). Its planted fault, bit 3's capacitor drawn at bit 2's size (tests/faults/trim_weight.patch), reads 1.73 LSB at tt.
+
 ## Core layout
 
 ![core layout](doc/core_layout.png)
@@ -87,9 +89,10 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | the whole .ci/run on a clean clone of 8794caa, empty HOME (`/usr/bin/time -v`): core.toml (DRC, LVS, extraction, core bench at 4 corners, 2 faults) and tyrgate.toml (tx and vco at 4 corners, tx at 16 mismatch samples) | 8974 s (150 min) | 1289 s (21.5 min), passed | 8 cores |
 | one tx run at tt, extracted core (band search, one trim run, one record), `signoff sim` | 326 s | 5.4 min | 8 cores, beside other runs |
 | one tx run at tt, schematic core, before and after the record's repair (R15; doc/design_review.rst) | 518 s before, 253 s after | | 8 cores |
+| one pulse_gen run, `signoff sim`, extracted core, before (two pulse generators) and after the trim sweep (three) | user time 375 s before, 404 s after at tt; 387 and 516 s at slow_hot | | 8 cores, beside other runs |
 | `make crossings`: five benches at five crossings, six at a time | 4684 s | 14.5 min | 8 cores |
 
-On a machine of 2 cores the whole .ci/run's 150 CPU-minutes would take about 75 minutes, within 120.
+On a machine of 2 cores the whole .ci/run's 150 CPU-minutes would take about 75 minutes, within 120. The trim_linearity row adds the pulse_gen bench at four corners (1785 s of user time by the runs of 2026-12-23) and its fault at up to four more, about 60 CPU-minutes in all (an estimate; no CI run has measured it yet), which would bring the 2-core time to about 105 minutes.
 
 ## Layout of the project
 

@@ -91,6 +91,10 @@ The tail is now switched with the band bits (ip/vco.sp). With the band-switched 
 
 **The planted dummy-gate slip was not caught on the extracted core.** With the dummies' gates joined to the active gate in the schematic and in the layout, the schematic core read leak_dbc = +9.1 dBc at tt, but the extracted core read -39 to -44 dBc at the four corners (`signoff run signoff/core.toml`, faults check, 2026-12-22): the pulse and the leakage both fell by about 75 dB, and the row is their ratio. The core's circuit fault is now the commutator's a input taken from bp, which leaves the pulse and carries the carrier ungated (-2.2 to -3.0 dBc).
 
+**The pulse generator bench stopped at its first step with a third pulse generator.** With the trim sweep's pulse_gen and its core added, benches/pulse_gen.sp stopped at fast_cold with 'timestep too small' at 0.6 fs on vss, and at slow_hot and slow_cold it ran past its 10 minutes (pulse_gen, `signoff sim`, 2026-12-23). The same deck ran without the third core, and with klu it ran with it. The deck now sets klu and xtrtol = 7, as the command benches do (the controller's bridges otherwise cut trtol to 1). It then took 404, 516, 438 and 427 s of CPU at tt, slow_hot, slow_cold and fast_cold, against 375, 387 and 346 s at tt, slow_hot and fast_cold for the deck of two pulse generators before, and its other figures moved by at most 0.7 ps (pol_setup_ns and pol_hold_ns at tt).
+
+**The trim sweep read code 8 short at slow_cold.** In the first cut of the sweep each trim bit changed 3 ns before its pulse's clock edge, as in tx's trim run, and code 8 read 1468.0 ps against 1480.0 ps with the sweep's pins held at code 8; codes 7 and 15 agreed within 2.5 ps (slow_cold, ngspice on the bench's run deck, 2026-12-23). Cause: 3 ns before the edge is only 1.2 ns after the clock's fall, while n3 is still rising through xr2, so bit 3's capacitor was switched in partway through the rise. Holding code 15 through the idle gap, so that no capacitor is first switched in from its operating point, gave back only 2.7 ps. Fix: each code now changes 5.5 ns before its edge, after the last pulse has ended and before the clock falls, so the chain's whole rise runs on the new code. Codes 0, 7, 8 and 15 of the sweep now read within 0.2 ps of the same codes held static at slow_cold, and trim_inl_lsb there rose from 0.247 to 0.269.
+
 ## Core layout
 
 **Driver outputs open in the first extraction.** The first `signoff extract signoff/core.toml core` (2026-12-22) found outp and outn open from the driver's drains and the termination. The metal2 riser from the termination's far end met the drain bar only at a corner, and the port label sat 0.07 um off the metal. The riser now overlaps the drain bar and carries the label.
