@@ -90,10 +90,13 @@ README's results section gives.
      - serious
      - Controller launches on clk's falling edge; bridge and cosim delays set; tx prints the
        set-up margin.
-     - tx pol margins at trim codes 0 and 15; flow slack rows (not built)
+     - tx pol margins at trim codes 0 and 15; flow_setup_slow and flow_hold_fast
      - pol_setup at trim codes 0 and 15 at least 4.78 ns (fast_cold, code 0; tx, CI run) and
-       at least 4.91 ns at the five crossings (`make crossings`, 2026-12-23). Holds; the flow's
-       rows are pending.
+       at least 4.91 ns at the five crossings (`make crossings`, 2026-12-23). The flow, with pol
+       held to settle by 0.6 ns after clk's rise and not to move before 2.5 ns after it and a 5%
+       derate: setup slack 0.96 ns at slow, hold slack 0.12 ns at fast, and the pol paths 3.9 ns
+       of setup and 2.4 ns of hold slack at slow (`signoff sim signoff/tyrgate.toml flow`,
+       2026-12-23). Holds.
    * - R7
      - Separate held-off gates for the two dummies leave about -50 dBc uncancelled.
      - serious
