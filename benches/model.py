@@ -140,7 +140,7 @@ def block_parameters(band, frequencies):
     for pulse in found:
         edge = clock[clock <= pulse["rise"]][-1]
         delays.append(pulse["rise"] - edge)
-        pends.append(pend[pend > edge][0] - edge)
+        pends.append(pend[pend > edge][0] - pulse["fall"])
     for move in q_moves:
         q_delays.append(move - pend[pend < move][-1])
     for rise_from, rise_to in zip(measure.crossings(time, gate, 0.1 * VDD), measure.crossings(time, gate, 0.9 * VDD)):
@@ -161,7 +161,7 @@ def block_parameters(band, frequencies):
         "TANK_V": tank_v,
         "GATE_DELAY_S": float(np.mean(delays)), "GATE_WIDTH_S": float(at_zero + step * trim), "TRIM_REF": trim,
         "TRIM_STEP_S": float(step), "GATE_EDGE_S": float(np.mean(edges)),
-        "PEND_DELAY_S": float(np.mean(pends)), "Q_DELAY_S": float(np.mean(q_delays)),
+        "PEND_FROM_FALL_S": float(np.mean(pends)), "Q_DELAY_S": float(np.mean(q_delays)),
         "ENV_ON_DELAY_S": float(on_delay), "ENV_OFF_DELAY_S": float(off_delay),
         "ENV_EDGE_S": float(envelope_edge),
         "ON_GAIN": abs(on), "ON_PHASE_DEG": math.degrees(cmath.phase(on)),

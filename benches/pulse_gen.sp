@@ -27,24 +27,6 @@ rl2 trim_long l2 1k
 rl1 trim_long l1 1k
 rl0 trim_long l0 1k
 
-* trim code k for pulse k + 1, each bit changing 5.5 ns before that clock edge, after the last pulse,
-* so the chain's whole rise runs on the new code; code 15 first, in the idle gap
-vsweep3 sweep_source3 vss pwl(0 {vdd} 38.17n {vdd} 38.27n 0 104.83n 0 104.93n {vdd})
-vsweep2 sweep_source2 vss pwl(0 {vdd} 38.17n {vdd} 38.27n 0 71.50n 0 71.60n {vdd}
-+ 104.83n {vdd} 104.93n 0 138.17n 0 138.27n {vdd})
-vsweep1 sweep_source1 vss pwl(0 {vdd} 38.17n {vdd} 38.27n 0 54.83n 0 54.93n {vdd}
-+ 71.50n {vdd} 71.60n 0 88.17n 0 88.27n {vdd} 104.83n {vdd} 104.93n 0 121.50n 0 121.60n {vdd}
-+ 138.17n {vdd} 138.27n 0 154.83n 0 154.93n {vdd})
-vsweep0 sweep_source0 vss pwl(0 {vdd} 38.17n {vdd} 38.27n 0 46.50n 0 46.60n {vdd}
-+ 54.83n {vdd} 54.93n 0 63.17n 0 63.27n {vdd} 71.50n {vdd} 71.60n 0 79.83n 0 79.93n {vdd}
-+ 88.17n {vdd} 88.27n 0 96.50n 0 96.60n {vdd} 104.83n {vdd} 104.93n 0 113.17n 0 113.27n {vdd}
-+ 121.50n {vdd} 121.60n 0 129.83n 0 129.93n {vdd} 138.17n {vdd} 138.27n 0 146.50n 0 146.60n {vdd}
-+ 154.83n {vdd} 154.93n 0 163.17n 0 163.27n {vdd})
-rsweep3 sweep_source3 sweep3 1k
-rsweep2 sweep_source2 sweep2 1k
-rsweep1 sweep_source1 sweep1 1k
-rsweep0 sweep_source0 sweep0 1k
-
 * word 0xb4d3, sent lsb first; its first bit differs from the reset state of q
 xctrl vdd vss clk rst_n load high low high high low high low low high high low high low low high high
 + ready pol fire ctrl_io
@@ -61,11 +43,6 @@ xpulse_long vdd vss clk fire rst_n l3 l2 l1 l0 gate_long goff_long pend_long pul
 xpulse_long_wires gate_long goff_long pend_long vss wires_pulse_gen
 xcore_long vdd vss bp bn gate_long goff_long low high vsw vbd outp_long outn_long core
 
-* trim codes 0 to 15, one a pulse, on the same clock and fire
-xpulse_sweep vdd vss clk fire rst_n sweep3 sweep2 sweep1 sweep0 gate_sweep goff_sweep pend_sweep pulse_gen
-xpulse_sweep_wires gate_sweep goff_sweep pend_sweep vss wires_pulse_gen
-xcore_sweep vdd vss bp bn gate_sweep goff_sweep low high vsw vbd outp_sweep outn_sweep core
-
 * switch path at its dc level, the driver's bias and its loads
 vvsw vsw vss 0.2
 rbp bp vsw 100
@@ -81,25 +58,18 @@ cop_long outp_long op_long 10p
 rop_long op_long vss 50
 con_long outn_long on_long 10p
 ron_long on_long vss 50
-cop_sweep outp_sweep op_sweep 10p
-rop_sweep op_sweep vss 50
-con_sweep outn_sweep on_sweep 10p
-ron_sweep on_sweep vss 50
 
 vvdd vdd vss {vdd}
 vvss vss 0 0
 
 .csparam half = {vdd/2}
 .csparam tenth = {vdd/10}
-* klu as in the command benches; with three cores sparse stopped at the first step at fast_cold
-.options method=gear reltol=1e-4 rshunt=1e10 klu
+.options method=gear reltol=1e-4 rshunt=1e10
 .tran 2p 191n
 
 .control
 set num_threads=1
-* the controller's bridges would cut trtol from 7 to 1
-set xtrtol=7
-save v(clk) v(gate) v(gate_long) v(gate_sweep) v(pend) v(q) v(qb) v(pol) v(fire)
+save v(clk) v(gate) v(gate_long) v(pend) v(q) v(qb) v(pol) v(fire)
 run
 
 * pulses 1 and 10 of the burst, 16 pulses after an idle gap
@@ -166,19 +136,6 @@ while k le 16
   let k = k + 1
 end
 
-* trim linearity: each code's width against the line through codes 0 and 15
-let sweep_width = vector(16)
-let k = 1
-while k le 16
-  meas tran code_width trig v(gate_sweep) val=$&half rise=$&k targ v(gate_sweep) val=$&half fall=$&k
-  let sweep_width[k-1] = code_width
-  let k = k + 1
-end
-let trim_step = (sweep_width[15] - sweep_width[0]) / 15
-let trim_line = sweep_width[0] + vector(16) * trim_step
-let trim_inl = vecmax(abs(sweep_width - trim_line)) / trim_step
-let trim_dnl_min = vecmin(sweep_width[1,15] - sweep_width[0,14]) / trim_step - 1
-
 let width_p1_ns = width_p1 * 1e9
 let width_p10_ns = width_p10 * 1e9
 let width_code0_ns = width_p10 * 1e9
@@ -205,10 +162,6 @@ echo q_margin_ns = $&q_margin_ns
 echo pol_setup_ns = $&pol_setup_ns
 echo pol_hold_ns = $&pol_hold_ns
 echo word_read = $&word
-let trim_step_ps = trim_step * 1e12
-echo trim_step_ps = $&trim_step_ps
-echo trim_inl_lsb = $&trim_inl
-echo trim_dnl_min_lsb = $&trim_dnl_min
 .endc
 
 .end

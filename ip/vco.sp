@@ -26,13 +26,13 @@ xrvb2 vvb vss vss rppd w=0.5u l=40u b=0
 xcvb vvb vss cap_cmim w=20u l=20u
 * coupling 1.1 pF a side, large against the varactor so its swing reaches the tank
 xccp tp vgp cap_cmim w=27u l=27u
-* 56 um: ~73 fF of differential tuning over vtune's reach, well above the ~39 fF band step, so bands
-* overlap by 127 MHz or more with the varactor bias settled (vco bench, slow_cold)
-xmvp vtune vgp vtune vss sg13_lv_nmos w=56u l=0.5u ng=28 as=8.41p ad=8.12p ps=67.01u pd=64.12u
+* 64 um: about twice the ~39 fF band step in tuning over vtune's reach, so the bands overlap at the
+* slow corners too once the varactor bias has settled
+xmvp vtune vgp vtune vss sg13_lv_nmos w=64u l=0.5u ng=32 as=9.57p ad=9.28p ps=76.29u pd=73.28u
 * 160 squares (~42 kohm) bias feed: light loss on the tank
 xrvp vgp vvb vss rppd w=0.5u l=80u b=0
 xccn tn vgn cap_cmim w=27u l=27u
-xmvn vtune vgn vtune vss sg13_lv_nmos w=56u l=0.5u ng=28 as=8.41p ad=8.12p ps=67.01u pd=64.12u
+xmvn vtune vgn vtune vss sg13_lv_nmos w=64u l=0.5u ng=32 as=9.57p ad=9.28p ps=76.29u pd=73.28u
 xrvn vgn vvb vss rppd w=0.5u l=80u b=0
 
 * band select inverters
@@ -41,7 +41,7 @@ xmi0p band0b band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 xmi1n band1b band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmi1p band1b band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* band0 bank, about 39 fF differential a step, under the varactor's ~73 fF so bands overlap
+* band0 bank, about 39 fF differential a step, half the varactor's reach so bands overlap
 * the floating switch carries the differential current; the small ones set its dc to vss.
 * off, each plate sits at vdd/2 from an rppd divider on the inverted band bit, so the coupled
 * swing keeps every junction reverse-biased and no terminal pair nears 1.6 V [R5];
@@ -68,8 +68,9 @@ xmd1n x1n band1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7
 xrb1n x1n band1b vss rppd w=0.5u l=60u b=0
 xrg1n x1n vss vss rppd w=0.5u l=60u b=0
 
-* fixed centre: 7.2 to 8.2 GHz is held with 3.9% or more to spare at either end over the four corners
-xcfix tp tn cap_cmim w=7.0u l=7.0u
+* fixed centre: balances the band's ends inside 7.2 to 8.2 GHz at the crossings that push them
+* furthest, slow MOS with fast passives (f_lo) and fast MOS with slow passives (f_hi)
+xcfix tp tn cap_cmim w=7.3u l=7.3u
 
 * centre tap feed: ~120 ohm drops the tank's level by I x 120 ohm, so a drain's peak,
 * vdd - I Rct + A with A ~ I Rp / pi, follows the tail current at about half the rate and

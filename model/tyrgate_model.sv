@@ -14,13 +14,13 @@ module tyrgate_model #(
     parameter real TANK_V = 0.390,
 
     // pulse_gen: clk's rise to the gate's 10% rise, gate width (10% rise to 50% fall) at TRIM_REF,
-    // width per trim code, gate edge (0 to 100%), clk's rise to pend, pend to q
+    // width per trim code, gate edge (0 to 100%), the chain's fall to pend, pend to q
     parameter real GATE_DELAY_S = 0.250e-9,
     parameter real GATE_WIDTH_S = 1.048e-9,
     parameter integer TRIM_REF = 7,
     parameter real TRIM_STEP_S = 46.8e-12,
     parameter real GATE_EDGE_S = 72.3e-12,
-    parameter real PEND_DELAY_S = 1.305e-9,
+    parameter real PEND_FROM_FALL_S = -16.0e-12,
     parameter real Q_DELAY_S = 0.341e-9,
 
     // switch conduction envelope: half points after the gate's 10% rise and 50% fall, edge (0 to 100%)
@@ -118,18 +118,19 @@ module tyrgate_model #(
         if (!rst_n) fire_latched = 1'b0;
         else if (!clk) fire_latched = fire;
 
-    // gate edges from the clock; width from the trim code
-    always @(posedge clk) begin
+    // the chain runs on every clock and sets the width from the trim code; the gate follows it when
+    // fire is latched, and pend, where pol_drv takes pol, comes with the chain's fall in every cycle
+    always @(posedge clk) begin : chain
+        real edge_time, chain_rise, chain_fall;
+        edge_time = $realtime * 1.0e-12;
+        chain_rise = edge_time + GATE_DELAY_S;
+        chain_fall = chain_rise + GATE_WIDTH_S + TRIM_STEP_S * ($itor(trim) - $itor(TRIM_REF));
         if (fire_latched && rst_n) begin
-            rise_time = $realtime * 1.0e-12 + GATE_DELAY_S;
-            fall_time = rise_time + GATE_WIDTH_S + TRIM_STEP_S * ($itor(trim) - $itor(TRIM_REF));
+            rise_time = chain_rise;
+            fall_time = chain_fall;
             held = 1'b0;
         end
-    end
-
-    // pend every cycle; pol_drv takes pol there
-    always @(posedge clk) begin
-        #(PEND_DELAY_S * 1.0e12) pend = 1'b1;
+        #((chain_fall + PEND_FROM_FALL_S - edge_time) * 1.0e12) pend = 1'b1;
         #(Q_DELAY_S * 1.0e12) q = rst_n ? pol : 1'b0;
     end
 
