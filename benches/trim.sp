@@ -53,7 +53,8 @@ vvss vss 0 0
 
 .csparam half = {vdd/2}
 .options method=gear reltol=1e-4 rshunt=1e10 klu
-.tran 2p 137.4n
+* the last pulse, code 15, rises 135.7 ns in and runs to 1.85 ns at slow_cold
+.tran 2p 139.5n
 
 .control
 set num_threads=1

@@ -14,6 +14,12 @@ fix the project carries, the test or run that must show it fixed, and that run's
   changed netlists and layout/core.py, and worked cases by hand. Its full report was lost when
   the machine it ran on was shut down; D1 to D9 are its findings as they were summarised at the
   time, and each claim was then checked against the run named in the last column.
+- F1 to F4: a review of the model, the vco bench's split into settled and supply-ramp runs and
+  the VCO's resizing, by a fresh reviewer who read the specification, the plan, the changed
+  files and the stored runs, ran the vco bench at four crossings and at fast_cold, two 60 ns
+  runs at slow_fastpass_cold, and the model's fit and Icarus records on stored block runs
+  (2026-12-23). It did not run the model bench at the slow corners, the tx bench after the
+  resize, an AC run of the pair's gain or the vco bench under mismatch.
 - E1 to E4: a second review of the same changes, by a fresh reviewer who read the specification,
   the plan, the plan's earlier rounds, doc/failures.md, the changed netlists and layout/core.py
   (not the benches, their results or the README), and ran its own decks: a chain deck of bias,
@@ -24,8 +30,10 @@ fix the project carries, the test or run that must show it fixed, and that run's
 Figures name their run. "Schematic" means every block from its netlist; "extracted core"
 means the quad, commutator and driver from the drawn core's Magic extraction, the rest from
 the schematic. `signoff sim` runs are `signoff sim CONFIG BENCH --corner C --samples 0` unless
-samples are named. "CI run" is the clean-clone .ci/run of commit 8794caa (2026-12-23, extracted core) that the
-README's results section gives.
+samples are named. "CI run" is the clean-clone .ci/run of commit 8794caa (2026-12-23, extracted core).
+The runs named `make crossings`, `make vco-mismatch` and the band-end tables were made on 8794caa's
+design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md); of them
+only the vco bench at the crossings has been repeated on the current design (F1).
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +364,45 @@ README's results section gives.
        outside the project and stands on signoff/pending (plan-budgets).
      - reading
      - Comments and doc/failures.md corrected (2026-12-23). The plan's rows open.
+   * - F1
+     - The resized VCO (varactor 56u, xcfix 7.0u) read f_lo = 7.2216 GHz at slow MOS with fast
+       passives, 1.08 V and 0 C (slow_fastpass_cold), over 7.2 GHz; the band's two ends span
+       1.169 across the two crossings that push them, against 1.139 needed.
+     - serious
+     - Varactor 64u and xcfix 7.3u, which centre the ends between the two crossings; the crossings
+       stay outside CI (`make crossings`) and are listed here.
+     - vco at the five crossings
+     - slow_fastpass_cold f_lo 7.102 GHz (1.4% inside), fast_slowpass_low f_hi 8.306 GHz (1.3%),
+       slow_fastpass f_lo 7.045 GHz, fast_slowpass f_hi 8.334 GHz, every vco row met at each
+       (`signoff sim benches/crossings.toml vco`, scratch copy, 2026-12-23, schematic).
+       fast_hot_low not run on this sizing. Holds with 1.3% at the tightest end.
+   * - F2
+     - The model placed pend, where q flips, at the core run's mean delay after the clock, while
+       the transistors' pend follows the trimmed chain's fall; at trim 15 the model's q flipped
+       79 ps before the gate's fall, and width_lo read 1.000 against 1.092 ns.
+     - moderate
+     - pend is carried as an offset from the chain's fall (PEND_FROM_FALL_S), computed from the
+       trim code in every cycle.
+     - model bench; model record at trim 15
+     - pend from the fall -16.9 ps at tt and -12.8 ps at fast_cold, q 0.34 and 0.23 ns after it
+       (model fit on the stored block runs, 2026-12-23); the CI run's model rows below.
+   * - F3
+     - The settled runs are not quite settled: at slow_fastpass_cold band 11 at vtune 0.1 V reads
+       7.22161 GHz at 7.5 to 11.5 ns and 7.21609 GHz at 50 to 60 ns (-0.076%, still moving), which
+       the bench's 0.1% drift check cannot see.
+     - minor
+     - None: the tail moves f_lo by under 0.1%, against 1.3% or more to spare at the crossings.
+     - reading
+     - Open, minor.
+   * - F4
+     - After the supply ramp the vco group's current still rises at 60 ns (4.1 mA at 7.5 to
+       11.5 ns, 7.2 mA at 50 to 60 ns, 8.74 mA settled) and the varactor gate still falls; no row
+       reads how long power-up takes, and doc/failures.md's 31 ns for the driver's bias is not the
+       whole story.
+     - minor
+     - None yet; the datasheet gives the power-up settling time as not measured.
+     - a long supply-ramp run at each corner (not run)
+     - Open, minor.
 
 R9, R15 and D3: tolerances and cost of one tx run
 --------------------------------------------------

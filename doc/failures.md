@@ -130,4 +130,6 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The model's envelope spilled into the leakage window.** The first model record at tt read leak_dbc = -46.8 dBc against the transistors' -56.43 dBc (the model bench, `signoff sim signoff/tyrgate.toml model --corner tt --samples 0`, 2026-12-23, extracted core). Its worst pulse was not the turn-off tail but the window's last period, just before the next gate's 10% point. Cause: the switches' conduction envelope was given the gate's own edge, 72 ps, centred on the output's half point, which the block run puts only about 20 ps after the gate's 10% point once the driver pole's delay is taken off, so the envelope began to rise before the gate reached 10% of vdd. Below that point the switches' vgs is negative and the transistors pass nothing. Fix: the envelope starts at the gate's 10% point at the earliest, so its edge is at most twice its delay from there (benches/model.py). The same record then read -55.85 dBc.
 
+**The model's polarity flip did not follow the trim.** The model placed pend, where pol_drv takes pol and q flips, at the block run's mean delay after the clock, an average over codes 0 to 15, while the transistors' pend follows the trimmed chain's fall, 12 to 17 ps before the gate's 50% fall at every code. At fast_cold with the bench's trim of 13 the model's q moved 0.8 ps after the fall, against 0.20 to 0.23 ns in the transistors, and at trim 15 it moved 79 ps before the fall, inside the pulse: width_lo read 1.000 ns against 1.092 ns with pend at the trim's own time (Icarus records on the stored block runs, Design review, F2). Leakage did not move, so agree_db could not show it. Fix: pend is carried as an offset from the chain's fall (PEND_FROM_FALL_S), and the chain's timing is computed from the trim code in every cycle.
+
 **The trim code's offset wrapped.** At slow_hot the model's gate never fell before the next clock edge, and measure.py stopped with "its leakage window lies outside the record" (the model bench at slow_hot, 2026-12-23). Cause: the width was GATE_WIDTH_S + TRIM_STEP_S * (trim - TRIM_REF), and a 4-bit unsigned trim less an integer is an unsigned difference in SystemVerilog, so code 0 less the default reference 7 gave about 4.3e9 codes. Fix: both are converted to reals before the subtraction, and the bench passes the reference code with the width it measured there.
