@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean spectrum tuning plots \
-  plots-setup plots-tx
+  plots-setup
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -105,20 +105,10 @@ tuning: rtl build/layout/core.gds
 	  --out build/tuning > build/tuning.log 2>&1; status=$$?; \
 	  cat build/tuning.log; exit $$status
 
-# the datasheet's curves (doc/*.png) from the tx runs below, make spectrum and make tuning, outside CI;
-# one data target after another, 22.5 min of wall time on 8 cores beside other runs (2026-12-23)
-plots: plots-setup plots-tx spectrum tuning layout-png
+# the datasheet's curves (doc/*.png), outside CI: the pulses and the leakage from the tx runs that
+# `make test` leaves in build/signoff/tyrgate/spec/tx, then make spectrum and make tuning
+plots: plots-setup spectrum tuning layout-png
 	$(PYTHON) doc/plots.py
 
 plots-setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
-
-# tx at the four corners for the pulse and leakage plots (extracted core); each run's record.txt
-# and command.log go to build/plots/tx/spec/tx/CORNER/
-PLOTS_TX_CORNERS := tt,slow_hot,slow_cold,fast_cold
-
-plots-tx: rtl build/layout/core.gds
-	@mkdir -p build/plots
-	signoff sim signoff/tyrgate.toml tx --corner $(PLOTS_TX_CORNERS) --samples 0 -j 4 \
-	  --out build/plots/tx > build/plots/tx.log 2>&1; status=$$?; \
-	  cat build/plots/tx.log; exit $$status

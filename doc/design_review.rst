@@ -30,7 +30,9 @@ fix the project carries, the test or run that must show it fixed, and that run's
 Figures name their run. "Schematic" means every block from its netlist; "extracted core"
 means the quad, commutator and driver from the drawn core's Magic extraction, the rest from
 the schematic. `signoff sim` runs are `signoff sim CONFIG BENCH --corner C --samples 0` unless
-samples are named. "CI run" is the clean-clone .ci/run of commit 8794caa (2026-12-23, extracted core).
+samples are named. "CI run" is the clean-clone .ci/run of commit 8794caa (2026-12-23, extracted core);
+"CI run 2" is the clean-clone .ci/run of commit 7b10a1f (2026-12-23), after the VCO's resizing, with
+the model, the controller's benches, the flow and the trim row.
 The runs named `make crossings`, `make vco-mismatch` and the band-end tables were made on 8794caa's
 design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md); of them
 only the vco bench at the crossings has been repeated on the current design (F1).
@@ -72,11 +74,12 @@ only the vco bench at the crossings has been repeated on the current design (F1)
      - Seeded tank noise current sized from .noise, gain margin of 2.5 at slow_hot in the
        lowest band, a 0.2 V floor before start-up counts.
      - vco start-up at noise x1 and x0.1
-     - Noise x1 against x0.1: 2.28 and 3.03 ns at tt, 0.76 ns apart against growth tau x
-       ln 10 = 0.68 ns; 3.33 and 4.54 ns at slow_hot, 1.21 ns apart against 0.99 ns (vco, CI
-       run). The plan's gain margin of 2.5 is not met: pair gm against tank loss at slow_hot is 1.56 in
+     - Noise x1 against x0.1: 2.46 and 3.23 ns at tt, 0.77 ns apart against growth tau x
+       ln 10 = 0.71 ns; 3.52 and 4.75 ns at slow_hot, 1.23 ns apart against 1.01 ns (vco, CI
+       run 2). The plan's gain margin of 2.5 is not met: pair gm against tank loss at slow_hot is 1.56 in
        band 00 and 1.49 in band 11 at vtune's low end (small-signal AC run of the bench's
-       setting, 2026-12-23, schematic); see D4. Start-up holds with 5 ns to spare.
+       setting, 2026-12-23, schematic, before the varactor grew from 42u to 64u); see D4. Start-up
+       holds with 5.6 ns to spare at the corners (4.42 ns at slow_hot, CI run 2).
    * - R4
      - The tank amplitude was budgeted at twice what a current-switched pair gives, so the
        chain came out at 12 to 15 mV.
@@ -91,8 +94,8 @@ only the vco bench at the crossings has been repeated on the current design (F1)
      - Swing of at most 0.3 V a side at fast_cold; varactors AC-coupled with an rppd bias;
        since R13, the centre tap fed through 120 ohm.
      - vco largest device voltages at fast_cold
-     - vmax_device_v 1.430 V at fast_cold (vco, CI run); 1.427 to 1.436 V under 16
-       mismatch samples (R13). Holds.
+     - vmax_device_v 1.416 V at fast_cold, varactor 1.247 V (vco, CI run 2); 1.427 to
+       1.436 V under 16 mismatch samples on the design before the VCO's resizing (R13). Holds.
    * - R6
      - Bridge and cosim delays of 1 ns put pol after pend.
      - serious
@@ -111,7 +114,10 @@ only the vco bench at the crossings has been repeated on the current design (F1)
      - One shared goff net from a replica of the gate driver.
      - netlist; tx leakage
      - ip/gate_quad.sp: xsc and xsd gates on goff; the drawn core's LVS matches it
-       (`signoff run signoff/core.toml`, 2026-12-23). Holds.
+       (`signoff run signoff/core.toml`, 2026-12-23). The model's block runs put the steady
+       off residue that follows the commutator 109 to 123 dB under the on gain, and the part
+       that does not 96 to 122 dB under it, over the four corners (model bench, CI run 2).
+       Holds.
    * - R8
      - A 1 ps maximum step, five trim runs and every corner and sample made CI several
        CPU-hours.
@@ -119,7 +125,9 @@ only the vco bench at the crossings has been repeated on the current design (F1)
      - 2 ps maximum step, band from one VCO run, trim from one short run, one record per
        corner and sample.
      - CPU table in the README; .ci/run wall time
-     - Whole .ci/run on a clean clone: 1289 s wall on 8 cores, 150 CPU-minutes (CI run).
+     - Whole .ci/run on a clean clone: 1289 s wall on 8 cores, 150 CPU-minutes (CI run);
+       with the model, the controller's benches, the flow and the trim row 1312 s wall and
+       152 CPU-minutes (CI run 2).
        Holds.
    * - R9
      - -55 dBc of 30 mV is near the error reltol 1e-4 allows.
@@ -200,9 +208,10 @@ only the vco bench at the crossings has been repeated on the current design (F1)
      - tx at every corner and the three crossings; tx at the band's ends; 16 samples at tt
      - Crossings (`make crossings`, extracted core, 2026-12-23): amp_lo_mv 24.35 to 39.31 mV,
        amp_hi_mv at most 40.82 mV. Band ends: 19.11 to 43.08 mV, 2.1 and 2.9 dB inside
-       (tables below). Corners (CI run): 23.59 to 38.18 mV, amp_hi_mv at most 39.38 mV.
-       16 samples at tt (CI run): 31.10 to 39.18 mV, -1.1 to +0.9 dB about the nominal.
-       Holds, at least 2.1 dB inside at every run.
+       (tables below). Corners (CI run 2): 24.39 to 38.79 mV, amp_hi_mv at most 39.88 mV.
+       16 samples at tt (CI run 2): 31.82 to 39.96 mV, -1.1 to +0.9 dB about the nominal.
+       Holds, at least 2.1 dB inside at every run; the crossings and band ends are not yet
+       repeated on the resized VCO.
    * - R13
      - The VCO's switched tail left less margin than its own reference mismatch: 3 of 8
        samples over 10 ns of start-up at slow_hot, 3 of 8 over 1.6 V at fast_cold.
@@ -214,7 +223,8 @@ only the vco bench at the crossings has been repeated on the current design (F1)
        (`make vco-mismatch` on 8794caa's design, schematic, 2026-12-23, 49 min wall, 5590 s
        CPU). Before the chain bias merged the same run gave 3.70 to 3.95 ns and 1.427 to
        1.436 V; the wider start-up spread came with the merge, its cause not isolated.
-       Holds, 5.0 ns and 164 mV to spare.
+       Holds, 5.0 ns and 164 mV to spare, on that design; not repeated after the VCO's
+       resizing (the varactor 42u to 64u, F1).
    * - R14
      - The drawn core could undo the cancellation: an uncancelled femtofarad from bp or bn
        into a, b, mp, mn, gp or gn costs about -33 dBc.

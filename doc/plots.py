@@ -1,6 +1,6 @@
-"""Generates the datasheet's plots in doc/ from the runs of `make plots`: pulses.png and leakage.png
-from the tx runs of `make plots-tx` (build/plots/tx), spectrum.png from `make spectrum`
-(build/spectrum) and tuning.png from `make tuning` (build/tuning).
+"""Generates the datasheet's plots in doc/: pulses.png and leakage.png from the tx runs that `make test`
+leaves (build/signoff/tyrgate/spec/tx), spectrum.png from `make spectrum` (build/spectrum) and
+tuning.png from `make tuning` (build/tuning).
 
 Every input is read and checked before any plot is drawn; a missing or garbled file stops it with
 its name, and no plot is written.
@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 DOC = ROOT / "doc"
-TX_RUN = ROOT / "build/plots/tx/spec/tx"
+TX_RUN = ROOT / "build/signoff/tyrgate/spec/tx"
 SPECTRUM_RUN = ROOT / "build/spectrum/spec/spectrum"
 TUNING_RUN = ROOT / "build/tuning/spec/tuning"
 
@@ -183,7 +183,7 @@ def draw_pulses(plt, shown):
     axis.grid(alpha=0.3)
     lines = axis.get_lines() + gate.get_lines()
     axis.legend(lines, [line.get_label() for line in lines], fontsize=7, ncol=2, loc="upper center")
-    axis.set_title("one pulse of each sign, tx record at tt, extracted core (make plots-tx)", fontsize=9)
+    axis.set_title("one pulse of each sign, tx record at tt, extracted core (make test)", fontsize=9)
     fig.tight_layout()
     return fig
 
@@ -204,7 +204,7 @@ def draw_leakage(plt, leakage):
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="center right")
-    axis.set_title("gated-off carrier against the pulse, extracted core (make plots-tx)", fontsize=9)
+    axis.set_title("gated-off carrier against the pulse, extracted core (make test)", fontsize=9)
     fig.tight_layout()
     return fig
 

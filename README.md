@@ -20,42 +20,47 @@ bias: the VCO tail's reference from ibias; the buffer and driver from G + F - T 
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 8794caa (2026-12-23, empty HOME, 8 cores): `make test`, that is `signoff run` on signoff/core.toml (SIGNOFF PASS) and on signoff/tyrgate.toml (SIGNOFF OPEN: all that failed is on signoff/pending). "Extracted core" means the quad, commutator and driver from the drawn layout's Magic extraction and every other block from its schematic; "schematic" means the VCO, its buffers and the bias from their netlists, loaded by the extracted core held off. The tank's start-up noise is a seeded current sized from .noise; corners are the kit's models: tt (1.2 V, 27 C), slow_hot (slow MOS, 1.08 V, 85 C), slow_cold (slow MOS, 1.08 V, 0 C), fast_cold (fast MOS, 1.32 V, 0 C).
+Every figure below comes from the clean-clone run of .ci/run on commit 7b10a1f (2026-12-23, empty HOME, 8 cores): `make test`, that is the project's tests and `signoff run` on signoff/core.toml and on signoff/tyrgate.toml, both SIGNOFF PASS. signoff/pending still holds two rows of the project's own, on the plan's start-up gain margin and on the plan's document, which no check reads. "Extracted core" means the quad, commutator and driver from the drawn layout's Magic extraction and every other block from its schematic; "schematic" means the VCO, its buffers and the bias from their netlists, loaded by the extracted core held off. The tank's start-up noise is a seeded current sized from .noise; corners are the kit's models: tt (1.2 V, 27 C), slow_hot (slow MOS, 1.08 V, 85 C), slow_cold (slow MOS, 1.08 V, 0 C), fast_cold (fast MOS, 1.32 V, 0 C). The full reference is doc/datasheet.md.
 
 | row | figure | limit | tt | slow_hot | slow_cold | fast_cold | status | source |
 |---|---|---|---|---|---|---|---|---|
-| leakage | tx.leak_dbc | at most -30 dBc | -56.43 | -54.31 | -55.53 | -58.63 | met | extracted core |
-| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc | -56.07 | | | | met | extracted core |
-| leakage_mismatch (stretch) | the same | at most -40 dBc | -56.07 | | | | met | extracted core |
+| leakage | tx.leak_dbc | at most -30 dBc | -56.51 | -56.01 | -55.61 | -58.85 | met | extracted core |
+| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc | -56.30 | | | | met | extracted core |
+| leakage_mismatch (stretch) | the same | at most -40 dBc | -56.30 | | | | met | extracted core |
 | leakage_core (core.toml) | core.leak_dbc | at most -30 dBc | -55.04 | -51.81 | -52.89 | -57.47 | met | extracted core alone |
-| vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.795 | 6.704 | 6.690 | 6.898 | met | schematic |
-| vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.551 | 8.519 | 8.482 | 8.591 | met | schematic |
-| vco_bands | vco.overlap_mhz | at least 0 MHz | 244.5 | 165.4 | 174.4 | 310.5 | met | schematic |
-| vco_startup | vco.startup_ns | at most 10 ns | 3.08 | 3.71 | 3.11 | 2.57 | met | schematic |
-| width_short | tx.width_lo_ns | at least 0.8 ns | 0.968 | 0.956 | 0.981 | 1.004 | met | extracted core |
-| width_long | tx.width_hi_ns | at most 1.2 ns | 1.027 | 1.023 | 1.046 | 1.033 | met | extracted core |
-| phase | tx.phase_deg | 170 to 190 deg | 180.03 | 180.01 | 179.90 | 179.97 | met | extracted core |
-| amplitude_low | tx.amp_lo_mv | at least 15 mV | 35.34 | 23.59 | 25.04 | 38.18 | met | extracted core |
-| amplitude_high | tx.amp_hi_mv | at most 60 mV | 36.28 | 24.24 | 25.70 | 39.38 | met | extracted core |
-| power | tx.power_mw | at most 14 mW at tt | 11.33 | 10.01 | 8.52 | 12.48 | met (tt) | extracted core |
+| vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.738 | 6.706 | 6.756 | 6.799 | met | schematic |
+| vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.527 | 8.499 | 8.471 | 8.556 | met | schematic |
+| vco_bands | vco.overlap_mhz | at least 0 MHz | 384.5 | 249.0 | 180.8 | 481.9 | met | schematic |
+| vco_startup | vco.startup_ns | at most 10 ns | 3.59 | 4.42 | 3.75 | 3.08 | met | schematic |
+| width_short | tx.width_lo_ns | at least 0.8 ns | 0.970 | 0.956 | 0.979 | 0.951 | met | extracted core |
+| width_long | tx.width_hi_ns | at most 1.2 ns | 1.027 | 0.987 | 1.045 | 1.002 | met | extracted core |
+| phase | tx.phase_deg | 170 to 190 deg | 180.07 | 179.97 | 180.04 | 180.08 | met | extracted core |
+| amplitude_low | tx.amp_lo_mv | at least 15 mV | 36.03 | 24.39 | 25.63 | 38.79 | met | extracted core |
+| amplitude_high | tx.amp_hi_mv | at most 60 mV | 37.05 | 24.41 | 26.33 | 39.88 | met | extracted core |
+| power | tx.power_mw | at most 14 mW at tt | 11.34 | 10.02 | 8.53 | 12.49 | met (tt) | extracted core |
 | function_typ | tx.bits_ok | 16 at tt | 16 | | | | met | extracted core |
 | function | tx.bits_ok | 16 at every corner | 16 | 16 | 16 | 16 | met | extracted core |
-| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.026 | 0.026 | 0.063 | 0.027 | met | extracted core |
-| model_agreement | model.agree_db | at most 3 dB | not built | | | | pending | none |
-| ctrl_bench, ctrl_coverage, ctrl_reset | ctrl.* | 0 errors, 1000 checked, 0 unknowns | not built | | | | pending | none |
-| flow_routed, flow_setup/hold_slow/fast | flow.* | 0 violations, no negative slack | not built | | | | pending | none |
+| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.091 | 0.002 | 0.072 | 0.036 | met | extracted core |
+| model_agreement | model.agree_db | at most 3 dB | 0.80 | 0.66 | 0.68 | 0.31 | met | model against extracted core |
+| ctrl_bench | ctrl.errors | 0 | 0 | | | | met | RTL in Icarus, around the model |
+| ctrl_coverage | ctrl.checked | at least 1000 | 1116 | | | | met | RTL in Icarus, around the model |
+| ctrl_reset | ctrl.unknowns | 0 | 0 | | | | met | RTL in Icarus |
+| flow_routed | flow.violations | 0 | 0 | | | | met | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | flow.setup_slow_ns, flow.hold_slow_ns | at least 0 ns | 0.963, 0.277 | | | | met | OpenROAD flow, OpenSTA |
+| flow_setup_fast, flow_hold_fast | flow.setup_fast_ns, flow.hold_fast_ns | at least 0 ns | 1.655, 0.117 | | | | met | OpenROAD flow, OpenSTA |
+| trim_linearity (the project's row) | trim.trim_inl_lsb | at most 0.5 LSB | 0.150 | 0.182 | 0.267 | 0.068 | met | schematic pulse_gen, extracted core as its load |
 
-The drawn core also passes DRC (the kit's KLayout deck, no error), LVS (Magic and netgen: 30 devices and 18 nets, circuits match uniquely) and its two planted faults (tests/faults/: a layout slip caught by LVS, a commutator input slip caught by leakage_core), in the same run.
+The flow's rows, the controller's rows and the model's agreement are judged at one corner, tt, as the specification's lock has them: the flow times its slow and fast Liberty corners itself, and the controller's benches are logic. The model's own tx figures at tt read leak_dbc -55.71 dBc, amp_lo_mv 35.31 mV, widths 0.992 to 1.027 ns and bits_ok 16, beside the transistors' -56.51 dBc, 36.03 mV and 0.970 to 1.027 ns.
 
-Margins: amp_lo_mv has 3.9 dB over 15 mV at slow_hot and amp_hi_mv 3.7 dB under 60 mV at fast_cold, at the band the bench picks (7.5 to 7.8 GHz). Over the band's ends (tx with band and vtune fixed, outside CI) the amplitude stays 2.1 dB inside at the low end (19.11 mV, slow_cold, band 00 at vtune 0.1 V) and 2.9 dB at the high end (43.08 mV, fast MOS with slow passives, 1.32 V, 0 C, band 11 at vtune 0.1 V), and at five crossings of the ranges (`make crossings`) amp_lo_mv runs 24.35 to 39.31 mV (doc/design_review.rst, R12). Leakage is set by the turn-off tail at the window's start (leak_tail_dbc equals leak_dbc); the steady residue at the window's end is 32 to 40 dB under it.
+The drawn core also passes DRC (the kit's KLayout deck, no error), LVS (Magic and netgen: 30 devices and 18 nets, circuits match uniquely) and its two planted faults (tests/faults/: a layout slip caught by LVS, a commutator input slip caught by leakage_core), and tyrgate.toml's two planted faults are caught in the same run: a controller slip (tests/faults/ctrl_slip.patch, a load taken while ready is low) by ctrl_bench, and a trim capacitor drawn at the next bit's size (tests/faults/trim_weight.patch) by trim_linearity. That capacitor slip also moves the model: on a patched copy at tt the model bench's trim step read 33.3 against 46.8 ps a code, its trim 10 against 7 and its width_lo 1.049 against 1.001 ns (model bench, `signoff sim`, 2026-12-23, on the design before the VCO's resizing).
 
-In the 16 mismatch samples at tt (same run) amp_lo_mv ran from 31.10 to 39.18 mV (-1.1 to +0.9 dB about the nominal 35.34), leak_dbc from -57.07 to -56.07 dBc, widths 0.963 to 1.059 ns, bits_ok 16 in each.
+Margins: amp_lo_mv has 4.2 dB over 15 mV at slow_hot and amp_hi_mv 3.6 dB under 60 mV at fast_cold, at the band the bench picks (band 10, 7.55 to 7.77 GHz). The VCO's ends lie 5.6% inside 7.2 GHz (fast_cold) and 3.3% inside 8.2 GHz (slow_cold) at the four corners, and 1.4% and 1.3% inside at the crossings that push them furthest (slow MOS with fast passives at 1.08 V and 0 C, fast MOS with slow passives at 1.08 V and 0 C; doc/design_review.rst, F1). Leakage is set by the sample held at the driver's input at turn-off: its decay's slope at the window's start, 1.0 ns after the fall, is what the period phasors read (leak_tail_dbc equals leak_dbc), and the steady residue at the window's end lies 32 to 44 dB under it.
 
-VCO (same run): the largest device voltage is 1.276 V at tt and 1.430 V at fast_cold, against the models' 1.6 V; the off bank plates reach 1.049 V at fast_cold; the tank swings 281 to 415 mV differential at tt; the switch level vsw reads 0.195 V at tt, 0.165 V at slow_hot, 0.160 V at slow_cold and 0.229 V at fast_cold. Under 16 mismatch samples (`make vco-mismatch` on 8794caa's design, schematic, 2026-12-23) start-up at slow_hot ran 3.68 to 4.99 ns and the largest device voltage at fast_cold 1.425 to 1.436 V.
+In the 16 mismatch samples at tt (same run) amp_lo_mv ran from 31.82 to 39.96 mV (-1.1 to +0.9 dB about the nominal 36.03), leak_dbc from -57.03 to -56.30 dBc, widths 0.960 to 1.056 ns, bits_ok 16 in each.
 
-At tt the band search chose band 10 (7.64 GHz at vtune = vdd/2) and the trim search code 7. At slow_cold the trim search held code 0 (trim_clamped 1): 1.0 ns lies below the shortest width there, 0.981 ns, which stays inside the width rows.
+VCO (same run, the frequencies and amplitudes from runs started at the operating point, start-up and device voltages from supply-ramp runs): the largest device voltage is 1.265 V at tt and 1.416 V at fast_cold, against the models' 1.6 V; the off bank plates reach 1.025 V and the varactor 1.247 V at fast_cold; the tank swings 263 to 431 mV differential at tt; the switch level vsw reads 0.195 V at tt, 0.165 V at slow_hot, 0.160 V at slow_cold and 0.229 V at fast_cold.
 
-The project's row trim_linearity (pulse_gen.trim_inl_lsb, at most 0.5 LSB, in signoff/tyrgate.toml) is not in that run. The pulse_gen bench steps one pulse generator through codes 0 to 15, one a pulse, and reads 0.148, 0.183, 0.269 and 0.069 LSB at tt, slow_hot, slow_cold and fast_cold, with mean steps of 46.3, 53.5, 52.3 and 39.4 ps and no step under 0.85 of the mean (pulse_gen, `signoff sim`, 2026-12-23, extracted core). Its planted fault, bit 3's capacitor drawn at bit 2's size (tests/faults/trim_weight.patch), reads 1.73 LSB at tt.
+At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2). The trim search chose code 7 at tt and 12 at fast_cold, and held code 0 at both slow corners (trim_clamped 1), where code 0's width already lies near 1.0 ns; the widths there stay inside the width rows.
 
 ## Core layout
 
@@ -69,6 +74,31 @@ Extracted capacitance to bp and bn (`signoff extract signoff/core.toml core`, 20
 
 `make layout` writes build/layout/core.gds, and `make layout-png` draws doc/core_layout.png from it. `make test` builds the layout before signoff.
 
+## Model
+
+model/tyrgate_model.sv is a real-number model of the whole IP in SystemVerilog, with tyrgate's pins (vdd, vss, ibias, vtune and outp, outn as reals) and the controller's RTL inside it. It runs in Icarus on a fixed time step (1 ps, or 2 ps for the long records). Its equations follow the signal path:
+
+| stage | equation | parameters |
+|---|---|---|
+| VCO | phase' = 2 pi f(band, vtune), tank = A sin(phase) | F_BAND0_HZ to F_BAND3_HZ, KVCO_HZ_PER_V, TANK_V |
+| pulse_gen | gate rises GATE_DELAY_S after clk's rise when fire is latched, with linear edges; width GATE_WIDTH_S + TRIM_STEP_S (trim - TRIM_REF) from its 10% rise to its 50% fall; pend PEND_FROM_FALL_S after the chain's fall in every cycle, q = pol Q_DELAY_S later | GATE_*, TRIM_*, PEND_FROM_FALL_S, Q_DELAY_S |
+| quad | a - b = A [e(t) G_on sin(phase + phi_on) + (1 - e(t)) G_off sin(phase + phi_off)], e(t) the switches' envelope, which starts at the gate's 10% point at the earliest | ENV_*, ON_*, OFF_* |
+| commutator | m = s (a - b), s = +1 while q is high | |
+| held sample | at each fall, H = s K A sin(phase + phi_h), decaying as exp(-t / tau) at the driver's input | HOLD_GAIN, HOLD_PHASE_DEG, HOLD_TAU_S |
+| driver | out = one pole at f_p of (-G m + held sample), plus a residue that does not follow q; outp = out / 2, outn = -out / 2 | DRIVER_GAIN, DRIVER_POLE_HZ, DIRECT_* |
+
+The defaults are the tt figures. benches/model.py takes every parameter at the corner from two short transistor runs: the band search of tx (the VCO's four band frequencies), and one run of the VCO, its buffers, pulse_gen, pol_drv and the core with six pulses of trim codes 0, 5, 10, 15, 10, 5 and both signs, whose first four pulses also choose the trim as tx's trim run does. From that run it reads the tank's frequency and amplitude, the gate's delay, edge and width line, pend and q, the quad's and the driver's complex gains at the pulse centre, the off residue over each window's last ns split by the sign q holds, and the held sample, fitted as s H sin(phase at the fall + phi) exp(-t / tau) plus a constant to the output's period means 0.6 to 1.8 ns after each fall. The model then runs tx's 16-pulse record, measured by benches/measure.py as the transistors are, and the bench runs the transistor record of the same corner and prints model.agree_db. The leakage of both is set by that held sample: its slope at the window's start, 1.0 ns after the fall, is what the period phasors read.
+
+SPECTRUM_RESULTS
+
+## Controller
+
+rtl/ctrl.sv serialises 16-bit words LSB first through a hold register and a shifter, so one word can wait while another is sent. ready is high while the hold register is empty, and a load while it is full is refused. Every register moves on clk's falling edge, and each bit's pol is issued one cycle ahead of its fire, because pol_drv takes pol at pend, at the end of the slot before the pulse.
+
+tb/ctrl_tb.sv drives the model with 75 seeded random words (seed 20261224), back to back and with idle gaps of up to 24 slots, loads while busy (several carrying words of their own, which must never appear) and three resets in mid-word. Its reference is a queue of the words accepted. In every slot it checks ready, whether a pulse is present, and each pulse's sign from the model's output, demodulated against the tank, against the word's bit. tb/ctrl_reset_tb.sv starts ctrl alone with every register unknown and samples ready, pol and fire at both clock edges and between them, through reset, 200 idle cycles, a word run out, a reset in mid-word and a word after it, counting every x or z. benches/ctrl.py runs both and prints ctrl.errors, ctrl.checked and ctrl.unknowns. The planted slip tests/faults/ctrl_slip.patch takes a load on the edge where the shifter empties the hold register, while ready is still low.
+
+The controller goes through the kit's stock OpenROAD flow on the sg13g2 standard cells (`make flow`, flow/), repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a 120 MHz clock and a 5% derate both ways. flow/constraint.sdc holds the circuit's needs: pol settled by 0.6 ns after clk's rise and unmoved until 2.5 ns after it (pend comes 0.7 to 2.3 ns after the rise over corners and codes), fire settled 0.2 ns before the rise (pulse_gen's latch closes there), and inputs from the chip's digital 0.2 to 2.0 ns after the rise. benches/flow.py reruns the flow in its own folder, reads the route and antenna violations from its logs, held to its route report and metrics, and times the final database one Liberty corner at a time in OpenSTA on the flow's extracted SPEF.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
@@ -76,23 +106,31 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller for d_cosim and runs the whole transmitter at typical (band search, one trim run, one 16-pulse record), printing its figures |
-| `make test` | runs measure.py's known-answer cases, builds the core's layout, then `signoff run` whole on each configuration in signoff/ (core.toml, tyrgate.toml), then prints signoff/pending |
+| `make test` | runs the project's known-answer tests, builds the controller and the core's layout, then `signoff run` whole on each configuration in signoff/ (core.toml, tyrgate.toml), then prints signoff/pending |
 
-.ci/run installs what it needs (make, pytest) and calls `make test`. Outside CI: `make crossings` runs each block's shortest bench and the whole transmitter at five crossings of the ranges (benches/crossings.toml), and `make vco-mismatch` the vco bench under 16 mismatch samples at slow_hot and fast_cold; both results are recorded in doc/design_review.rst.
+.ci/run installs what it needs (make, numpy, pytest), checks that the tools it calls are present and calls `make test`. These targets run outside CI, and their results are recorded where named:
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges every figure against the specification's limits in signoff/tyrgate.limits.toml and signoff/core.limits.toml, exact copies of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. The project also needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with NumPy, and KLayout's Python module with the kit's PCells under PDK_ROOT for the layout (run by $PYTHON_EXE), and Magic and netgen for extraction and LVS, all present on this machine.
+| command | what it does | recorded in |
+|---|---|---|
+| `make flow` | the controller through the kit's stock OpenROAD flow into build/flow (the flow bench reruns it in CI) | Controller, below |
+| `make spectrum` | the model's long record of 160 random words at tt, slow_hot and fast_cold: spectral density, 10 dB bandwidth, peak in 1 MHz against -41.3 dBm/MHz | Model, below |
+| `make tuning` | the VCO's frequency against vtune, five points a band, at tt, slow_hot and fast_cold | doc/datasheet.md |
+| `make plots` | tx at the four corners, then the two targets above and the layout's picture, then doc/plots.py, which draws the datasheet's PNGs | doc/datasheet.md |
+| `make crossings` | each block's shortest bench and the whole transmitter at five crossings of the ranges (benches/crossings.toml) | doc/design_review.rst |
+| `make vco-mismatch` | the vco bench under 16 mismatch samples at slow_hot and fast_cold | doc/design_review.rst |
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges every figure against the specification's limits in signoff/tyrgate.limits.toml and signoff/core.limits.toml, exact copies of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. The project also needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with NumPy, and KLayout's Python module with the kit's PCells under PDK_ROOT for the layout (run by $PYTHON_EXE), Magic and netgen for extraction and LVS, and OpenROAD with Yosys and the kit's stock OpenROAD-flow-scripts under FLOW_HOME for the controller's flow, all present on this machine. `make plots` also installs matplotlib.
 
 ## CPU time
 
 | run | CPU (user + system) | wall | machine |
 |---|---|---|---|
-| the whole .ci/run on a clean clone of 8794caa, empty HOME (`/usr/bin/time -v`): core.toml (DRC, LVS, extraction, core bench at 4 corners, 2 faults) and tyrgate.toml (tx and vco at 4 corners, tx at 16 mismatch samples) | 8974 s (150 min) | 1289 s (21.5 min), passed | 8 cores |
-| one tx run at tt, extracted core (band search, one trim run, one record), `signoff sim` | 326 s | 5.4 min | 8 cores, beside other runs |
-| one tx run at tt, schematic core, before and after the record's repair (R15; doc/design_review.rst) | 518 s before, 253 s after | | 8 cores |
-| one pulse_gen run, `signoff sim`, extracted core, before (two pulse generators) and after the trim sweep (three) | user time 375 s before, 404 s after at tt; 387 and 516 s at slow_hot | | 8 cores, beside other runs |
-| `make crossings`: five benches at five crossings, six at a time | 4684 s | 14.5 min | 8 cores |
+| the whole .ci/run on a clean clone of 7b10a1f, empty HOME (`/usr/bin/time -v`): core.toml (DRC, LVS, extraction, core bench at 4 corners, 2 faults) and tyrgate.toml (tx, vco, model and trim at 4 corners, tx at 16 mismatch samples, ctrl, flow, 2 faults) | 9140 s (152 min) | 1312 s (21.9 min), passed | 8 cores |
+| the same on 8794caa, before the model, the controller's benches, the flow and the trim row | 8974 s (150 min) | 1289 s (21.5 min), passed | 8 cores |
+| runs at tt inside the clean-clone .ci/run of 7de7bf6 (one ngspice or Icarus thread each, eight at a time), from each run folder's first to last file: model (band search, one core run, the model's record, one transistor record), tx (band search, one trim run, one record), vco, trim, ctrl, flow | one thread each | 358, 375, 200, 83, 53 and 63 s | 8 cores |
+| `make crossings`: five benches at five crossings, six at a time (8794caa's design) | 4684 s | 14.5 min | 8 cores |
 
-On a machine of 2 cores the whole .ci/run's 150 CPU-minutes would take about 75 minutes, within 120. The trim_linearity row adds the pulse_gen bench at four corners (1785 s of user time by the runs of 2026-12-23) and its fault at up to four more, about 60 CPU-minutes in all (an estimate; no CI run has measured it yet), which would bring the 2-core time to about 105 minutes.
+On a machine of 2 cores the whole .ci/run's 152 CPU-minutes would take about 76 minutes, within the 120-minute limit and over the 30-minute aim, which 8 cores meet.
 
 ## Layout of the project
 
@@ -100,8 +138,11 @@ On a machine of 2 cores the whole .ci/run's 150 CPU-minutes would take about 75 
 |---|---|
 | ip/ | one subcircuit a block; core.sp is the drawn core's level; ip/wires/ holds the estimated wire loads of the blocks not drawn |
 | rtl/ | the controller (ctrl.sv) and its d_cosim wrapper |
-| benches/ | vco.py, tx.py (command benches), bias.sp, pulse_gen.sp and core.sp (plain decks), measure.py, runner.py (deck writer and the tank noise), crossings.toml |
+| model/ | tyrgate_model.sv, the real-number model of the whole IP |
+| tb/ | the controller's self-checking testbench around the model (ctrl_tb.sv), its reset test (ctrl_reset_tb.sv), the model's record and long-record testbenches, and their clock |
+| benches/ | vco.py, tx.py, model.py, ctrl.py and flow.py (command benches), bias.sp, pulse_gen.sp, trim.sp and core.sp (plain decks), measure.py, runner.py (deck writer and the tank noise), crossings.toml, and spectrum.toml with spectrum.py and tuning.py (the long records outside CI) |
+| flow/ | the controller's OpenROAD flow: config.mk, constraint.sdc, run.sh and its Tcl hooks |
 | layout/ | core.py, the core's layout from the kit's PCells; png.py, its picture |
-| tests/ | measure.py's known-answer tests; their inputs in tests/cases/; planted faults in tests/faults/ |
+| tests/ | known-answer tests of measure.py, of the model bench's fits, of the spectrum's density and bandwidth and of the flow bench's route counts; their inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the configurations (tyrgate.toml, and core.toml for the drawn core), the specification's limits, and the pending list |
-| doc/ | design_review.rst (the review table), failures.md (design failures), core_layout.png |
+| doc/ | datasheet.md, design_review.rst (the review table), failures.md (design failures), plots.py and the PNGs it draws, core_layout.png |

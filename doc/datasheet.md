@@ -1,6 +1,6 @@
 # tyrgate datasheet
 
-tyrgate is a BPSK impulse-radio UWB transmitter IP for the 6 to 10 GHz band, built on IHP SG13G2 from the kit's 1.2 V sg13_lv devices. It sends one pulse of about 1 ns for each bit of a 16-bit word at 120 Mpps, and carries the bit in the sign of the pulse's carrier. A free-running LC VCO, covering 7.2 to 8.2 GHz, is gated into pulses by a cross-quad of NMOS switches, in which two held-off dummy switches, fed from the opposite VCO phase, cancel the active pair's feedthrough. Between pulses the carrier stays more than 50 dB under the pulse at every corner (plots-tx run, below). A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller takes the words through a load and ready handshake and serialises them, LSB first, into pulse polarities.
+tyrgate is a BPSK impulse-radio UWB transmitter IP for the 6 to 10 GHz band, built on IHP SG13G2 from the kit's 1.2 V sg13_lv devices. It sends one pulse of about 1 ns for each bit of a 16-bit word at 120 Mpps, and carries the bit in the sign of the pulse's carrier. A free-running LC VCO, covering 7.2 to 8.2 GHz, is gated into pulses by a cross-quad of NMOS switches, in which two held-off dummy switches, fed from the opposite VCO phase, cancel the active pair's feedthrough. Between pulses the carrier stays more than 55 dB under the pulse at every corner (CI run, below). A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller takes the words through a load and ready handshake and serialises them, LSB first, into pulse polarities.
 
 The VCO has no frequency loop of its own. The chip sets its band code and tuning voltage, and the pulse width trim code. The gating technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitters Integrated With Leakage-Cancelling Circuit" (IEEE Transactions on Microwave Theory and Techniques, 2013), Sections II and III-B.
 
@@ -24,13 +24,9 @@ Each figure below names its run from this table. "Extracted core" means the quad
 
 | run | command | design, date | level |
 |---|---|---|---|
-| CI run | the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 8794caa, 2026-12-23 | extracted core, VCO schematic |
-| plots-tx | `make plots-tx`, that is `signoff sim signoff/tyrgate.toml tx --corner tt,slow_hot,slow_cold,fast_cold --samples 0 -j 4` | commit a53ea6d, 2026-12-23 | extracted core |
-| spectrum | `make spectrum`, the spectrum bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit cbf0453, 2026-12-23 | model |
-| tuning | `make tuning`, the tuning bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit cbf0453, 2026-12-23 | schematic |
-| flow | `signoff sim signoff/tyrgate.toml flow --corner tt` | 2026-12-23 | controller, OpenROAD |
-
-The netlists of a53ea6d and cbf0453 are those of 8794caa, apart from one comment. The plots-tx run repeats the CI run's tx figures to the last printed digit.
+| CI run | the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 7b10a1f, 2026-12-23 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
+| spectrum | `make spectrum`, the spectrum bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit SHEET_COMMIT, 2026-12-23 | model |
+| tuning | `make tuning`, the tuning bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit SHEET_COMMIT, 2026-12-23 | schematic |
 
 ## Pins
 
@@ -38,7 +34,7 @@ The digital pins swing from vss to vdd. In simulation the controller reads its i
 
 | pin | direction | type | level or current | function |
 |---|---|---|---|---|
-| vdd | supply | power | 1.08 to 1.32 V, 1.2 V typical, drawing 7.9 to 9.5 mA over the corners and 9.4 mA at tt | supply of every block |
+| vdd | supply | power | 1.08 to 1.32 V, 1.2 V typical, drawing 7.9 to 9.5 mA over the corners and 9.5 mA at tt | supply of every block |
 | vss | supply | ground | 0 V | ground and substrate |
 | ibias | input | analog current | 50 uA into the pin | bias reference, into the gates and drains of four nmos diodes to vss |
 | vtune | input | analog voltage | 0.1 V to vdd - 0.1 V | VCO tuning within a band, on the varactors' sources and drains, a capacitive load with no dc current beyond junction leakage |
@@ -49,9 +45,9 @@ The digital pins swing from vss to vdd. In simulation the controller reads its i
 | load | input | digital | taken at clk's fall | word strobe of the load and ready handshake |
 | data15 to data0 | input | digital | taken at clk's fall with load | the word, data0 sent first |
 | ready | output | digital | vss or vdd | high while the controller's hold register is empty |
-| outp, outn | output | RF, differential | 23.6 to 39.4 mV differential peak into 50 ohm a side | pulse output, each pin a drain with 50 ohm to vdd, to be AC-coupled (10 pF in the benches) |
+| outp, outn | output | RF, differential | 24.4 to 39.9 mV differential peak into 50 ohm a side | pulse output, each pin a drain with 50 ohm to vdd, to be AC-coupled (10 pF in the benches) |
 
-The vdd current is the plots-tx run's tx.power_mw divided by vdd. It includes the 50 uA that the bench's ibias source draws from the same supply, and leaves out the controller, which runs as logic in the simulation (see Controller interface and timing).
+The vdd current is the CI run's tx.power_mw divided by vdd. It includes the 50 uA that the bench's ibias source draws from the same supply, and leaves out the controller, which runs as logic in the simulation (see Controller interface and timing).
 
 ## Ratings and operating conditions
 
@@ -62,8 +58,9 @@ The ratings rest on the kit's lv MOS models, whose safe operating limits are 1.6
 | rating | value | basis |
 |---|---|---|
 | voltage across any terminal pair of any MOS device | at most 1.6 V | the kit's lv MOS models |
-| largest device voltage seen in operation | 1.430 V at fast_cold, 1.276 V at tt | vco bench, CI run, and 1.425 to 1.436 V over 16 mismatch samples at fast_cold (`make vco-mismatch`, 2026-12-23, schematic) |
-| off bank plates of the VCO | 1.049 V at fast_cold | vco bench, CI run |
+| largest device voltage seen in operation | 1.416 V at fast_cold, 1.265 V at tt | vco bench, CI run; on the design before the VCO's resizing, 1.425 to 1.436 V over 16 mismatch samples at fast_cold (`make vco-mismatch`, 2026-12-23, schematic) |
+| off bank plates of the VCO | 1.025 V at fast_cold | vco bench, CI run |
+| varactor gates of the VCO | 1.247 V at fast_cold | vco bench, CI run |
 | supply | 1.32 V, the top of the operating range | no run above it |
 | pin voltages | vss to vdd | no run drove a pin beyond the rails |
 | temperature | 0 to 85 C | no run outside it |
@@ -88,32 +85,32 @@ The figures hold over the four corners, with vtune at vdd / 2 and band and trim 
 
 | parameter | figure | min | typ | max | unit | limit | level | run |
 |---|---|---|---|---|---|---|---|---|
-| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -58.63 (fast_cold) | -56.43 | -54.31 (slow_hot) | dBc | at most -30 | extracted core | plots-tx |
-| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -56.07 | | dBc | at most -25, stretch -40 | extracted core | CI run |
-| steady residue over the interval's last ns | tx.leak_residue_dbc | -96.59 (tt) | -96.59 | -91.46 (fast_cold) | dBc | | extracted core | plots-tx |
-| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 23.59 (slow_hot) | 35.34 to 36.28 | 39.38 (fast_cold) | mV | 15 to 60 | extracted core | plots-tx |
-| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.956 (slow_hot) | 0.968 to 1.027 | 1.046 (slow_cold) | ns | 0.8 to 1.2 | extracted core | plots-tx |
-| carrier phase of the 1-pulses less that of the 0-pulses | tx.phase_deg | 179.90 (slow_cold) | 180.03 | 180.03 (tt) | deg | 170 to 190 | extracted core | plots-tx |
-| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.026 (slow_hot) | 0.026 | 0.063 (slow_cold) | dB | at most 1, stretch | extracted core | plots-tx |
-| pulses present and carrying their own bit | tx.bits_ok | 16 | 16 | 16 | of 16 | 16 | extracted core | plots-tx |
-| power of the whole IP over the record | tx.power_mw | 8.52 (slow_cold) | 11.33 | 12.48 (fast_cold) | mW | at most 14 at tt | extracted core | plots-tx |
-| carrier in the chosen band | tx.f_band_ghz | 7.509 (slow_cold) | 7.644 | 7.763 (fast_cold) | GHz | | extracted core | plots-tx |
+| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -58.85 (fast_cold) | -56.51 | -55.61 (slow_cold) | dBc | at most -30 | extracted core | CI run |
+| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -56.30 | | dBc | at most -25, stretch -40 | extracted core | CI run |
+| steady residue over the interval's last ns | tx.leak_residue_dbc | -100.09 (slow_hot) | -92.79 | -90.50 (fast_cold) | dBc | | extracted core | CI run |
+| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 24.39 (slow_hot) | 36.03 to 37.05 | 39.88 (fast_cold) | mV | 15 to 60 | extracted core | CI run |
+| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.951 (fast_cold) | 0.970 to 1.027 | 1.045 (slow_cold) | ns | 0.8 to 1.2 | extracted core | CI run |
+| carrier phase of the 1-pulses less that of the 0-pulses | tx.phase_deg | 179.97 (slow_hot) | 180.07 | 180.08 (fast_cold) | deg | 170 to 190 | extracted core | CI run |
+| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.002 (slow_hot) | 0.091 | 0.091 (tt) | dB | at most 1, stretch | extracted core | CI run |
+| pulses present and carrying their own bit | tx.bits_ok | 16 | 16 | 16 | of 16 | 16 | extracted core | CI run |
+| power of the whole IP over the record | tx.power_mw | 8.53 (slow_cold) | 11.34 | 12.49 (fast_cold) | mW | at most 14 at tt | extracted core | CI run |
+| carrier in the chosen band | tx.f_band_ghz | 7.545 (slow_cold) | 7.667 | 7.772 (fast_cold) | GHz | | extracted core | CI run |
 | leakage of the drawn core alone | core.leak_dbc | -57.47 (fast_cold) | -55.04 | -51.81 (slow_hot) | dBc | at most -30 | extracted core | CI run |
 
-The leakage is the turn-off tail at the start of the gated-off interval, which begins 1.0 ns after the gate falls. leak_tail_dbc equals leak_dbc at every corner, and the steady residue at the interval's end lies 33 to 40 dB under it. In the CI run's 16 mismatch samples at tt, amp_lo_mv ran from 31.10 to 39.18 mV and the widths from 0.963 to 1.059 ns, with bits_ok 16 in each. At the band's ends (the project's README, Results) the amplitude reads 19.11 to 43.08 mV.
+The leakage is the turn-off tail at the start of the gated-off interval, which begins 1.0 ns after the gate falls: a sample of the carrier held at the driver's input when the switches open, which decays with a time constant of 0.81 to 0.92 ns (the model bench's fit, CI run), and whose slope is what the period phasors read there. leak_tail_dbc equals leak_dbc at every corner, and the steady residue at the interval's end lies 32 to 44 dB under it. In the CI run's 16 mismatch samples at tt, amp_lo_mv ran from 31.82 to 39.96 mV and the widths from 0.960 to 1.056 ns, with bits_ok 16 in each. At the band's ends, on the design before the VCO's resizing, the amplitude read 19.11 to 43.08 mV (doc/design_review.rst, R12).
 
 ### VCO
 
 | parameter | figure | min | typ | max | unit | limit | level | run |
 |---|---|---|---|---|---|---|---|---|
-| lowest frequency over bands and vtune | vco.f_lo_ghz | 6.690 (slow_cold) | 6.795 | 6.898 (fast_cold) | GHz | at most 7.2 | schematic | CI run |
-| highest frequency over bands and vtune | vco.f_hi_ghz | 8.482 (slow_cold) | 8.551 | 8.591 (fast_cold) | GHz | at least 8.2 | schematic | CI run |
-| least overlap of adjacent bands | vco.overlap_mhz | 165.4 (slow_hot) | 244.5 | 310.5 (fast_cold) | MHz | at least 0 | schematic | CI run |
-| start-up from the supply ramp to 90% of the settled swing | vco.startup_ns | 2.57 (fast_cold) | 3.08 | 3.71 (slow_hot) | ns | at most 10 | schematic | CI run |
-| tank swing, differential, over bands and vtune | | | 281 to 415 | | mV | | schematic | CI run |
+| lowest frequency over bands and vtune | vco.f_lo_ghz | 6.706 (slow_hot) | 6.738 | 6.799 (fast_cold) | GHz | at most 7.2 | schematic | CI run |
+| highest frequency over bands and vtune | vco.f_hi_ghz | 8.471 (slow_cold) | 8.527 | 8.556 (fast_cold) | GHz | at least 8.2 | schematic | CI run |
+| least overlap of adjacent bands | vco.overlap_mhz | 180.8 (slow_cold) | 384.5 | 481.9 (fast_cold) | MHz | at least 0 | schematic | CI run |
+| start-up from the supply ramp to 90% of the settled swing | vco.startup_ns | 3.08 (fast_cold) | 3.59 | 4.42 (slow_hot) | ns | at most 10 | schematic | CI run |
+| tank swing, differential, over bands and vtune | | | 263 to 431 | | mV | | schematic | CI run |
 | switch level vsw | vco.vsw_v | 0.160 (slow_cold) | 0.195 | 0.229 (fast_cold) | V | | schematic | CI run |
 
-The tuning run gives the same f_lo and f_hi at tt, slow_hot and fast_cold within 1 MHz. The vco bench reads its frequencies in the same window as the tuning run, before the varactor bias has settled (see Band and trim codes).
+The frequencies, swings and power come from runs that start at the operating point, with the varactor bias settled; start-up and the device voltages from runs that start with a 1 ns supply ramp. At the crossings that push the band's ends furthest the ends lie 1.4% inside 7.2 GHz (slow MOS with fast passives, 1.08 V, 0 C) and 1.3% inside 8.2 GHz (fast MOS with slow passives, 1.08 V, 0 C) (Design review, F1).
 
 ### Spectrum (model figures)
 
@@ -128,18 +125,27 @@ The spectrum run drives the model with 160 seeded random words back to back at 1
 | 10 dB band, low and high end | 6.914 to 8.349 | 6.756 to 8.240 | 7.047 to 8.469 | GHz |
 | total output power (power_dbm) | -31.33 | -34.93 | -30.79 | dBm |
 
+### Model
+
+The real-number model (model/tyrgate_model.sv) takes its parameters at each corner from short transistor runs of the blocks and runs the tx bench's record, measured the same way. Its leakage agrees with the transistors' within 0.31 to 0.80 dB, against a limit of 3 dB (model.agree_db, CI run).
+
+| figure | tt | slow_hot | slow_cold | fast_cold | unit | limit |
+|---|---|---|---|---|---|---|
+| model.leak_dbc | -55.71 | -55.35 | -54.93 | -58.54 | dBc | |
+| transistors' tx.leak_dbc in the same bench | -56.51 | -56.01 | -55.61 | -58.85 | dBc | |
+| model.agree_db | 0.80 | 0.66 | 0.68 | 0.31 | dB | at most 3 |
+| model.amp_lo_mv | 35.31 | 24.02 | 25.16 | 37.60 | mV | |
+| held sample's decay, hold_tau_ns | 0.86 | 0.92 | 0.82 | 0.81 | ns | |
+
 ### Not measured
 
 These have no figure yet, and none is given.
 
 | item | state |
 |---|---|
-| model agreement (model.agree_db, at most 3 dB) | not measured, as no recorded run of the model bench has printed it, and on the pending list |
 | the output spectrum on transistors | not measured, the spectrum above being the model's |
-| the controller's self-checking bench, coverage and reset test (ctrl.errors, ctrl.checked, ctrl.unknowns) | not built, on the pending list |
 | the controller's power at its operating activity | not measured, the flow's figure below being at its default activity |
-| the VCO's tuning curve with the varactor bias settled | not measured (see Band and trim codes) |
-| the earliest first word after power-up | not measured (see Reset and start-up) |
+| the earliest first word after power-up, and the time the whole IP takes to settle after the supply ramp | not measured (see Reset and start-up; Design review, F4) |
 | phase noise and frequency drift of the free-running VCO | not measured |
 | supply rejection, and behaviour with ibias away from 50 uA | not measured |
 | output return loss | not measured |
@@ -147,27 +153,18 @@ These have no figure yet, and none is given.
 
 ## Band and trim codes
 
-band[1:0] switches two capacitor banks across the tank, band0 about 42 fF and band1 twice that, and switches the tail current with them, since the lower bands carry more capacitance and loss. Band 00 is the highest range. Within a band the frequency rises with vtune, steeply between about 0.35 and 0.6 V and nearly flat over the top 0.25 V. The tx bench chose band 10 at every corner.
+TUNING_SECTION
 
-| band[1:0] | tail current | tt, vtune 0.1 V | tt, vtune 0.6 V | tt, vtune 1.1 V | slow_hot, 0.1 to 0.98 V | fast_cold, 0.1 to 1.22 V |
-|---|---|---|---|---|---|---|
-| 00 | 0.74 mA | 7.766 GHz | 8.375 GHz | 8.551 GHz | 7.777 to 8.519 GHz | 7.773 to 8.591 GHz |
-| 01 | 0.96 mA | 7.405 GHz | 7.920 GHz | 8.088 GHz | 7.372 to 8.000 GHz | 7.453 to 8.177 GHz |
-| 10 | 1.15 mA | 7.070 GHz | 7.534 GHz | 7.664 GHz | 7.004 to 7.541 GHz | 7.150 to 7.787 GHz |
-| 11 | 1.38 mA | 6.795 GHz | 7.216 GHz | 7.315 GHz | 6.704 to 7.169 GHz | 6.898 to 7.461 GHz |
-
-The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V. The tail currents are the design values of the VCO's netlist. Each point is read 16 to 20 ns after a 1 ns supply ramp. At that time the varactor gates, fed through about 42 kohm from their vdd / 2 bias, still sit 0.24 to 0.29 V above it and are falling (their mean over that window in band 10 at vtune = vdd / 2, tuning run). A run that starts from the operating point reads higher at vtune = vdd / 2. The tx band search gives 7.644 GHz in band 10 at tt, against the tuning run's 7.534 GHz. The curves above are therefore those of the first 20 ns after power-up, and the settled curve is not measured.
-
-trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by about 45 ps. The gate width fitted against codes 0, 5, 10 and 15 rises 46.8 ps a code at tt, 54.6 ps at slow_hot and 39.6 ps at fast_cold (the spectrum run's transistor runs of the blocks, extracted core). The tx bench's trim search picks the code nearest a 1.0 ns envelope.
+trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 39 to 54 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 46.3 ps a code at tt, 53.5 ps at slow_hot, 52.3 ps at slow_cold and 39.4 ps at fast_cold, and no code lies further from the line through codes 0 and 15 than 0.15, 0.18, 0.27 and 0.07 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search picks the code nearest a 1.0 ns envelope from codes 0, 5, 10 and 15.
 
 | corner | trim code chosen | shortest and longest envelope (ns) | note |
 |---|---|---|---|
-| tt | 7 | 0.968, 1.027 | |
-| slow_hot | 0 | 0.956, 1.023 | |
-| slow_cold | 0 | 0.981, 1.046 | trim_clamped 1, as 1.0 ns lies below code 0's width |
-| fast_cold | 13 | 1.004, 1.033 | |
+| tt | 7 | 0.970, 1.027 | |
+| slow_hot | 0 | 0.956, 0.987 | trim_clamped 1 |
+| slow_cold | 0 | 0.979, 1.045 | trim_clamped 1 |
+| fast_cold | 12 | 0.951, 1.002 | |
 
-The codes and widths are from the plots-tx run. The trim range is tight at the slow corners, where code 0 already gives about 1.0 ns (Design review, D7).
+The codes and widths are from the CI run. At the slow corners code 0 already gives about 1.0 ns, so the search holds it (Design review, D7).
 
 ## Controller interface and timing
 
@@ -187,11 +184,11 @@ Every register of the controller moves on clk's falling edge, away from pend, wh
 | ready, to the chip's rising-edge registers | settled 2.0 ns before clk's rise, held 0.2 ns past it | the flow's constraints |
 | fire, to the fire latch | settled 0.2 ns before clk's rise, held 0.2 ns past it | the flow's constraints |
 | pol, to the polarity driver | settled 0.6 ns after clk's rise, held until 2.5 ns after it | the flow's constraints |
-| clk's rise to the gate's 10% point | 0.174 (fast_cold), 0.250 (tt), 0.389 ns (slow_hot, slow_cold) | plots-tx records |
-| clk's rise to pend | 1.20 to 1.21 (fast_cold), 1.27 to 1.28 (tt), 1.40 to 1.46 ns (slow) | plots-tx records |
-| pol's last change to pend, at the chosen code | 5.30 to 5.54 ns | tx.pol_setup_ns, plots-tx |
-| the same at trim codes 0 and 15 | at least 4.78 ns (fast_cold, code 0) | tx.pol_setup_code0_ns and code15_ns, plots-tx |
-| pend to pol's next change | 2.77 (slow_cold) to 3.03 ns (fast_cold) | tx.pol_hold_ns, plots-tx |
+| clk's rise to the gate's 10% point | 0.174 (fast_cold), 0.250 (tt), 0.389 ns (slow_hot, slow_cold) | tx records at the four corners, on the design before the VCO's resizing, which leaves pulse_gen as it was |
+| clk's rise to pend | 1.20 to 1.21 (fast_cold), 1.27 to 1.28 (tt), 1.40 to 1.46 ns (slow) | the same records |
+| pol's last change to pend, at the chosen code | 5.26 to 5.54 ns | tx.pol_setup_ns, CI run |
+| the same at trim codes 0 and 15 | at least 4.78 ns (fast_cold, code 0) | tx.pol_setup_code0_ns and code15_ns, CI run |
+| pend to pol's next change | 2.77 (slow_cold) to 3.07 ns (fast_cold) | tx.pol_hold_ns, CI run |
 
 clk's rise is taken at the bench's clock source, which drives clk through 50 ohm, at its 50% point. The two delays from the records are read off the record's gate and pend against that source's edges.
 
@@ -201,9 +198,13 @@ rst_n low clears the controller at once, with the hold register empty, ready hig
 
 After a supply ramp the tank reaches 90% of its swing in 2.57 to 3.71 ns (vco bench, CI run). The buffer's and driver's bias settle later, 16.0 ns and 31.1 ns after the ramp at tt (bias bench at tt, 2026-12-23, Design review, E3). The tx bench starts from the operating point, releases rst_n at 4 ns and loads its word at 13.5 ns, so it does not show how soon after power-up the first word may be loaded. That time is not measured.
 
+### Verification
+
+A self-checking testbench drives the controller inside the real-number model with 75 seeded random words, back to back and with idle gaps, loads while busy and three resets in mid-word, and checks every slot's ready, pulse and sign, the sign demodulated from the model's output. It compared 1116 pulses with no error (ctrl.errors 0, ctrl.checked 1116, CI run). The reset test, on the controller alone from unknown registers, found no unknown or floating output through reset, idle, a word run out and a reset in mid-word (ctrl.unknowns 0, CI run).
+
 ### Implementation
 
-The controller goes through the kit's stock OpenROAD flow on the sg13g2 standard cells, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 120 MHz clock and 5% derating both ways (flow run).
+The controller goes through the kit's stock OpenROAD flow on the sg13g2 standard cells, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 120 MHz clock and 5% derating both ways (flow bench, CI run).
 
 | figure | value |
 |---|---|
@@ -222,11 +223,11 @@ The power figure assumes the flow's default switching activity, not the controll
 
 ![pulses](pulses.png)
 
-One pulse of each sign, pulses 2 (bit 1) and 3 (bit 0) of the tt record, each timed from the tank's first rising zero crossing after its gate's rise, with the gate (plots-tx run, extracted core).
+One pulse of each sign, pulses 2 (bit 1) and 3 (bit 0) of the tt record, each timed from the tank's first rising zero crossing after its gate's rise, with the gate (CI run, extracted core).
 
 ![leakage](leakage.png)
 
-tx.leak_dbc at the four corners against the -30 dBc limit (plots-tx run, extracted core).
+tx.leak_dbc at the four corners against the -30 dBc limit (CI run, extracted core).
 
 ![spectrum](spectrum.png)
 
@@ -234,10 +235,10 @@ The output's power spectral density at tt, slow_hot and fast_cold against the -4
 
 ![tuning](tuning.png)
 
-The VCO's frequency against vtune for each band code at tt, slow_hot and fast_cold, read in the first 20 ns after power-up, with the 7.2 and 8.2 GHz lines (tuning run, schematic).
+The VCO's frequency against vtune for each band code at tt, slow_hot and fast_cold, with the varactor bias settled, with the 7.2 and 8.2 GHz lines (tuning run, schematic).
 
 ![core layout](core_layout.png)
 
 The drawn core, gate_quad, bpsk_mod and driver in one layout of 70.4 by 80.9 um (`make layout-png`, drawn layout).
 
-`make plots` reruns the data targets (plots-tx, spectrum, tuning and layout-png) and draws these figures. Its data targets took 22.5 min of wall time and 4270 s of CPU on 8 cores beside other runs (2026-12-23).
+`make plots` draws these figures from the tx runs that `make test` leaves and from the runs of `make spectrum`, `make tuning` and `make layout-png`, which it makes first.
