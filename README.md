@@ -89,7 +89,7 @@ model/tyrgate_model.sv is a real-number model of the whole IP in SystemVerilog, 
 
 The defaults are the tt figures. benches/model.py takes every parameter at the corner from two short transistor runs: the band search of tx (the VCO's four band frequencies), and one run of the VCO, its buffers, pulse_gen, pol_drv and the core with six pulses of trim codes 0, 5, 10, 15, 10, 5 and both signs, whose first four pulses also choose the trim as tx's trim run does. From that run it reads the tank's frequency and amplitude, the gate's delay, edge and width line, pend and q, the quad's and the driver's complex gains at the pulse centre, the off residue over each window's last ns split by the sign q holds, and the held sample, fitted as s H sin(phase at the fall + phi) exp(-t / tau) plus a constant to the output's period means 0.6 to 1.8 ns after each fall. The model then runs tx's 16-pulse record, measured by benches/measure.py as the transistors are, and the bench runs the transistor record of the same corner and prints model.agree_db. The leakage of both is set by that held sample: its slope at the window's start, 1.0 ns after the fall, is what the period phasors read.
 
-SPECTRUM_RESULTS
+Records too long for the transistors run on the model. `make spectrum` drives it with 160 seeded random words back to back at 120 Mpps and takes the power spectral density into the two 50 ohm loads in 1 MHz over 1 us Hann segments. Its peak in 1 MHz is -59.12, -62.67 and -59.01 dBm/MHz at tt, slow_hot and fast_cold, 17.7 dB or more under the -41.3 dBm/MHz mask, near 7.55 to 7.76 GHz; the 10 dB bandwidth is 1.455, 1.461 and 1.495 GHz (6.92 to 8.38 GHz at tt); the total output power is -31.2, -34.5 and -30.8 dBm (spectrum bench, `make spectrum` on 7b10a1f's design, 2026-12-23, model figures).
 
 ## Controller
 

@@ -25,8 +25,8 @@ Each figure below names its run from this table. "Extracted core" means the quad
 | run | command | design, date | level |
 |---|---|---|---|
 | CI run | the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 7b10a1f, 2026-12-23 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
-| spectrum | `make spectrum`, the spectrum bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit SHEET_COMMIT, 2026-12-23 | model |
-| tuning | `make tuning`, the tuning bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit SHEET_COMMIT, 2026-12-23 | schematic |
+| spectrum | `make spectrum`, the spectrum bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit 7b10a1f's design, 2026-12-23 | model |
+| tuning | `make tuning`, the tuning bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit 7b10a1f's design, 2026-12-23 | schematic |
 
 ## Pins
 
@@ -118,12 +118,12 @@ The spectrum run drives the model with 160 seeded random words back to back at 1
 
 | parameter | tt | slow_hot | fast_cold | unit |
 |---|---|---|---|---|
-| peak density in 1 MHz (psd_peak_dbm_mhz) | -59.28 | -62.99 | -58.67 | dBm/MHz |
-| margin under -41.3 dBm/MHz (psd_margin_db) | 17.98 | 21.69 | 17.37 | dB |
-| frequency of the peak (peak_ghz) | 7.631 | 7.510 | 7.751 | GHz |
-| 10 dB bandwidth (bw_10db_ghz) | 1.435 | 1.484 | 1.422 | GHz |
-| 10 dB band, low and high end | 6.914 to 8.349 | 6.756 to 8.240 | 7.047 to 8.469 | GHz |
-| total output power (power_dbm) | -31.33 | -34.93 | -30.79 | dBm |
+| peak density in 1 MHz (psd_peak_dbm_mhz) | -59.12 | -62.67 | -59.01 | dBm/MHz |
+| margin under -41.3 dBm/MHz (psd_margin_db) | 17.82 | 21.37 | 17.71 | dB |
+| frequency of the peak (peak_ghz) | 7.680 | 7.546 | 7.760 | GHz |
+| 10 dB bandwidth (bw_10db_ghz) | 1.455 | 1.461 | 1.495 | GHz |
+| 10 dB band, low and high end | 6.923 to 8.378 | 6.805 to 8.266 | 7.009 to 8.504 | GHz |
+| total output power (power_dbm) | -31.22 | -34.54 | -30.81 | dBm |
 
 ### Model
 
@@ -153,7 +153,16 @@ These have no figure yet, and none is given.
 
 ## Band and trim codes
 
-TUNING_SECTION
+band[1:0] switches two capacitor banks across the tank, band0 about 39 fF and band1 twice that, and switches the tail current with them, since the lower bands carry more capacitance and loss. Band 00 is the highest range. Within a band the frequency rises with vtune, steeply up to about 0.6 V and nearly flat over the top half of vtune's reach. The tx bench chose band 10 at every corner.
+
+| band[1:0] | tail current | tt, vtune 0.1 V | tt, vtune 0.6 V | tt, vtune 1.1 V | slow_hot, 0.1 to 0.98 V | fast_cold, 0.1 to 1.22 V |
+|---|---|---|---|---|---|---|
+| 00 | 0.74 mA | 7.583 GHz | 8.506 GHz | 8.527 GHz | 7.677 to 8.499 GHz | 7.546 to 8.556 GHz |
+| 01 | 0.96 mA | 7.275 GHz | 8.067 GHz | 8.085 GHz | 7.317 to 8.006 GHz | 7.278 to 8.164 GHz |
+| 10 | 1.15 mA | 6.982 GHz | 7.675 GHz | 7.691 GHz | 6.981 to 7.578 GHz | 7.018 to 7.803 GHz |
+| 11 | 1.38 mA | 6.738 GHz | 7.352 GHz | 7.366 GHz | 6.706 to 7.230 GHz | 6.799 to 7.500 GHz |
+
+The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V, each from a run that starts at the operating point, so the varactor bias is settled. The tail currents are the design values of the VCO's netlist. The band ends agree with the vco bench's f_lo and f_hi in the CI run.
 
 trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 39 to 54 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 46.3 ps a code at tt, 53.5 ps at slow_hot, 52.3 ps at slow_cold and 39.4 ps at fast_cold, and no code lies further from the line through codes 0 and 15 than 0.15, 0.18, 0.27 and 0.07 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search picks the code nearest a 1.0 ns envelope from codes 0, 5, 10 and 15.
 
@@ -196,7 +205,7 @@ clk's rise is taken at the bench's clock source, which drives clk through 50 ohm
 
 rst_n low clears the controller at once, with the hold register empty, ready high, and pol and fire low. It also holds the fire latch's output low and sets the polarity driver's q low, so no pulse is sent during reset. rst_n is released like a data input, 0.2 to 2.0 ns after clk's rise.
 
-After a supply ramp the tank reaches 90% of its swing in 2.57 to 3.71 ns (vco bench, CI run). The buffer's and driver's bias settle later, 16.0 ns and 31.1 ns after the ramp at tt (bias bench at tt, 2026-12-23, Design review, E3). The tx bench starts from the operating point, releases rst_n at 4 ns and loads its word at 13.5 ns, so it does not show how soon after power-up the first word may be loaded. That time is not measured.
+After a supply ramp the tank reaches 90% of its settled swing in 3.08 to 4.42 ns (vco bench, CI run). The buffer's and driver's bias settle later, 16.0 ns and 31.1 ns after the ramp at tt (bias bench at tt, 2026-12-23, Design review, E3), and the varactor bias and the VCO group's current later still: 60 ns after the ramp the frequency at slow MOS with fast passives still read 1.8% under its settled value (Design review, F4). The tx bench starts from the operating point, releases rst_n at 4 ns and loads its word at 13.5 ns, so it does not show how soon after power-up the first word may be loaded. That time is not measured.
 
 ### Verification
 
