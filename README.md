@@ -1,6 +1,6 @@
 # tyrgate
 
-tyrgate is a 6 to 10 GHz BPSK impulse-radio UWB transmitter IP on IHP SG13G2 (1.2 V sg13_lv devices) for a wearable body-area-network chip. A free-running LC VCO at 7.2 to 8.2 GHz is gated into 1 ns pulses at 120 Mpps by a cross-quad of NMOS switches. Two dummy switches, held off and fed from the opposite VCO phase, cancel the active pair's drain-source feedthrough, so the carrier left in the gated-off interval stays at least 30 dB under the pulse. A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller serialises a 16-bit word into pulse polarities.
+tyrgate is a 6 to 10 GHz BPSK impulse-radio UWB transmitter IP on IHP SG13G2 (1.2 V sg13_lv devices) for a wearable body-area-network chip. A free-running LC VCO at 7.2 to 8.2 GHz is gated into 1 ns pulses at 120 Mpps by a cross-quad of NMOS switches. Two dummy switches, held off and fed from the opposite VCO phase, cancel the active pair's drain-source feedthrough, so the carrier left in the gated-off interval stays at least 30 dB under the pulse. A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller serialises a 16-bit word into pulse polarities. A real-number model of the whole IP, fitted at each corner from short transistor runs, agrees with the transistors' leakage within 1 dB and carries the records too long for them. The reference manual is doc/datasheet.md.
 
 The technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitters Integrated With Leakage-Cancelling Circuit" (IEEE Transactions on Microwave Theory and Techniques, 2013), Sections II and III-B.
 
