@@ -33,9 +33,10 @@ the schematic. `signoff sim` runs are `signoff sim CONFIG BENCH --corner C --sam
 samples are named. "CI run" is the clean-clone .ci/run of commit 8794caa (2026-12-23, extracted core);
 "CI run 2" is the clean-clone .ci/run of commit 7b10a1f (2026-12-23), after the VCO's resizing, with
 the model, the controller's benches, the flow and the trim row.
-The runs named `make crossings`, `make vco-mismatch` and the band-end tables were made on 8794caa's
-design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md); of them
-only the vco bench at the crossings has been repeated on the current design (F1).
+The runs named `make crossings, 2026-12-23`, `make vco-mismatch` and the band-end tables were made on
+8794caa's design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md);
+`make crossings` was run again on 0ef688a's design ("crossings run 2", below and in R12 and F1),
+the other two were not.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +211,10 @@ only the vco bench at the crossings has been repeated on the current design (F1)
        amp_hi_mv at most 40.82 mV. Band ends: 19.11 to 43.08 mV, 2.1 and 2.9 dB inside
        (tables below). Corners (CI run 2): 24.39 to 38.79 mV, amp_hi_mv at most 39.88 mV.
        16 samples at tt (CI run 2): 31.82 to 39.96 mV, -1.1 to +0.9 dB about the nominal.
-       Holds, at least 2.1 dB inside at every run; the crossings and band ends are not yet
-       repeated on the resized VCO.
+       Crossings run 2 (`make crossings` on 0ef688a's design, extracted core, 14 min wall):
+       amp_lo_mv 25.12 to 39.44 mV, amp_hi_mv at most 40.93 mV, every row met at the five
+       crossings. Holds, at least 2.1 dB inside at every run; the band ends are not repeated
+       on the resized VCO.
    * - R13
      - The VCO's switched tail left less margin than its own reference mismatch: 3 of 8
        samples over 10 ns of start-up at slow_hot, 3 of 8 over 1.6 V at fast_cold.
@@ -384,8 +387,9 @@ only the vco bench at the crossings has been repeated on the current design (F1)
      - vco at the five crossings
      - slow_fastpass_cold f_lo 7.102 GHz (1.4% inside), fast_slowpass_low f_hi 8.306 GHz (1.3%),
        slow_fastpass f_lo 7.045 GHz, fast_slowpass f_hi 8.334 GHz, every vco row met at each
-       (`signoff sim benches/crossings.toml vco`, scratch copy, 2026-12-23, schematic).
-       fast_hot_low not run on this sizing. Holds with 1.3% at the tightest end.
+       (`signoff sim benches/crossings.toml vco`, scratch copy, 2026-12-23, schematic), and
+       the same in crossings run 2, where fast_hot_low reads 6.846 and 8.556 GHz. Holds with
+       1.3% at the tightest end.
    * - F2
      - The model placed pend, where q flips, at the core run's mean delay after the clock, while
        the transistors' pend follows the trimmed chain's fall; at trim 15 the model's q flipped

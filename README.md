@@ -54,7 +54,7 @@ The flow's rows, the controller's rows and the model's agreement are judged at o
 
 The drawn core also passes DRC (the kit's KLayout deck, no error), LVS (Magic and netgen: 30 devices and 18 nets, circuits match uniquely) and its two planted faults (tests/faults/: a layout slip caught by LVS, a commutator input slip caught by leakage_core), and tyrgate.toml's two planted faults are caught in the same run: a controller slip (tests/faults/ctrl_slip.patch, a load taken while ready is low) by ctrl_bench, and a trim capacitor drawn at the next bit's size (tests/faults/trim_weight.patch) by trim_linearity. That capacitor slip also moves the model: on a patched copy at tt the model bench's trim step read 33.3 against 46.8 ps a code, its trim 10 against 7 and its width_lo 1.049 against 1.001 ns (model bench, `signoff sim`, 2026-12-23, on the design before the VCO's resizing).
 
-Margins: amp_lo_mv has 4.2 dB over 15 mV at slow_hot and amp_hi_mv 3.6 dB under 60 mV at fast_cold, at the band the bench picks (band 10, 7.55 to 7.77 GHz). The VCO's ends lie 5.6% inside 7.2 GHz (fast_cold) and 3.3% inside 8.2 GHz (slow_cold) at the four corners, and 1.4% and 1.3% inside at the crossings that push them furthest (slow MOS with fast passives at 1.08 V and 0 C, fast MOS with slow passives at 1.08 V and 0 C; doc/design_review.rst, F1). Leakage is set by the sample held at the driver's input at turn-off: its decay's slope at the window's start, 1.0 ns after the fall, is what the period phasors read (leak_tail_dbc equals leak_dbc), and the steady residue at the window's end lies 32 to 44 dB under it.
+Margins: amp_lo_mv has 4.2 dB over 15 mV at slow_hot and amp_hi_mv 3.6 dB under 60 mV at fast_cold, at the band the bench picks (band 10, 7.55 to 7.77 GHz). The VCO's ends lie 5.6% inside 7.2 GHz (fast_cold) and 3.3% inside 8.2 GHz (slow_cold) at the four corners, and 1.4% and 1.3% inside at the crossings that push them furthest (slow MOS with fast passives at 1.08 V and 0 C, fast MOS with slow passives at 1.08 V and 0 C; doc/design_review.rst, F1). At the five crossings of `make crossings` (on 0ef688a's design, extracted core, 2026-12-23) every row is met, with amp_lo_mv 25.12 to 39.44 mV and leak_dbc at most -55.73 dBc. Leakage is set by the sample held at the driver's input at turn-off: its decay's slope at the window's start, 1.0 ns after the fall, is what the period phasors read (leak_tail_dbc equals leak_dbc), and the steady residue at the window's end lies 32 to 44 dB under it.
 
 In the 16 mismatch samples at tt (same run) amp_lo_mv ran from 31.82 to 39.96 mV (-1.1 to +0.9 dB about the nominal 36.03), leak_dbc from -57.03 to -56.30 dBc, widths 0.960 to 1.056 ns, bits_ok 16 in each.
 
