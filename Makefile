@@ -85,25 +85,17 @@ vco-mismatch:
 clean:
 	rm -rf build
 
-# the model's long record of random words at tt, slow_hot and fast_cold, outside CI: spectrum into the
-# two 50 ohm loads, its 10 dB bandwidth and its peak in 1 MHz against -41.3 dBm/MHz (model figures);
-# the log sits beside the run folder, as signoff refuses an --out holding files it did not write
-SPECTRUM_CORNERS := tt,slow_hot,fast_cold
+# outside CI, at tt, slow_hot and fast_cold: spectrum, the model's long record of random words (its
+# spectrum into the two 50 ohm loads, 10 dB bandwidth and peak in 1 MHz against -41.3 dBm/MHz, model
+# figures); tuning, the VCO's frequency against vtune for each band (schematic). Each log sits beside
+# its run folder, as signoff refuses an --out holding files it did not write
+LONG_CORNERS := tt,slow_hot,fast_cold
 
-spectrum: rtl build/layout/core.gds
+spectrum tuning: rtl build/layout/core.gds
 	@mkdir -p build
-	signoff sim benches/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j 3 \
-	  --out build/spectrum > build/spectrum.log 2>&1; status=$$?; \
-	  cat build/spectrum.log; exit $$status
-
-# the VCO's frequency against vtune for each band at tt, slow_hot and fast_cold, outside CI (schematic)
-TUNING_CORNERS := tt,slow_hot,fast_cold
-
-tuning: rtl build/layout/core.gds
-	@mkdir -p build
-	signoff sim benches/spectrum.toml tuning --corner $(TUNING_CORNERS) --samples 0 -j 3 \
-	  --out build/tuning > build/tuning.log 2>&1; status=$$?; \
-	  cat build/tuning.log; exit $$status
+	signoff sim benches/spectrum.toml $@ --corner $(LONG_CORNERS) --samples 0 -j 3 \
+	  --out build/$@ > build/$@.log 2>&1; status=$$?; \
+	  cat build/$@.log; exit $$status
 
 # the datasheet's curves (doc/*.png), outside CI: the pulses and the leakage from the tx runs that
 # `make test` leaves in build/signoff/tyrgate/spec/tx, then make spectrum and make tuning

@@ -2,16 +2,17 @@
 
 module tyrgate_model #(
     // time step of the analog equations; the defaults below are the model bench's figures at tt
+    // in the clean-clone CI run of 7b10a1f
     parameter real STEP_S = 1.0e-12,
 
     // vco: frequency by band code at vtune = VTUNE_REF_V, tuning slope, differential tank amplitude
-    parameter real F_BAND0_HZ = 8.527e9,
-    parameter real F_BAND1_HZ = 8.066e9,
-    parameter real F_BAND2_HZ = 7.644e9,
-    parameter real F_BAND3_HZ = 7.300e9,
+    parameter real F_BAND0_HZ = 8.495e9,
+    parameter real F_BAND1_HZ = 8.059e9,
+    parameter real F_BAND2_HZ = 7.667e9,
+    parameter real F_BAND3_HZ = 7.347e9,
     parameter real KVCO_HZ_PER_V = 0.0,
     parameter real VTUNE_REF_V = 0.6,
-    parameter real TANK_V = 0.390,
+    parameter real TANK_V = 0.400,
 
     // pulse_gen: clk's rise to the gate's 10% rise, gate width (10% rise to 50% fall) at TRIM_REF,
     // width per trim code, gate edge (0 to 100%), the chain's fall to pend, pend to q
@@ -20,32 +21,32 @@ module tyrgate_model #(
     parameter integer TRIM_REF = 7,
     parameter real TRIM_STEP_S = 46.8e-12,
     parameter real GATE_EDGE_S = 72.3e-12,
-    parameter real PEND_FROM_FALL_S = -16.0e-12,
+    parameter real PEND_FROM_FALL_S = -17.0e-12,
     parameter real Q_DELAY_S = 0.341e-9,
 
     // switch conduction envelope: half points after the gate's 10% rise and 50% fall, edge (0 to 100%)
-    parameter real ENV_ON_DELAY_S = 20.5e-12,
-    parameter real ENV_OFF_DELAY_S = -9.6e-12,
-    parameter real ENV_EDGE_S = 41.0e-12,
+    parameter real ENV_ON_DELAY_S = 22.1e-12,
+    parameter real ENV_OFF_DELAY_S = -20.7e-12,
+    parameter real ENV_EDGE_S = 44.1e-12,
 
     // quad: a - b over the tank, on and off
-    parameter real ON_GAIN = 0.2336,
-    parameter real ON_PHASE_DEG = 143.2,
-    parameter real OFF_GAIN = 3.9e-7,
-    parameter real OFF_PHASE_DEG = 48.2,
+    parameter real ON_GAIN = 0.2325,
+    parameter real ON_PHASE_DEG = 143.3,
+    parameter real OFF_GAIN = 5.5e-7,
+    parameter real OFF_PHASE_DEG = -132.0,
 
     // sample held at turn-off, at the driver's input, over the tank: out = s H sin(phase at the fall) exp(-t / tau)
-    parameter real HOLD_GAIN = 0.0103,
-    parameter real HOLD_PHASE_DEG = -110.7,
-    parameter real HOLD_TAU_S = 0.88e-9,
+    parameter real HOLD_GAIN = 0.0104,
+    parameter real HOLD_PHASE_DEG = -112.0,
+    parameter real HOLD_TAU_S = 0.86e-9,
 
     // driver: inverting gain and its one-pole band limit
-    parameter real DRIVER_GAIN = 0.634,
-    parameter real DRIVER_POLE_HZ = 5.73e9,
+    parameter real DRIVER_GAIN = 0.635,
+    parameter real DRIVER_POLE_HZ = 5.72e9,
 
     // output residue that does not follow the commutator, over the tank
-    parameter real DIRECT_GAIN = 7.8e-8,
-    parameter real DIRECT_PHASE_DEG = -168.4
+    parameter real DIRECT_GAIN = 7.1e-8,
+    parameter real DIRECT_PHASE_DEG = -15.3
 ) (
     input  real         vdd,
     input  real         vss,

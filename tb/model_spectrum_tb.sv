@@ -5,8 +5,6 @@ module model_spectrum_tb;
 
     `include "spectrum.svh"
 
-    localparam real SLOT_PS = 1.0e12 / 120.0e6;
-
     real  vdd = VDD_V;
     real  vss = 0.0;
     real  ibias = 50.0e-6;
