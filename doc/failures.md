@@ -114,7 +114,7 @@ Shrinking the step alone pushed f_lo towards 7.2 GHz at fast_cold; a wider varac
 
 Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating point, the oscillation grown from the same seeded noise, gives the frequencies, the amplitudes, the swing and the power from 7.5 ns on; that window reads within 0.03% of the 20 to 30 ns one, and the bench fails if the frequency moves by more than 0.1% from the window's first half to its second (f_drift_ppm, at most 129 ppm over the corners). An 11.5 ns ramp run gives start-up, to 90% of the first run's amplitude, and with the first the largest device voltages; it ends 0.5 ns past the start-up row's 10 ns, so a start-up that misses the row reads as missed. Start-up, the device voltages and vsw read as before. The tuning bench reads the same settled runs: band 10 at vtune = vdd/2 at tt now reads 7.652 GHz, against 7.534 GHz before (`make tuning`, 2026-12-23). power_mw rose from 6.38 to 11.46 mW at tt, as the driver's bias, which settles 31 ns after the ramp (bias bench), is now settled. The vco bench now reads f_lo 6.849, 6.786, 6.820 and 6.930 GHz, f_hi 8.550, 8.515, 8.480 and 8.592 GHz and overlap 181.3, 48.9, -13.7 and 274.4 MHz at tt, slow_hot, slow_cold and fast_cold (vco at the four corners, `signoff sim --samples 0`, 2026-12-23, schematic), with 8% more time points than before. At slow_cold band 01's top, 7.975 GHz, then sat 13.7 MHz under band 00's foot, 7.989 GHz, so vco_bands was missed there; the VCO section gives the fix.
 
-**The pulse generator bench stopped at its first step with a third pulse generator.** With the trim sweep's pulse_gen and its core added, benches/pulse_gen.sp stopped at fast_cold with 'timestep too small' at 0.6 fs on vss, and at slow_hot and slow_cold it ran past its 10 minutes (pulse_gen, `signoff sim`, 2026-12-23). The same deck ran without the third core, and with klu it ran with it. With klu and xtrtol = 7 it ran, but took 404, 516, 438 and 427 s of CPU at tt, slow_hot, slow_cold and fast_cold, against 375, 387 and 346 s for the deck of two pulse generators, and the pulse_gen bench, which no row had read before, would then have run at four corners in CI with its fault. Fix: the sweep has a deck of its own, benches/trim.sp, one pulse generator with its wire load and a core as its load, fire held high and no controller, 137 ns long; it takes 81 s of CPU at tt and reads trim_inl_lsb = 0.150 there (trim, `signoff sim`, 2026-12-23, extracted core), and benches/pulse_gen.sp is as it was.
+**The pulse generator bench stopped at its first step with a third pulse generator.** With the trim sweep's pulse_gen and its core added, benches/pulse_gen.sp stopped at fast_cold with 'timestep too small' at 0.6 fs on vss, and at slow_hot and slow_cold it ran past its 10 minutes (pulse_gen, `signoff sim`, 2026-12-23). The same deck ran without the third core, and with klu it ran with it. With klu and xtrtol = 7 it ran, but took 404, 516, 438 and 427 s of CPU at tt, slow_hot, slow_cold and fast_cold, against 375, 387 and 346 s for the deck of two pulse generators, and the pulse_gen bench, which no row had read before, would then have run at four corners in CI with its fault. Fix: the sweep has a deck of its own, benches/trim.sp, one pulse generator with its wire load and a core as its load, fire held high and no controller, 137 ns long; it takes 81 s of CPU at tt and reads trim_inl_lsb = 0.150 there (trim, `signoff sim`, 2026-12-23, extracted core), and benches/pulse_gen.sp is as it was. Its first cut stopped at 137.4 ns, before code 15's pulse fell at slow_hot and slow_cold (1.81 and 1.83 ns wide), so the clean-clone CI run of 7de7bf6 failed trim_linearity there with no value; the deck now runs to 139.5 ns and reads 0.182 and 0.267 LSB at those corners (CI run of 7b10a1f).
 
 **The trim sweep read code 8 short at slow_cold.** In the first cut of the sweep each trim bit changed 3 ns before its pulse's clock edge, as in tx's trim run, and code 8 read 1468.0 ps against 1480.0 ps with the sweep's pins held at code 8; codes 7 and 15 agreed within 2.5 ps (slow_cold, ngspice on the bench's run deck, 2026-12-23). Cause: 3 ns before the edge is only 1.2 ns after the clock's fall, while n3 is still rising through xr2, so bit 3's capacitor was switched in partway through the rise. Holding code 15 through the idle gap, so that no capacitor is first switched in from its operating point, gave back only 2.7 ps. Fix: each code now changes 5.5 ns before its edge, after the last pulse has ended and before the clock falls, so the chain's whole rise runs on the new code. Codes 0, 7, 8 and 15 of the sweep now read within 0.2 ps of the same codes held static at slow_cold, and trim_inl_lsb there rose from 0.247 to 0.269. Open: tx's own trim run (benches/tx.py, and the model bench's core run, which shares it) still moves its codes 3 ns before the edge, so codes 10 and 15 may read about 12 ps short at slow_cold and the chosen code shift by about a quarter of a code; at slow_cold, where the short reading was seen, the search holds code 0 in any case; the effect at the other corners was not measured, and it was left for a later round.
 
