@@ -10,6 +10,7 @@ import numpy as np
 LEAK_GUARD_NS = 1.0
 RESIDUE_SPAN_NS = 1.0
 PHASE_SPAN_NS = 0.5
+EDGE_SPAN_NS = 1.0
 POINTS_PER_PERIOD = 128
 FLOOR = 1e-12
 
@@ -52,19 +53,39 @@ def crossings(time, value, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def phasors(time, tank, out):
-    """One phasor of out for each tank period, between rising zero crossings of the tank."""
+def _running_integral(time, value):
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))])
+
+
+def phasors(time, tank, out, baseband=True):
+    """One phasor of out for each tank period, between rising zero crossings of the tank, and each
+    period's mean.
+
+    With baseband, the output's running mean over one period, centred on each point, is taken off before
+    demodulating, so that a decay or step under the carrier (the output coupling's recovery after a
+    pulse) reads as no carrier; so a period's phasor also looks half a period past each of its ends.
+    Without, the phasor is the plain one-period Fourier integral, which reads such a slope as carrier.
+    Periods closer than half a period to either end of the record are dropped."""
     starts = crossings(time, tank, 0.0)
     if len(starts) < 3:
         raise MeasureError("the tank has fewer than three periods: it did not oscillate")
-    count = len(starts) - 1
-    values = np.empty(count, dtype=complex)
-    for j in range(count):
-        period = starts[j + 1] - starts[j]
-        grid = starts[j] + period * np.arange(POINTS_PER_PERIOD + 1) / POINTS_PER_PERIOD
-        samples = np.interp(grid, time, out) * np.exp(-2j * np.pi * np.arange(POINTS_PER_PERIOD + 1) / POINTS_PER_PERIOD)
-        values[j] = 2.0 / POINTS_PER_PERIOD * (samples[:-1].sum() + 0.5 * (samples[-1] - samples[0]))
-    return starts[:-1], starts[1:], values
+    period = np.diff(starts)
+    keep = (starts[:-1] - period / 2 >= time[0]) & (starts[1:] + period / 2 <= time[-1])
+    begin, period = starts[:-1][keep], period[keep]
+    if len(begin) < 2:
+        raise MeasureError("the tank has fewer than two whole periods inside the record")
+    steps = np.arange(POINTS_PER_PERIOD + 1) / POINTS_PER_PERIOD
+    grid = begin[:, None] + period[:, None] * steps[None, :]
+    integral = _running_integral(time, out)
+    means = (np.interp(begin + period, time, integral) - np.interp(begin, time, integral)) / period
+    samples = np.interp(grid, time, out)
+    if baseband:
+        half = period[:, None] / 2
+        samples = samples - (np.interp(grid + half, time, integral) - np.interp(grid - half, time, integral)) / (2 * half)
+    trapezoid = np.full(len(steps), 1.0 / POINTS_PER_PERIOD)
+    trapezoid[[0, -1]] *= 0.5
+    values = 2.0 * samples @ (trapezoid * np.exp(-2j * np.pi * steps))
+    return begin, begin + period, values, means
 
 
 def gate_edges(time, gate, vdd):
@@ -97,26 +118,30 @@ def _half_width(mid, magnitude, peak, start, stop):
 
 
 def pulses(time, tank, out, gate, vdd, slot_ns, ab=None):
-    """Per pulse: peak, leakage ratio, width, phase, and the periods' phasors.
-    With ab (the quad's output a - b), each pulse also gets its output's phase against ab."""
-    begin, end, values = phasors(time, tank, out)
+    """Per pulse: peak, leakage ratio, width, phase, the baseband at its edges, and the periods' phasors.
+    With ab (the quad's output a - b), each pulse also gets its output's phase against ab.
+    leak_window is the ratio read by the plain one-period phasor, which also counts the baseband's slope."""
+    begin, end, values, means = phasors(time, tank, out)
+    _, _, plain, _ = phasors(time, tank, out, baseband=False)
     if ab is not None:
-        _, _, across = phasors(time, tank, ab)
+        _, _, across, _ = phasors(time, tank, ab)
     mid = 0.5 * (begin + end)
     magnitude = np.abs(values)
     edges = gate_edges(time, gate, vdd)
     if not edges:
         raise MeasureError("the gate never pulsed")
     slot = slot_ns * 1e-9
+    edge_span = EDGE_SPAN_NS * 1e-9
     found = []
     for k, (rise, fall) in enumerate(edges):
         next_rise = edges[k + 1][0] if k + 1 < len(edges) else rise + slot
         next_rise = min(next_rise, rise + slot)
         guard = fall + LEAK_GUARD_NS * 1e-9
-        if next_rise > time[-1] or guard >= next_rise:
+        if next_rise > end[-1] or guard >= next_rise or rise - slot / 8 < begin[0]:
             raise MeasureError(f"pulse {k + 1}: its leakage window lies outside the record")
         on = (mid >= rise) & (mid <= guard)
-        off = (begin >= guard) & (end <= next_rise)
+        # the running mean of the last period may not reach the next pulse
+        off = (begin >= guard) & (end + 0.5 * (end - begin) <= next_rise)
         if not on.any() or not off.any():
             raise MeasureError(f"pulse {k + 1}: no whole tank period in its window")
         peak = magnitude[on].max()
@@ -126,8 +151,13 @@ def pulses(time, tank, out, gate, vdd, slot_ns, ab=None):
         # the turn-off tail at the window's start, and the steady residue over its last ns
         tail = magnitude[off][0] / peak
         residue = magnitude[off & (begin >= next_rise - RESIDUE_SPAN_NS * 1e-9)].max(initial=0.0) / peak
+        window = np.abs(plain[off]).max() / np.abs(plain[on]).max()
+        # baseband at each edge: the largest mean of the periods wholly within 1 ns after it
+        at_rise = np.abs(means[(begin >= rise) & (end <= rise + edge_span)]).max(initial=0.0)
+        at_fall = np.abs(means[(begin >= fall) & (end <= fall + edge_span)]).max(initial=0.0)
         pulse = {"rise": rise, "fall": fall, "peak": peak, "leak": magnitude[off].max() / peak,
-                 "tail": tail, "residue": residue, "width": width, "centre": centre, "phase": phase}
+                 "tail": tail, "residue": residue, "window": window, "baseband_rise": at_rise,
+                 "baseband_fall": at_fall, "width": width, "centre": centre, "phase": phase}
         if ab is not None:
             pulse["against_ab"] = math.degrees(np.angle(values[central].sum() / across[central].sum())) % 360.0
         found.append(pulse)
@@ -188,6 +218,11 @@ def figures(time, tank, out, gate, q, ab, vdd, slot_ns, first_slot, bits, sign_d
         "leak_dbc": _level_db(max(p["leak"] for p in ordered)),
         "leak_tail_dbc": _level_db(max(p["tail"] for p in ordered)),
         "leak_residue_dbc": _level_db(max(p["residue"] for p in ordered)),
+        "leak_window_dbc": _level_db(max(p["window"] for p in ordered)),
+        "baseband_rise_mv": 1e3 * max(p["baseband_rise"] for p in ordered),
+        "baseband_fall_mv": 1e3 * max(p["baseband_fall"] for p in ordered),
+        "baseband_rise_ratio": max(p["baseband_rise"] / p["peak"] for p in ordered),
+        "baseband_fall_ratio": max(p["baseband_fall"] / p["peak"] for p in ordered),
         "amp_lo_mv": 1e3 * min(peaks),
         "amp_hi_mv": 1e3 * max(peaks),
         "width_lo_ns": 1e9 * min(p["width"] for p in ordered),
@@ -229,7 +264,7 @@ def window_mean(time, value, start, stop):
 
 def settled_share(time, tank, start, stop):
     """The tank's smallest period amplitude from start to stop (s), as a share of its median after stop."""
-    begin, _, values = phasors(time, tank, tank)
+    begin, _, values, _ = phasors(time, tank, tank)
     amplitude = np.abs(values)
     early = amplitude[(begin >= start) & (begin < stop)]
     late = amplitude[begin >= stop]

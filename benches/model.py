@@ -89,9 +89,9 @@ def block_parameters(band, frequencies):
     found, _ = measure.pulses(time, tank, out, gate, VDD, tx.SLOT_NS, ab)
     if len(found) != len(CODES):
         raise measure.MeasureError(f"the core run gave {len(found)} pulses for {len(CODES)} codes")
-    begin, end, out_phasors = measure.phasors(time, tank, out)
-    _, _, ab_phasors = measure.phasors(time, tank, ab)
-    _, _, tank_phasors = measure.phasors(time, tank, tank)
+    begin, end, out_phasors, _ = measure.phasors(time, tank, out)
+    _, _, ab_phasors, _ = measure.phasors(time, tank, ab)
+    _, _, tank_phasors, _ = measure.phasors(time, tank, tank)
     mid = (begin + end) / 2
     trim, _ = tx.trim_choice({code: 1e9 * pulse["width"] for code, pulse in zip(CODES, found[:len(tx.TRIM_CODES)])})
     frequency = measure.frequency(time, tank, found[0]["rise"], found[-1]["rise"] + tx.SLOT_NS * 1e-9)

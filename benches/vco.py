@@ -95,7 +95,7 @@ def simulate(name, body, stop_ns):
 
 def envelope(time, tank):
     """Fundamental amplitude of the tank in each of its periods, at the period's end."""
-    _, ends, values = measure.phasors(time, tank, tank)
+    _, ends, values, _ = measure.phasors(time, tank, tank)
     return ends, np.abs(values)
 
 

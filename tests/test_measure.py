@@ -15,13 +15,14 @@ CASES = json.loads((ROOT / "tests/cases/measure.json").read_text())
 RECORD = CASES["record"]
 
 
-def synthetic(bits, tone_dbc=None, tone_phase_deg=0.0, held=None, tau_ns=0.5, peaks=None, flip_q=None, lag_deg=0.0):
+def synthetic(bits, tone_dbc=None, tone_phase_deg=0.0, held=None, tau_ns=0.5, peaks=None, flip_q=None, lag_deg=0.0,
+              amplitude=None):
     """A gated carrier with trapezoid edges, one pulse a slot after an idle slot, on an uneven time grid.
     The quad's output a - b is the gated carrier at sign_deg from a 1's output; lag_deg delays the output."""
     f = RECORD["carrier_ghz"] * 1e9
     slot = RECORD["slot_ns"] * 1e-9
     delay, width, edge = RECORD["gate_delay_ns"] * 1e-9, RECORD["gate_width_ns"] * 1e-9, RECORD["edge_ps"] * 1e-12
-    vdd, amplitude = RECORD["vdd"], RECORD["amplitude_v"]
+    vdd, amplitude = RECORD["vdd"], amplitude or RECORD["amplitude_v"]
     stop = (len(bits) + 2) * slot
     rng = np.random.default_rng(7)
     steps = RECORD["step_ps"] * 1e-12 * rng.uniform(0.6, 1.0, int(stop / (RECORD["step_ps"] * 0.6e-12)) + 10)
@@ -71,6 +72,15 @@ def held_step_dbc(share, tau_ns, pulse):
     return 20 * math.log10(ratio)
 
 
+def first_period_mean(tau_ns, pulse):
+    """Mean over the first whole tank period after the fall of a unit step there, decaying."""
+    f = RECORD["carrier_ghz"] * 1e9
+    period, tau = 1 / f, tau_ns * 1e-9
+    fall = (pulse + 1) * RECORD["slot_ns"] * 1e-9 + (RECORD["gate_delay_ns"] + RECORD["gate_width_ns"]) * 1e-9
+    start = math.ceil(fall * f) / f
+    return math.exp(-(start - fall) / tau) * tau / period * (1 - math.exp(-period / tau))
+
+
 def test_steady_tone_reads_its_level():
     case = CASES["steady_tone"]
     result = run(synthetic(case["bits"], case["tone_dbc"], case["tone_phase_deg"]), case["bits"])
@@ -98,14 +108,14 @@ def test_width_of_a_known_pulse():
     assert abs(result["width_hi_ns"] - RECORD["gate_width_ns"]) < 0.03
 
 
-def test_held_step_reads_its_computed_value():
+def test_held_step_reads_its_computed_value_in_the_window_reading():
     case = CASES["held_step"]
     pulse = case["held_pulse"]
     result = run(synthetic(case["bits"], held={pulse: case["held_share"]}, tau_ns=case["tau_ns"]), case["bits"])
     expect = held_step_dbc(case["held_share"], case["tau_ns"], pulse)
-    assert abs(result["leak_dbc"] - expect) <= case["tolerance_db"]
-    # the step sets the window's start; by its last ns it has decayed far under the floor case
-    assert abs(result["leak_tail_dbc"] - expect) <= case["tolerance_db"]
+    assert abs(result["leak_window_dbc"] - expect) <= case["tolerance_db"]
+    # the carrier reading sees no carrier in it
+    assert result["leak_dbc"] <= CASES["baseband_decay"]["expect_leak_max_dbc"]
     assert result["leak_residue_dbc"] <= CASES["no_tone"]["expect_leak_max_dbc"]
 
 
@@ -117,9 +127,50 @@ def test_worst_pulse_in_both_orders(order):
     result = run(synthetic(case["bits"], held=dict(enumerate(shares)), tau_ns=case["tau_ns"], peaks=peaks), case["bits"])
     worst = max(shares)
     expect = held_step_dbc(worst, case["tau_ns"], shares.index(worst))
-    assert abs(result["leak_dbc"] - expect) <= 0.2
+    assert abs(result["leak_window_dbc"] - expect) <= 0.2
     assert abs(result["amp_lo_mv"] - 1e3 * min(peaks)) < 0.2
     assert abs(result["amp_hi_mv"] - 1e3 * max(peaks)) < 0.2
+    # the decay's mean over the first whole period after the fall, as a share of that pulse's peak
+    index = shares.index(worst)
+    assert result["baseband_fall_ratio"] == pytest.approx(worst * first_period_mean(case["tau_ns"], index), rel=0.01)
+
+
+def decay_case(tau_ns, tone_dbc=None):
+    case = CASES["baseband_decay"]
+    share = case["decay_v"] / case["amplitude_v"]
+    held = {k: share * (1 if bit else -1) for k, bit in enumerate(case["bits"])}
+    record = synthetic(case["bits"], tone_dbc, case["tone_phase_deg"], held=held, tau_ns=tau_ns,
+                       amplitude=case["amplitude_v"])
+    return run(record, case["bits"])
+
+
+@pytest.mark.parametrize("tau_ns", CASES["baseband_decay"]["taus_ns"])
+def test_decay_after_the_fall_reads_no_carrier(tau_ns):
+    case = CASES["baseband_decay"]
+    result = decay_case(tau_ns)
+    assert result["leak_dbc"] <= case["expect_leak_max_dbc"]
+    # the plain one-period phasor reads the decay's slope
+    assert result["leak_window_dbc"] > -60
+    assert result["bits_ok"] == len(case["bits"])
+    first = case["decay_v"] * first_period_mean(tau_ns, 0)
+    assert result["baseband_fall_mv"] == pytest.approx(1e3 * first, rel=0.01)
+    assert result["baseband_fall_ratio"] == pytest.approx(first / case["amplitude_v"], rel=0.01)
+    # a trapezoid's carrier has little mean over its whole periods
+    assert result["baseband_rise_mv"] < 0.05 * 1e3 * first
+
+
+@pytest.mark.parametrize("tau_ns", CASES["baseband_decay"]["taus_ns"])
+def test_tone_on_a_decay_reads_its_level(tau_ns):
+    case = CASES["baseband_decay"]
+    result = decay_case(tau_ns, case["tone_dbc"])
+    assert abs(result["leak_dbc"] - case["tone_dbc"]) <= case["tolerance_db"]
+    assert abs(result["leak_tail_dbc"] - case["tone_dbc"]) <= case["tolerance_db"]
+
+
+def test_tone_at_twice_its_level_reads_six_db_more():
+    case = CASES["baseband_decay"]
+    result = decay_case(1.0, case["tone_dbc"] + 20 * math.log10(2))
+    assert abs(result["leak_dbc"] - case["tone_dbc"] - 6.02) <= 0.3
 
 
 def test_wrong_sign_at_the_modulator_is_not_ok():

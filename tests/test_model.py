@@ -38,7 +38,7 @@ def held_record(gain, phase_deg, tau_s, signs, offset=2e-4):
         out[after] += sign * gain * TANK_V * math.sin(phase + math.radians(phase_deg)) * np.exp(-(time[after] - fall) / tau_s)
         found.append({"rise": fall - 1e-9, "fall": fall})
         phases.append(phase)
-    begin, end, _ = measure.phasors(time, tank, tank)
+    begin, end, _, _ = measure.phasors(time, tank, tank)
     return time, out, found, begin, end, np.array(phases)
 
 
