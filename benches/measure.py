@@ -88,6 +88,17 @@ def phasors(time, tank, out, baseband=True):
     return begin, begin + period, values, means
 
 
+def running_mean(time, tank, out):
+    """The output's centred running mean over one tank period, at every time point: its baseband alone.
+    Fed back through phasors, it gives the measure's own floor for that baseband."""
+    starts = crossings(time, tank, 0.0)
+    if len(starts) < 3:
+        raise MeasureError("the tank has fewer than three periods: it did not oscillate")
+    half = 0.5 * np.interp(time, 0.5 * (starts[1:] + starts[:-1]), np.diff(starts))
+    integral = _running_integral(time, out)
+    return (np.interp(time + half, time, integral) - np.interp(time - half, time, integral)) / (2 * half)
+
+
 def gate_edges(time, gate, vdd):
     """Rises at 10% of vdd and falls at vdd/2 of the active gate, paired into pulses."""
     rises = crossings(time, gate, 0.1 * vdd, rising=True)
@@ -123,6 +134,7 @@ def pulses(time, tank, out, gate, vdd, slot_ns, ab=None):
     leak_window is the ratio read by the plain one-period phasor, which also counts the baseband's slope."""
     begin, end, values, means = phasors(time, tank, out)
     _, _, plain, _ = phasors(time, tank, out, baseband=False)
+    _, _, floor, _ = phasors(time, tank, running_mean(time, tank, out))
     if ab is not None:
         _, _, across, _ = phasors(time, tank, ab)
     mid = 0.5 * (begin + end)
@@ -152,11 +164,13 @@ def pulses(time, tank, out, gate, vdd, slot_ns, ab=None):
         tail = magnitude[off][0] / peak
         residue = magnitude[off & (begin >= next_rise - RESIDUE_SPAN_NS * 1e-9)].max(initial=0.0) / peak
         window = np.abs(plain[off]).max() / np.abs(plain[on]).max()
+        inner = off & (end + (end - begin) <= next_rise)
+        below = np.abs(floor[inner]).max(initial=0.0) / peak
         # baseband at each edge: the largest mean of the periods wholly within 1 ns after it
         at_rise = np.abs(means[(begin >= rise) & (end <= rise + edge_span)]).max(initial=0.0)
         at_fall = np.abs(means[(begin >= fall) & (end <= fall + edge_span)]).max(initial=0.0)
         pulse = {"rise": rise, "fall": fall, "peak": peak, "leak": magnitude[off].max() / peak,
-                 "tail": tail, "residue": residue, "window": window, "baseband_rise": at_rise,
+                 "tail": tail, "residue": residue, "window": window, "floor": below, "baseband_rise": at_rise,
                  "baseband_fall": at_fall, "width": width, "centre": centre, "phase": phase}
         if ab is not None:
             pulse["against_ab"] = math.degrees(np.angle(values[central].sum() / across[central].sum())) % 360.0
@@ -219,6 +233,7 @@ def figures(time, tank, out, gate, q, ab, vdd, slot_ns, first_slot, bits, sign_d
         "leak_tail_dbc": _level_db(max(p["tail"] for p in ordered)),
         "leak_residue_dbc": _level_db(max(p["residue"] for p in ordered)),
         "leak_window_dbc": _level_db(max(p["window"] for p in ordered)),
+        "leak_floor_dbc": _level_db(max(p["floor"] for p in ordered)),
         "baseband_rise_mv": 1e3 * max(p["baseband_rise"] for p in ordered),
         "baseband_fall_mv": 1e3 * max(p["baseband_fall"] for p in ordered),
         "baseband_rise_ratio": max(p["baseband_rise"] / p["peak"] for p in ordered),

@@ -53,8 +53,8 @@ vvss vss 0 0
 
 .csparam half = {vdd/2}
 .options method=gear reltol=1e-4 rshunt=1e10 klu
-* the last pulse, code 15, rises 135.7 ns in and runs to 1.85 ns at slow_cold
-.tran 2p 139.5n
+* the last pulse, code 15, rises 135.7 ns in and runs to 1.75 ns at slow_cold; the clock falls at 139.5 ns
+.tran 2p 139.3n
 
 .control
 set num_threads=1

@@ -15,6 +15,8 @@ CLOCK_DELAY_NS = 1.0
 TARGET_GHZ = 7.7
 TARGET_WIDTH_NS = 1.0
 TRIM_CODES = [0, 5, 10, 15]
+# pulses of one code spread by about a trim step, so each code is read on this many pulses
+TRIM_REPEATS = 2
 SETTLE_NS = 12.0
 # the tank noise seeds start-up; once the oscillation has grown out of it, it only costs time points
 NOISE_NS = 4.0
@@ -136,15 +138,22 @@ def gated_run(name, band, codes, pols=None, vectors=()):
 
 
 def trim_run(name, band, codes):
-    """Envelope widths and pend's delay after the clock for each code."""
-    first, time, columns = gated_run(name, band, codes)
+    """Envelope widths and pend's delay after the clock for each code, each the mean of TRIM_REPEATS pulses."""
+    sequence = [code for code in codes for _ in range(TRIM_REPEATS)]
+    first, time, columns = gated_run(name, band, sequence)
     keep = time >= clock_edge(first) - 1e-9
     widths, rises = measure.envelope_widths(time[keep], columns["tank"][keep], columns["out"][keep],
                                             columns["gate"][keep], VDD, SLOT_NS)
+    if len(widths) != len(sequence):
+        raise measure.MeasureError(f"the trim run gave {len(widths)} pulses for {len(sequence)} codes")
     pend = measure.crossings(time, columns["pend"], VDD / 2)
-    clk_rise = clock_edge(first + np.arange(len(codes))) + 25e-12
+    clk_rise = clock_edge(first + np.arange(len(sequence))) + 25e-12
     pend_after = [pend[pend > edge][0] - edge for edge in clk_rise]
-    return dict(zip(codes, widths)), dict(zip(codes, pend_after))
+    mean = {code: [] for code in codes}
+    for code, width, delay in zip(sequence, widths, pend_after):
+        mean[code].append((width, delay))
+    return ({code: float(np.mean([w for w, _ in read])) for code, read in mean.items()},
+            {code: float(np.mean([d for _, d in read])) for code, read in mean.items()})
 
 
 def trim_choice(widths):
@@ -161,7 +170,7 @@ def trim_choice(widths):
 
 
 def trim_search(band):
-    """One short run of four spread codes."""
+    """One short run of four spread codes, each read twice."""
     widths, pend = trim_run("trim", band, TRIM_CODES)
     best, clamped = trim_choice(widths)
     return best, widths, pend, clamped

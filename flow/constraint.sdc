@@ -24,10 +24,11 @@ set_input_delay -clock clk -min 0.2 [get_ports {load data[*] rst_n}]
 set_output_delay -clock clk -max -0.6 [get_ports pol]
 set_output_delay -clock clk -min -2.5 [get_ports pol]
 
-# pulse_gen's fire latch is open while clk is low and closes at its rise:
-# settled 0.2 ns before the rise (max 0.2), and held 0.2 ns past it (min -0.2)
+# pulse_gen's fire latch is open while its buffered clock is low; that clock passes six inverters,
+# so the latch closes some 0.15 to 0.4 ns after clk's rise over corners (gate rises 0.25 ns after
+# clk at tt, two stages later): settled 0.2 ns before the rise (max 0.2), held 0.5 ns past it (min -0.5)
 set_output_delay -clock clk -max 0.2 [get_ports fire]
-set_output_delay -clock clk -min -0.2 [get_ports fire]
+set_output_delay -clock clk -min -0.5 [get_ports fire]
 
 # ready returns to the digital's rising-edge registers: 2 ns for its wire and setup,
 # held 0.2 ns past the rise

@@ -149,6 +149,8 @@ def test_decay_after_the_fall_reads_no_carrier(tau_ns):
     case = CASES["baseband_decay"]
     result = decay_case(tau_ns)
     assert result["leak_dbc"] <= case["expect_leak_max_dbc"]
+    # what is left of the decay is the measure's floor for that baseband, which it prints
+    assert abs(result["leak_floor_dbc"] - result["leak_dbc"]) < 1.0
     # the plain one-period phasor reads the decay's slope
     assert result["leak_window_dbc"] > -60
     assert result["bits_ok"] == len(case["bits"])
@@ -165,6 +167,7 @@ def test_tone_on_a_decay_reads_its_level(tau_ns):
     result = decay_case(tau_ns, case["tone_dbc"])
     assert abs(result["leak_dbc"] - case["tone_dbc"]) <= case["tolerance_db"]
     assert abs(result["leak_tail_dbc"] - case["tone_dbc"]) <= case["tolerance_db"]
+    assert result["leak_floor_dbc"] < case["tone_dbc"] - 30
 
 
 def test_tone_at_twice_its_level_reads_six_db_more():
