@@ -40,12 +40,19 @@ LAYERS = {
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-# cut, space, enclosure below, enclosure above
+# cut, space across x, space along y (arrays need the wider space in one direction only),
+# enclosure below, enclosure above
 CUTS = {
-    "Via1": (0.19, 0.29, 0.05, 0.05), "Via2": (0.19, 0.29, 0.05, 0.05), "Via3": (0.19, 0.29, 0.05, 0.05),
-    "Via4": (0.19, 0.29, 0.05, 0.05), "TopVia1": (0.42, 0.42, 0.1, 0.42),
+    "Via1": (0.19, 0.29, 0.22, 0.05, 0.05), "Via2": (0.19, 0.29, 0.22, 0.05, 0.05),
+    "Via3": (0.19, 0.29, 0.22, 0.05, 0.05), "Via4": (0.19, 0.29, 0.22, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.42, 0.1, 0.42),
 }
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+# typical sheet (ohm/sq) and cut (ohm) resistances from the kit's typical interconnect technology file
+ITF = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf").read_text()
+SHEET = {name: float(value) for name, value in re.findall(r"CONDUCTOR\s+(\w+)\s*\{[^}]*RPSQ=([\d.]+)", ITF)}
+CUT = {name: float(value) for name, value in re.findall(r"VIA\s+(\w+)\s*\{[^}]*RPV=([\d.]+)", ITF)}
+LIMIT = 0.5           # ohm, any high-current path
 PINS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 
 
@@ -79,15 +86,16 @@ def box(layer, x1, y1, x2, y2):
 
 
 def vias(low, high, x1, y1, x2, y2):
-    """Metal on every level from low to high over the box, with as many cuts as fit."""
+    """Metal on every level from low to high over the box, with as many cuts as fit; the cuts per level."""
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     first, last = METALS.index(low), METALS.index(high)
     for level in range(first, last + 1):
         box(METALS[level], x1, y1, x2, y2)
+    counts = {}
     for level in range(first, last):
-        cut, space, enc_low, enc_high = CUTS[VIAS[level]]
+        cut, space_x, space_y, enc_low, enc_high = CUTS[VIAS[level]]
         enc = max(enc_low, enc_high)
-        for lo, hi, axis in ((x1, x2, "x"), (y1, y2, "y")):
+        for lo, hi, space, axis in ((x1, x2, space_x, "x"), (y1, y2, space_y, "y")):
             count = max(1, int((hi - lo - 2 * enc + space) // (cut + space)))
             start = (lo + hi - count * cut - (count - 1) * space) / 2
             if axis == "x":
@@ -97,6 +105,13 @@ def vias(low, high, x1, y1, x2, y2):
         for x in xs:
             for y in ys:
                 box(VIAS[level], x, y, x + cut, y + cut)
+        counts[VIAS[level]] = len(xs) * len(ys)
+    return counts
+
+
+def bar(length, width, *metals):
+    """A bar's resistance; stacked layers, joined by via arrays along it, in parallel."""
+    return length / width / sum(1 / SHEET[metal] for metal in metals)
 
 
 def label(name, metal, x, y, half=0.1):
@@ -296,7 +311,8 @@ for side in (-1, 1):
     vias("Metal5", "TopMetal1", x - 1.0, U_LOWER - 2.0 - TRACK_W / 2, x + 1.0, U_LOWER - TRACK_W / 2)
     box("TopMetal1", x - 1.0, U_LOWER - TRACK_W / 2, x + 1.0, cap_top_metal.moved(shift).top - 1.0)
 
-# driver pair under the caps: fingers upright, gates strapped on top, vss below, drains in metal2
+# driver pair under the caps: fingers upright, gates strapped on top, sources down into a vss bus,
+# drains up to a metal3 plate
 driver = pcell("driver")
 d_active = extent(driver, "Activ")
 fingers = [polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(driver.begin_shapes_rec(L["GatPoly"])).each()]
@@ -304,6 +320,10 @@ d_strips = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(
                   key=lambda strip: strip.left)
 Y_DRIVER = Y_CAP_BOT - 1.8 - d_active.height()
 poly_top = max(finger.top for finger in fingers)
+STRAP = 0.29          # each strip strapped 0.29 um wide: 0.22 um apart at the fingers' 0.51 um pitch
+Y_BUS_TOP = Y_DRIVER - 0.45
+Y_BUS_BOT = Y_BUS_TOP - 3.0
+OUT_W = 2.0           # drain column beside each driver, in metal3 over the bus
 
 termination = pcell("termination")
 t_heads = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(termination.begin_shapes_rec(L["Metal1"])).each()),
@@ -312,6 +332,11 @@ t_body = extent(termination, "PolyRes")
 X_OUT = X_CAP + plate.width() / 2 + 1.3
 X_BIAS = max(X_OUT + 0.75, 1.4 + t_heads[-1].top - t_heads[0].bottom + 0.4) + 1.7
 X_SPINE = X_BIAS + 2.3
+Y_TERM_TOP = Y_BUS_BOT - 0.6
+Y_TERM_BOT = Y_TERM_TOP - t_body.width()
+OUTPUT = {-1: "outp", 1: "outn"}
+ohms = {}
+column = {}
 for side in (-1, 1):
     x = side * X_CAP
     trans = db.DTrans(db.DTrans.M90) if side > 0 else db.DTrans()
@@ -333,26 +358,46 @@ for side in (-1, 1):
     vias("Metal1", "Metal2", x - 1.0, strap_low + 0.07, x + 1.0, strap_low + 0.5)
     box("Metal2", x - 1.0, strap_low + 0.07, x + 1.0, Y_CAP_BOT + 1.5)
     vias("Metal2", "Metal5", x - 1.0, Y_CAP_BOT + 0.3, x + 1.0, Y_CAP_BOT + 1.5)
-    # sources down to a tap row, drains up to metal2
+    # sources in metal1 and metal2 down into the bus, drains through via1 and via2 to the plate
+    drain_cuts = {}
     for index, strip in enumerate(d_strips):
-        s = at(strip)
+        cx = at(strip).center().x
         if index % 2 == 0:
-            box("Metal1", s.left, bottom - 0.6, s.right, bottom)
+            vias("Metal1", "Metal2", cx - STRAP / 2, Y_BUS_TOP, cx + STRAP / 2, top_y)
         else:
-            box("Metal1", s.center().x - 0.145, bottom + 2.0, s.center().x + 0.145, top_y - 2.0)
-            vias("Metal1", "Metal2", s.center().x - 0.145, bottom + 2.0, s.center().x + 0.145, top_y - 2.0)
-    box("Metal1", side * X_SPINE, bottom - 1.1, right if side < 0 else left, bottom - 0.6)
+            for via, count in vias("Metal1", "Metal3", cx - STRAP / 2, bottom, cx + STRAP / 2, top_y).items():
+                drain_cuts[via] = drain_cuts.get(via, 0) + count
+    outer = left if side < 0 else right
+    column[side] = (outer + side * 0.5, outer + side * (0.5 + OUT_W))
+    box("Metal3", right if side < 0 else left, bottom, column[side][1], top_y)
+    box("Metal3", column[side][0], Y_TERM_BOT, column[side][1], top_y)
+    label(OUTPUT[side], "Metal3", sum(column[side]) / 2, bottom)
     tap(left, bottom - 1.7, right, bottom - 0.92)
-    box("Metal2", left, bottom + 2.0, right, top_y - 2.0)
-    # drains out to the termination's far end
-    box("Metal2", side * X_OUT, bottom + 2.0, left if side > 0 else right, top_y - 2.0)
+    label("vss", "Metal2", x, (Y_BUS_TOP + Y_BUS_BOT) / 2)
+
+    # a strip collects its current evenly along its length, so it counts a third of it; the two end
+    # source strips serve one finger each, so the strips count as ng/2 in parallel
+    strips = int(DEVICES["driver"][3]["ng"]) / 2
+    height, width = top_y - bottom, right - left
+    ohms[f"{OUTPUT[side]} sources to vss"] = (
+        bar(height / 3 + Y_DRIVER - Y_BUS_TOP, STRAP, "Metal1", "Metal2") / strips
+        + bar(width / 2 / 3, Y_BUS_TOP - Y_BUS_BOT, "Metal1", "Metal2") / 2)
+    ohms[f"{OUTPUT[side]} drain to pin"] = (
+        sum(CUT[via] / count for via, count in drain_cuts.items())
+        + bar(width / 3 + abs(sum(column[side]) / 2 - outer), height, "Metal3"))
+
+# vss bus under both drivers, joined to both spines above the bias resistors' heads
+X_BUS = X_BIAS - 1.0
+vias("Metal1", "Metal2", -X_BUS, Y_BUS_BOT, X_BUS, Y_BUS_TOP)
+for side in (-1, 1):
+    for metal in ("Metal1", "Metal2"):
+        box(metal, side * X_BUS, Y_BUS_TOP - 1.5, side * X_SPINE, Y_BUS_TOP)
+    vias("Metal1", "Metal2", side * (X_BUS + 0.3), Y_BUS_TOP - 1.5, side * (X_SPINE - 1.1), Y_BUS_TOP)
 
 # termination under each driver, its vdd end at the centre; bias resistors outside the caps
 bias = pcell("gate_bias")
 b_heads = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(bias.begin_shapes_rec(L["Metal1"])).each()),
                  key=lambda head: head.bottom)
-Y_TERM_TOP = Y_DRIVER - 2.9
-Y_TERM_BOT = Y_TERM_TOP - t_body.width()
 Y_VBD = Y_TERM_BOT - 2.0
 Y_TAP_LOW = Y_VBD - 2.0
 Y_TAP_HIGH = Y_QUAD + HEIGHT + BAR + 1.0
@@ -363,12 +408,13 @@ for side in (-1, 1):
     place(termination, db.DTrans(shift) * trans)
     inner = inner.moved(shift)
     outer = t_heads[-1].transformed(trans).moved(shift)
-    vias("Metal1", "Metal2", inner.left if side < 0 else side * 0.9, inner.bottom,
-         side * 0.9 if side < 0 else inner.right, inner.top)
+    # vdd: both inner heads joined across the centre in metal1 and metal2, the pin on metal1
+    vias("Metal1", "Metal2", inner.left if side < 0 else 0, inner.bottom, 0 if side < 0 else inner.right, inner.top)
+    ohms[f"{OUTPUT[side]} rsil to vdd"] = bar(max(abs(inner.left), abs(inner.right)), inner.height(), "Metal1", "Metal2")
+    # far head up to the drain column in metal3
     x_far = outer.left - 0.4 if side < 0 else outer.right + 0.4
-    vias("Metal1", "Metal2", x_far, outer.bottom, outer.right if side < 0 else outer.left, outer.top)
-    box("Metal2", x_far, outer.bottom, side * X_OUT, Y_DRIVER + d_active.height() - 2.0)
-    label("outp" if side < 0 else "outn", "Metal2", (x_far + side * X_OUT) / 2, outer.top + 1.0)
+    vias("Metal1", "Metal3", x_far, outer.bottom, outer.right if side < 0 else outer.left, outer.top)
+    box("Metal3", x_far, outer.bottom, column[side][0], outer.top)
 
     # gate bias: gp/gn on top from the plate, vbd at the bottom
     shift = db.DVector(side * X_BIAS - b_heads[0].center().x, Y_CAP_TOP - 0.4 - b_heads[-1].top)
@@ -379,19 +425,25 @@ for side in (-1, 1):
     vias("Metal1", "Metal3", low.left - 0.1, low.bottom - 0.4, low.right + 0.1, low.top)
     box("Metal3", low.left - 0.1, Y_VBD, low.right + 0.1, low.top)
 
-    # vss spine with its taps
+    # vss spine with its taps, pinned on both sides
     box("Metal1", side * X_SPINE - 0.75, Y_TAP_LOW, side * X_SPINE + 0.75, Y_TAP_HIGH + 0.78)
     vias("Metal1", "Metal2", side * X_SPINE - 0.75, Y_TAP_LOW, side * X_SPINE + 0.75, Y_TAP_HIGH + 0.78)
     tap(side * X_SPINE - 0.39, Y_TAP_LOW + 1.0, side * X_SPINE + 0.39, Y_TAP_HIGH - 0.2)
+    label("vss", "Metal2", side * X_SPINE, (Y_TAP_LOW + Y_TAP_HIGH) / 2)
 
-box("Metal2", -0.9, Y_TERM_BOT + 0.5, 0.9, Y_TERM_TOP - 0.5)
-label("vdd", "Metal2", 0, (Y_TERM_TOP + Y_TERM_BOT) / 2)
+label("vdd", "Metal1", 0, (Y_TERM_TOP + Y_TERM_BOT) / 2)
 box("Metal3", -X_BIAS - 0.4, Y_VBD - 0.4, X_BIAS + 0.4, Y_VBD + 0.4)
 label("vbd", "Metal3", 0, Y_VBD)
 for y in (Y_TAP_LOW, Y_TAP_HIGH):
     tap(-X_SPINE + 0.8, y, X_SPINE - 0.8, y + 0.78)
     box("Metal1", -X_SPINE, y + 0.09, X_SPINE, y + 0.69)
-label("vss", "Metal2", -X_SPINE, (Y_TAP_LOW + Y_TAP_HIGH) / 2)
+
+print("wiring resistance at typical (sg13g2_typ.itf sheet and cut resistances):")
+for path, ohm in ohms.items():
+    print(f"  {path}: {ohm:.3f} ohm")
+for path, ohm in ohms.items():
+    if ohm > LIMIT:
+        sys.exit(f"core.py: {path} is {ohm:.3f} ohm, more than {LIMIT} ohm")
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
