@@ -371,7 +371,7 @@ for side in (-1, 1):
     column[side] = (outer + side * 0.5, outer + side * (0.5 + OUT_W))
     box("Metal3", right if side < 0 else left, bottom, column[side][1], top_y)
     box("Metal3", column[side][0], Y_TERM_BOT, column[side][1], top_y)
-    label(OUTPUT[side], "Metal3", sum(column[side]) / 2, bottom)
+    label(OUTPUT[side], "Metal3", sum(column[side]) / 2, (bottom + top_y) / 2)
     tap(left, bottom - 1.7, right, bottom - 0.92)
     label("vss", "Metal2", x, (Y_BUS_TOP + Y_BUS_BOT) / 2)
 
@@ -386,9 +386,12 @@ for side in (-1, 1):
         sum(CUT[via] / count for via, count in drain_cuts.items())
         + bar(width / 3 + abs(sum(column[side]) / 2 - outer), height, "Metal3"))
 
-# vss bus under both drivers, joined to both spines above the bias resistors' heads
+# vss bus under both drivers, metal1 to metal5 between the drain columns, joined to both spines
+# above the bias resistors' heads
 X_BUS = X_BIAS - 1.0
 vias("Metal1", "Metal2", -X_BUS, Y_BUS_BOT, X_BUS, Y_BUS_TOP)
+vias("Metal2", "Metal5", column[-1][0] + 0.4, Y_BUS_BOT, column[1][0] - 0.4, Y_BUS_TOP)
+ohms["vss pin to vss pin"] = bar(2 * X_CAP, Y_BUS_TOP - Y_BUS_BOT, *METALS[:5])
 for side in (-1, 1):
     for metal in ("Metal1", "Metal2"):
         box(metal, side * X_BUS, Y_BUS_TOP - 1.5, side * X_SPINE, Y_BUS_TOP)
@@ -425,11 +428,10 @@ for side in (-1, 1):
     vias("Metal1", "Metal3", low.left - 0.1, low.bottom - 0.4, low.right + 0.1, low.top)
     box("Metal3", low.left - 0.1, Y_VBD, low.right + 0.1, low.top)
 
-    # vss spine with its taps, pinned on both sides
+    # vss spine with its taps
     box("Metal1", side * X_SPINE - 0.75, Y_TAP_LOW, side * X_SPINE + 0.75, Y_TAP_HIGH + 0.78)
     vias("Metal1", "Metal2", side * X_SPINE - 0.75, Y_TAP_LOW, side * X_SPINE + 0.75, Y_TAP_HIGH + 0.78)
     tap(side * X_SPINE - 0.39, Y_TAP_LOW + 1.0, side * X_SPINE + 0.39, Y_TAP_HIGH - 0.2)
-    label("vss", "Metal2", side * X_SPINE, (Y_TAP_LOW + Y_TAP_HIGH) / 2)
 
 label("vdd", "Metal1", 0, (Y_TERM_TOP + Y_TERM_BOT) / 2)
 box("Metal3", -X_BIAS - 0.4, Y_VBD - 0.4, X_BIAS + 0.4, Y_VBD + 0.4)
