@@ -66,11 +66,15 @@ At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2
 
 ![core layout](doc/core_layout.png)
 
-The drawn core holds gate_quad, bpsk_mod and driver in one layout, 70.4 by 80.9 um (5698 um2), drawn by layout/core.py from the kit's PCells and mirrored about its vertical centre line. The four quad switches lie in one row (SA SC | SD SB) with bp and bn above them and a and b below. The commutator forms a second row (S1 S3 | S4 S2) with mp and mn below it. The coupling capacitors, the driver pair, the rsil terminations and the rppd bias resistors follow underneath, with ptap1 rows and two vss spines around them. bp/bn and mp/mn each swap tracks once, at the centre.
+The drawn core holds gate_quad, bpsk_mod and driver in one layout, 70.4 by 82.1 um (5779 um2), drawn by layout/core.py from the kit's PCells and mirrored about its vertical centre line. The four quad switches lie in one row (SA SC | SD SB) with bp and bn above them and a and b below. The commutator forms a second row (S1 S3 | S4 S2) with mp and mn below it. The coupling capacitors, the driver pair, the rsil terminations and the rppd bias resistors follow underneath, with a vss bus under the drivers, and ptap1 rows and two vss spines around them. bp/bn and mp/mn each swap tracks once, at the centre.
 
 An uncancelled femtofarad from bp or bn into a, b, mp, mn or the driver gates costs about 16 dB of leakage at first (the core bench at tt, 1 fF from bp to a: -55.6 to -39.5 dBc, schematic), so each of those nets must see bp and bn equally on its own. a sees bp and bn only through SA and SC, translated copies of one drawing, and b likewise through SD and SB. The bp/bn tracks and the other switch pair lie more than 8 um (the extractor's coupling halo) from a and b, and mp, mn, gp and gn lie more than 8 um from any bp or bn metal. Every device size is in one table at the top of layout/core.py, which stops with the line to edit when a netlist size differs.
 
-Extracted capacitance to bp and bn (`signoff extract signoff/core.toml core`, 2026-12-23): a 0.877 fF to each, b 0.877 fF to each, mp, mn, gp and gn none (doc/design_review.rst, R14).
+Extracted capacitance to bp and bn (`signoff extract signoff/core.toml core`, 2026-12-23): a 0.877 fF to each, b 0.877 fF to each, mp, mn, gp and gn none (design review, R14).
+
+Each driver's six source strips are strapped 0.29 um wide in metal1 and metal2, with via1 all along, down into a 3 um vss bus under both drivers: metal1 and metal2 from spine to spine, metal1 to metal5 between the drain columns. vss is pinned on the bus under each driver. The five drain strips rise through via1 and via2 to a metal3 plate over the device, which meets a 2 um metal3 column beside it; the column carries the output pin and runs down to the termination's far end. The two terminations' vdd heads are joined across the centre in metal1 and metal2, with the vdd pin on metal1. layout/core.py computes the wiring resistance of each high-current path from its own shapes and the kit's typical sheet and via resistances (SG13G2 typical interconnect technology file: metal1 0.110, metal2 to metal5 0.088 ohm/sq, via1 to via4 9 ohm): squares of each bar with stacked layers in parallel, a third of the length of a strip that collects its current evenly along it, and cuts counted. It stops, naming the path, if any exceeds 0.5 ohm. From `make layout` (2026-12-23): sources to the vss pin 0.135 ohm a side, drain to the output pin 0.179 ohm, rsil to the vdd pin 0.020 ohm, one vss pin to the other 0.178 ohm. The previous drawing returned each side's 2.2 mA through a 0.5 um metal1 bar to a spine, 5.2 and 11.8 ohm (the plan's review document, third round, T1).
+
+The extraction holds capacitance only, so the benches do not see these resistances. With all six in the schematic core (sources, drains and vdd feeds), the core bench reads amp_mv = 20.478 against 20.582 without them, -0.04 dB; the sources' 0.135 ohm alone gives 20.497, and the previous drawing's 5.2 and 11.8 ohm give 16.802, -1.76 dB (tt, schematic, a scratch copy, `signoff sim signoff/core.toml core --corner tt --samples 0`, 2026-12-23). The straps raise each output's capacitance to vss from 17.3 to 46.7 fF, which the extraction does see: amp_mv = 17.808 against 17.991 for the previous drawing, -0.09 dB (tt, extracted core; `signoff run signoff/core.toml` and `signoff sim` on the previous drawing, 2026-12-23). The signoff run passes DRC, LVS and both faults, with core.leak_dbc -51.68 to -57.38 dBc at the four corners.
 
 `make layout` writes build/layout/core.gds, and `make layout-png` draws doc/core_layout.png from it. `make test` builds the layout before signoff.
 
