@@ -17,6 +17,9 @@ TARGET_WIDTH_NS = 1.0
 TRIM_CODES = [0, 5, 10, 15]
 # pulses of one code spread by about a trim step, so each code is read on this many pulses
 TRIM_REPEATS = 2
+# a code moves after the last pulse has ended and before the clock falls, so the chain's whole rise
+# runs on it (moved 3 ns before the edge, bit 3 was switched in partway through n3's rise)
+TRIM_LEAD_NS = 5.5
 SETTLE_NS = 12.0
 # the tank noise seeds start-up; once the oscillation has grown out of it, it only costs time points
 NOISE_NS = 4.0
@@ -127,7 +130,7 @@ def gated_run(name, band, codes, pols=None, vectors=()):
              "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n")
     for bit in range(4):
         changes = [(0.0, codes[0] >> bit & 1)]
-        changes += [(clock_edge(first + k) - 3e-9, code >> bit & 1) for k, code in enumerate(codes)]
+        changes += [(clock_edge(first + k) - TRIM_LEAD_NS * 1e-9, code >> bit & 1) for k, code in enumerate(codes)]
         body += pwl_pin(f"trim{bit}", changes)
     lets = {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)", "clk": "v(clk)", "pend": "v(pend)"}
     lets.update(dict(vectors))

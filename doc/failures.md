@@ -55,7 +55,7 @@ Shrinking the step alone pushed f_lo towards 7.2 GHz at fast_cold; a wider varac
 
 **Gate edges slow.** The quad's gate driver was enlarged, but at slow_hot its edges were still 80 ps and 71 ps, to be judged on the drawn core's load. On the extracted core they read 82.7 and 74.0 ps with slow MOS and fast passives (pulse_gen, `make crossings`, 2026-12-23), and every width and leakage row holds at the corners and crossings, so the driver stays as it is.
 
-**Trim range tight at the corners (open).** At slow_hot code 0 already gave 1.01 ns, and at fast_cold code 15 only 1.11 ns, so the target 1.0 ns sat at the ends of the range. At the crossings code 0 gives 0.850, 0.645 and 0.622 ns and code 15 1.486, 1.446 and 1.242 ns (pulse_gen, `make crossings`, 2026-12-23, extracted core). tx now prints trim_clamped, 1 where 1.0 ns lies outside codes 0 to 15. In the clean-clone CI run of 8794caa tx at slow_cold held code 0 with trim_clamped 1 (shortest width 0.981 ns, inside its row); a shorter code 0 would need less fixed delay in the chain (doc/design_review.rst, D7).
+**Trim range tight at the corners.** At slow_hot code 0 already gave 1.01 ns, and at fast_cold code 15 only 1.11 ns, so the target 1.0 ns sat at the ends of the range. At the crossings code 0 gave 0.850, 0.645 and 0.622 ns and code 15 1.486, 1.446 and 1.242 ns (pulse_gen, `make crossings`, 2026-12-23, extracted core). In the clean-clone CI runs of 8794caa and 7b10a1f tx held code 0 at both slow corners with trim_clamped 1 (shortest width 0.956 to 0.981 ns, inside its row). Cause: the chain's fixed capacitors set code 0's width near 1.0 ns at the slow corners, and the 15 codes' span only just covered the corners' spread. Fix: the two fixed chain capacitors went from 4.4u to 3.5u square and the four trim capacitors are about 8% wider (ip/pulse_gen.sp). The trim bench now reads codes 0 and 15 at 0.577 and 1.362 ns at tt (52.3 ps a code), 0.836 and 1.741 ns at slow_hot, 0.865 and 1.750 ns at slow_cold and 0.424 and 1.094 ns at fast_cold (trim, `signoff sim`, 2026-12-23, extracted core), and tx chooses codes 9, 4, 3 and 13 with trim_clamped 0 at the four corners (tx, `signoff sim`, 2026-12-23).
 
 ## Core
 
@@ -116,7 +116,11 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The pulse generator bench stopped at its first step with a third pulse generator.** With the trim sweep's pulse_gen and its core added, benches/pulse_gen.sp stopped at fast_cold with 'timestep too small' at 0.6 fs on vss, and at slow_hot and slow_cold it ran past its 10 minutes (pulse_gen, `signoff sim`, 2026-12-23). The same deck ran without the third core, and with klu it ran with it. With klu and xtrtol = 7 it ran, but took 404, 516, 438 and 427 s of CPU at tt, slow_hot, slow_cold and fast_cold, against 375, 387 and 346 s for the deck of two pulse generators, and the pulse_gen bench, which no row had read before, would then have run at four corners in CI with its fault. Fix: the sweep has a deck of its own, benches/trim.sp, one pulse generator with its wire load and a core as its load, fire held high and no controller, 137 ns long; it takes 81 s of CPU at tt and reads trim_inl_lsb = 0.150 there (trim, `signoff sim`, 2026-12-23, extracted core), and benches/pulse_gen.sp is as it was. Its first cut stopped at 137.4 ns, before code 15's pulse fell at slow_hot and slow_cold (1.81 and 1.83 ns wide), so the clean-clone CI run of 7de7bf6 failed trim_linearity there with no value; the deck now runs to 139.5 ns and reads 0.182 and 0.267 LSB at those corners (CI run of 7b10a1f).
 
-**The trim sweep read code 8 short at slow_cold.** In the first cut of the sweep each trim bit changed 3 ns before its pulse's clock edge, as in tx's trim run, and code 8 read 1468.0 ps against 1480.0 ps with the sweep's pins held at code 8; codes 7 and 15 agreed within 2.5 ps (slow_cold, ngspice on the bench's run deck, 2026-12-23). Cause: 3 ns before the edge is only 1.2 ns after the clock's fall, while n3 is still rising through xr2, so bit 3's capacitor was switched in partway through the rise. Holding code 15 through the idle gap, so that no capacitor is first switched in from its operating point, gave back only 2.7 ps. Fix: each code now changes 5.5 ns before its edge, after the last pulse has ended and before the clock falls, so the chain's whole rise runs on the new code. Codes 0, 7, 8 and 15 of the sweep now read within 0.2 ps of the same codes held static at slow_cold, and trim_inl_lsb there rose from 0.247 to 0.269. Open: tx's own trim run (benches/tx.py, and the model bench's core run, which shares it) still moves its codes 3 ns before the edge, so codes 10 and 15 may read about 12 ps short at slow_cold and the chosen code shift by about a quarter of a code; at slow_cold, where the short reading was seen, the search holds code 0 in any case; the effect at the other corners was not measured, and it was left for a later round.
+**The trim sweep read code 8 short at slow_cold.** In the first cut of the sweep each trim bit changed 3 ns before its pulse's clock edge, as in tx's trim run, and code 8 read 1468.0 ps against 1480.0 ps with the sweep's pins held at code 8; codes 7 and 15 agreed within 2.5 ps (slow_cold, ngspice on the bench's run deck, 2026-12-23). Cause: 3 ns before the edge is only 1.2 ns after the clock's fall, while n3 is still rising through xr2, so bit 3's capacitor was switched in partway through the rise. Holding code 15 through the idle gap, so that no capacitor is first switched in from its operating point, gave back only 2.7 ps. Fix: each code now changes 5.5 ns before its edge, after the last pulse has ended and before the clock falls, so the chain's whole rise runs on the new code. Codes 0, 7, 8 and 15 of the sweep now read within 0.2 ps of the same codes held static at slow_cold, and trim_inl_lsb there rose from 0.247 to 0.269. tx's own trim run (benches/tx.py, and the model bench's core run, which shares it) moved its codes 3 ns before the edge until 2026-12-23; it now moves them 5.5 ns before the edge too, and reads each code on two pulses, as pulses of one code spread by about a trim step in a record.
+
+**The trim deck stopped at its last point.** With the chain's capacitors resized, the trim deck stopped with 'timestep too small' at 139.5 ns at tt and fast_cold, on vss, after its last pulse had been measured (trim, `signoff sim`, 2026-12-23). Cause: the deck's end fell exactly on the start of the clock's last fall, a breakpoint. The deck now ends at 139.3 ns, after code 15's fall at every corner (1.75 ns at slow_cold, rising 135.7 ns in).
+
+**The leakage rows read the output coupling's recovery, not carrier.** A one-period phasor reads the slope of a baseband decay as carrier: the core bench at tt read core.leak_dbc -55.04 dBc with the bench's 10 pF output coupling and -81.43 dBc with 100 pF, and 16 mismatch samples moved tx.leak_dbc by under 1.5 dB, so no row saw the quad's cancellation (the plan's review document, third round, T4). The datasheet's "sample held at the driver's input, tau 0.81 to 0.92 ns" was the 10 pF coupling's recovery into 50 ohm and the driver's output. Fix: benches/measure.py takes off each point's centred running mean over one tank period before taking a period's phasor, so a decay reads as no carrier (a 20 mV decay after a 36 mV pulse reads -96 to -119 dBc for tau 0.5 to 2 ns, and a -60 dBc tone on it -60 +- 0.12 dB, tests/test_measure.py). The window's last period must end half a period before the next rise, as its running mean looks that far. The old reading stays printed as leak_window_dbc, held by a project row at -30 dBc; the core bench does the same in nutmeg. A first cut fitted a cubic jointly with the carrier inside each period; it misread the pulse's edges (1.06 dB of imbalance and a width 0.17 ns long on a trapezoid whose right answers are 0 dB and 1.0 ns) and was dropped.
 
 ## Core layout
 
