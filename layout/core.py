@@ -316,6 +316,7 @@ for side in (-1, 1):
 driver = pcell("driver")
 d_active = extent(driver, "Activ")
 fingers = [polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(driver.begin_shapes_rec(L["GatPoly"])).each()]
+d_contacts = db.Region(driver.begin_shapes_rec(L["Cont"]))
 d_strips = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(driver.begin_shapes_rec(L["Metal1"])).each()),
                   key=lambda strip: strip.left)
 Y_DRIVER = Y_CAP_BOT - 1.8 - d_active.height()
@@ -376,14 +377,18 @@ for side in (-1, 1):
     label("vss", "Metal2", x, (Y_BUS_TOP + Y_BUS_BOT) / 2)
 
     # a strip collects its current evenly along its length, so it counts a third of it; the two end
-    # source strips serve one finger each, so the strips count as ng/2 in parallel
+    # source strips serve one finger each, so the strips count as ng/2 in parallel, and so do their
+    # diffusion contacts
     strips = int(DEVICES["driver"][3]["ng"]) / 2
+    per_strip = [len(list(d_contacts.interacting(db.Region(strip.to_itype(layout.dbu))).each())) for strip in d_strips]
     height, width = top_y - bottom, right - left
     ohms[f"{OUTPUT[side]} sources to vss"] = (
-        bar(height / 3 + Y_DRIVER - Y_BUS_TOP, STRAP, "Metal1", "Metal2") / strips
+        CUT["ContIntActiv"] / min(per_strip[0::2]) / strips
+        + bar(height / 3 + Y_DRIVER - Y_BUS_TOP, STRAP, "Metal1", "Metal2") / strips
         + bar(width / 2 / 3, Y_BUS_TOP - Y_BUS_BOT, "Metal1", "Metal2") / 2)
     ohms[f"{OUTPUT[side]} drain to pin"] = (
-        sum(CUT[via] / count for via, count in drain_cuts.items())
+        CUT["ContIntActiv"] / sum(per_strip[1::2])
+        + sum(CUT[via] / count for via, count in drain_cuts.items())
         + bar(width / 3 + abs(sum(column[side]) / 2 - outer), height, "Metal3"))
 
 # vss bus under both drivers, metal1 to metal5 between the drain columns, joined to both spines
@@ -440,7 +445,7 @@ for y in (Y_TAP_LOW, Y_TAP_HIGH):
     tap(-X_SPINE + 0.8, y, X_SPINE - 0.8, y + 0.78)
     box("Metal1", -X_SPINE, y + 0.09, X_SPINE, y + 0.69)
 
-print("wiring resistance at typical (sg13g2_typ.itf sheet and cut resistances):")
+print("wiring resistance at typical, 27 C (sg13g2_typ.itf sheet, via and contact resistances):")
 for path, ohm in ohms.items():
     print(f"  {path}: {ohm:.3f} ohm")
 for path, ohm in ohms.items():

@@ -130,7 +130,7 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **Gain lost to the drawn wiring.** The first extraction gave the core 1.0 to 1.4 dB less gain than its schematic without wire loads (core bench, `signoff sim signoff/core.toml core --samples 0` with and without `--schematic`, 2026-12-22): -13.55 against -12.54 dB at tt and -17.04 against -15.64 dB at slow_hot. Removing the extracted capacitors of one net pair at a time from that tt netlist showed where it goes: mp and mn about 0.5 dB, gp and gn about 0.5 dB (mostly the coupling caps' bottom plates to the substrate), a and b 0.15 dB, outp and outn 0.1 dB. The mp/mn and bp/bn tracks were narrowed from 1.0 to 0.6 um and spaced 2.2 um apart, which cut the mp to mn capacitance from 2.4 to 1.45 fF and gave back under 0.1 dB (-13.48 dB at tt, -16.98 dB at slow_hot, `signoff run signoff/core.toml`). The rest is the plates and the switches' own bars (open: the transmitter's amplitude at slow_hot has not yet been run on the extracted core).
 
-**The driver's current returned through thin metal1 bars.** Each driver side's 2.2 mA left through one 0.5 um metal1 bar about 22.6 um long to a side spine, and vss was pinned on the left spine only, so outp's sources saw 5.2 ohm and outn's 11.8 ohm (the plan's review document, third round, T1). In the schematic core those resistances cut amp_mv from 20.582 to 16.802 at tt, -1.76 dB, and unbalanced the leakage of the two flip states by 3.3 dB (core bench, scratch copy, 2026-12-23). Cause: no path was sized for its current, and the extraction holds capacitance only, so no bench saw it. Fix: each source strip is strapped in metal1 and metal2 into a 3 um vss bus under both drivers, pinned under each, the drains rise to a metal3 plate, and layout/core.py computes each high-current path's wiring resistance from its shapes and stops above 0.5 ohm (0.135 ohm a side now, Core layout in the README). The straps add about 29 fF from each output to vss, -0.09 dB on the extracted core.
+**The driver's current returned through thin metal1 bars.** Each driver side's 2.2 mA left through one 0.5 um metal1 bar about 22.6 um long to a side spine, and vss was pinned on the left spine only, so outp's sources saw 5.2 ohm and outn's 11.8 ohm (the plan's review document, third round, T1). In the schematic core those resistances cut amp_mv from 20.582 to 16.802 at tt, -1.76 dB, and unbalanced the leakage of the two flip states by 3.3 dB (core bench, scratch copy, 2026-12-23). Cause: no path was sized for its current, and the extraction holds capacitance only, so no bench saw it. Fix: each source strip is strapped in metal1 and metal2 into a 3 um vss bus under both drivers, pinned under each, the drains rise to a metal3 plate, and layout/core.py computes each high-current path's wiring resistance from its shapes and stops above 0.5 ohm (0.252 ohm a side now with the diffusion contacts, which a review found left out of the first count; Core layout in the README). The straps add about 29 fF from each output to vss, -0.09 dB on the extracted core.
 
 ## Model
 
