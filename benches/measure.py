@@ -149,7 +149,7 @@ def pulses(time, tank, out, gate, vdd, slot_ns, ab=None):
         next_rise = edges[k + 1][0] if k + 1 < len(edges) else rise + slot
         next_rise = min(next_rise, rise + slot)
         guard = fall + LEAK_GUARD_NS * 1e-9
-        if next_rise > end[-1] or guard >= next_rise or rise - slot / 8 < begin[0]:
+        if next_rise > end[-1] or guard >= next_rise or rise - 0.5 * slot / 8 < begin[0]:
             raise MeasureError(f"pulse {k + 1}: its leakage window lies outside the record")
         on = (mid >= rise) & (mid <= guard)
         # the running mean of the last period may not reach the next pulse
