@@ -163,7 +163,9 @@ def pulses(time, tank, out, gate, vdd, slot_ns, ab=None):
         # the turn-off tail at the window's start, and the steady residue over its last ns
         tail = magnitude[off][0] / peak
         residue = magnitude[off & (begin >= next_rise - RESIDUE_SPAN_NS * 1e-9)].max(initial=0.0) / peak
-        window = np.abs(plain[off]).max() / np.abs(plain[on]).max()
+        # the plain reading keeps the window's old end, the next rise itself
+        whole = (begin >= guard) & (end <= next_rise)
+        window = np.abs(plain[whole]).max() / np.abs(plain[on]).max()
         inner = off & (end + (end - begin) <= next_rise)
         below = np.abs(floor[inner]).max(initial=0.0) / peak
         # baseband at each edge: the largest mean of the periods wholly within 1 ns after it

@@ -281,3 +281,18 @@ def test_settled_share_needs_periods_on_both_sides():
     time = np.linspace(0, 10e-9, 10001)
     with pytest.raises(measure.MeasureError):
         measure.settled_share(time, np.sin(2 * np.pi * 7.7e9 * time), 2e-9, 20e-9)
+
+
+def test_burst_just_before_the_next_rise_reads_in_the_window_reading():
+    # the carrier reading's last period ends half a period before the next rise, as its running mean
+    # looks that far; the plain reading keeps the window's old end and sees a burst there
+    case = CASES["no_tone"]
+    time, tank, out, gate, q, ab = synthetic(case["bits"])
+    f = RECORD["carrier_ghz"] * 1e9
+    slot = RECORD["slot_ns"] * 1e-9
+    rise = 3 * slot + RECORD["gate_delay_ns"] * 1e-9 - 0.4 * RECORD["edge_ps"] * 1e-12
+    burst = (time >= rise - 0.25e-9) & (time < rise)
+    out = out + burst * RECORD["amplitude_v"] * 10 ** (-40 / 20) * np.sin(2 * np.pi * f * time)
+    result = run((time, tank, out, gate, q, ab), case["bits"])
+    assert result["leak_window_dbc"] > -46
+    assert result["leak_dbc"] < result["leak_window_dbc"]
