@@ -118,6 +118,10 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The trim sweep read code 8 short at slow_cold.** In the first cut of the sweep each trim bit changed 3 ns before its pulse's clock edge, as in tx's trim run, and code 8 read 1468.0 ps against 1480.0 ps with the sweep's pins held at code 8; codes 7 and 15 agreed within 2.5 ps (slow_cold, ngspice on the bench's run deck, 2026-12-23). Cause: 3 ns before the edge is only 1.2 ns after the clock's fall, while n3 is still rising through xr2, so bit 3's capacitor was switched in partway through the rise. Holding code 15 through the idle gap, so that no capacitor is first switched in from its operating point, gave back only 2.7 ps. Fix: each code now changes 5.5 ns before its edge, after the last pulse has ended and before the clock falls, so the chain's whole rise runs on the new code. Codes 0, 7, 8 and 15 of the sweep now read within 0.2 ps of the same codes held static at slow_cold, and trim_inl_lsb there rose from 0.247 to 0.269. Open: tx's own trim run (benches/tx.py, and the model bench's core run, which shares it) still moves its codes 3 ns before the edge, so codes 10 and 15 may read about 12 ps short at slow_cold and the chosen code shift by about a quarter of a code; at slow_cold, where the short reading was seen, the search holds code 0 in any case; the effect at the other corners was not measured, and it was left for a later round.
 
+**The baseband mean reached past the leakage window.** In the first cut of the baseband removal the last periods of each gated-off window ran up to the next gate's rise, as the window reading's do, but each sample's centred mean reaches half a period further on: in the known-answer deck (tests/cases/carrier_measure.sp) a -60 dBc tone on a 20 mV decay read -58.63 dB at one phase, from means taken past the record's end, and in the core bench the same windows read into the next pulse's onset. Fix: with the removal, the window's last period ends half a period before the next rise; the tone now reads -59.96 and -59.95 dB, and decays of 0.5, 1 and 2 ns read -96.3, -105.1 and -118.5 dBc.
+
+**One pass of the baseband removal leaves a decay's curvature.** A centred mean over one period takes T^2/24 of a baseband decay's second derivative with it, and the period phasor reads that remainder's slope: the known-answer deck's 0.5 ns decay reads -96 dBc, and on the core bench at tt with the phase offset 0 alone, leak_dbc read -110.0 dBc with the 10 pF output coupling and -116.9 dBc with 100 pF, where the removal applied twice read -123.7 and -123.1 dBc (the bench's first cut, before pulse_gen's last inverters were added, one run at tt on the extracted core, its record read in numpy outside the repository). Over the three phase offsets the bench's figure moves 0.56 dB (-111.92 and -111.36 dBc), so the one-pass definition stands; the bench prints the twice-removed reading as leak_twice_dbc, for a leakage that comes near this floor.
+
 ## Core layout
 
 **Driver outputs open in the first extraction.** The first `signoff extract signoff/core.toml core` (2026-12-22) found outp and outn open from the driver's drains and the termination. The metal2 riser from the termination's far end met the drain bar only at a corner, and the port label sat 0.07 um off the metal. The riser now overlaps the drain bar and carries the label.
