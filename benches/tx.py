@@ -15,6 +15,11 @@ CLOCK_DELAY_NS = 1.0
 TARGET_GHZ = 7.7
 TARGET_WIDTH_NS = 1.0
 TRIM_CODES = [0, 5, 10, 15]
+# pulses of one code spread by about a trim step, so each code is read on this many pulses
+TRIM_REPEATS = 2
+# a code moves after the last pulse has ended and before the clock falls, so the chain's whole rise
+# runs on it (moved 3 ns before the edge, bit 3 was switched in partway through n3's rise)
+TRIM_LEAD_NS = 5.5
 SETTLE_NS = 12.0
 # the tank noise seeds start-up; once the oscillation has grown out of it, it only costs time points
 NOISE_NS = 4.0
@@ -125,7 +130,7 @@ def gated_run(name, band, codes, pols=None, vectors=()):
              "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n")
     for bit in range(4):
         changes = [(0.0, codes[0] >> bit & 1)]
-        changes += [(clock_edge(first + k) - 3e-9, code >> bit & 1) for k, code in enumerate(codes)]
+        changes += [(clock_edge(first + k) - TRIM_LEAD_NS * 1e-9, code >> bit & 1) for k, code in enumerate(codes)]
         body += pwl_pin(f"trim{bit}", changes)
     lets = {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)", "clk": "v(clk)", "pend": "v(pend)"}
     lets.update(dict(vectors))
@@ -136,15 +141,22 @@ def gated_run(name, band, codes, pols=None, vectors=()):
 
 
 def trim_run(name, band, codes):
-    """Envelope widths and pend's delay after the clock for each code."""
-    first, time, columns = gated_run(name, band, codes)
+    """Envelope widths and pend's delay after the clock for each code, each the mean of TRIM_REPEATS pulses."""
+    sequence = [code for code in codes for _ in range(TRIM_REPEATS)]
+    first, time, columns = gated_run(name, band, sequence)
     keep = time >= clock_edge(first) - 1e-9
     widths, rises = measure.envelope_widths(time[keep], columns["tank"][keep], columns["out"][keep],
                                             columns["gate"][keep], VDD, SLOT_NS)
+    if len(widths) != len(sequence):
+        raise measure.MeasureError(f"the trim run gave {len(widths)} pulses for {len(sequence)} codes")
     pend = measure.crossings(time, columns["pend"], VDD / 2)
-    clk_rise = clock_edge(first + np.arange(len(codes))) + 25e-12
+    clk_rise = clock_edge(first + np.arange(len(sequence))) + 25e-12
     pend_after = [pend[pend > edge][0] - edge for edge in clk_rise]
-    return dict(zip(codes, widths)), dict(zip(codes, pend_after))
+    mean = {code: [] for code in codes}
+    for code, width, delay in zip(sequence, widths, pend_after):
+        mean[code].append((width, delay))
+    return ({code: float(np.mean([w for w, _ in read])) for code, read in mean.items()},
+            {code: float(np.mean([d for _, d in read])) for code, read in mean.items()})
 
 
 def trim_choice(widths):
@@ -161,7 +173,7 @@ def trim_choice(widths):
 
 
 def trim_search(band):
-    """One short run of four spread codes."""
+    """One short run of four spread codes, each read twice."""
     widths, pend = trim_run("trim", band, TRIM_CODES)
     best, clamped = trim_choice(widths)
     return best, widths, pend, clamped
