@@ -100,12 +100,13 @@ let qhigh[3] = 1
 let qhigh[4] = 1
 let leak_all = -200
 let leak_window = -200
-let leak_twice = -200
+let leak_floor = -200
 let leak_tail = -200
 let leak_residue = -200
 let leak_flip = -200
 let leak_noflip = -200
-let baseband = 0
+let bb_rise = 0
+let bb_fall = 0
 let amp_lo = 1
 let amp_hi = 0
 let in_mv = 0
@@ -158,18 +159,13 @@ while nrun < length(offsets)
   let rc = vr*cos(ar)
   let rs = vr*sin(ar)
 
-  * the same removal again, for the curvature of a decay that one pass leaves
+  * the measure's floor: the running mean of what the removal leaves, the curvature of a decay
   let nr2 = nr - n
   let sr = integ(vr)
-  let vr2 = vr[n/2,nr2+n/2-1] - (sr[n,nr2+n-1] - sr[0,nr2-1])/(n*dt)
-  let ar2 = arg[n,nr2+n-1]
-  let rc2 = vr2*cos(ar2)
-  let rs2 = vr2*sin(ar2)
-  let ib = floor((grise - 0.5n)/dt) - n/2
-  let b = vecmax(abs(vb[ib,nr-1]))
-  if b > baseband
-    let const.baseband = b
-  end
+  let vf = (sr[n,nr2+n-1] - sr[0,nr2-1])/(n*dt)
+  let af = arg[n,nr2+n-1]
+  let flc = vf*cos(af)
+  let fls = vf*sin(af)
 
   let k = 0
   while k < 6
@@ -178,7 +174,6 @@ while nrun < length(offsets)
 
     * pulse peak, one-period demodulation at quarter-period steps
     let peak = 0
-    let peak2 = 0
     let i0 = floor(tr/dt)
     let iend = floor((tf + 1n)/dt) - n
     while i0 <= iend
@@ -186,9 +181,23 @@ while nrun < length(offsets)
       if c > peak
         let peak = c
       end
-      let c = 2*sqrt(mean(rc2[i0-n,i0-1])^2 + mean(rs2[i0-n,i0-1])^2)
-      if c > peak2
-        let peak2 = c
+      let i0 = i0 + n/4
+    end
+
+    * baseband at each edge: the largest period mean wholly within 1 ns after it
+    let i0 = floor(tr/dt)
+    while i0 <= floor((tr + 1n)/dt) - n
+      let b = abs(mean(vd[i0,i0+n-1]))
+      if b > bb_rise
+        let const.bb_rise = b
+      end
+      let i0 = i0 + n/4
+    end
+    let i0 = floor(tf/dt)
+    while i0 <= floor((tf + 1n)/dt) - n
+      let b = abs(mean(vd[i0,i0+n-1]))
+      if b > bb_fall
+        let const.bb_fall = b
       end
       let i0 = i0 + n/4
     end
@@ -197,7 +206,7 @@ while nrun < length(offsets)
     * so its last period ends half a period before the next rise
     * the turn-off tail at its start, the steady residue over its last ns
     let lmax = 0
-    let lmax2 = 0
+    let lfloor = 0
     let lres = 0
     let wmax = 0
     let wpeak = 0
@@ -225,9 +234,9 @@ while nrun < length(offsets)
         end
       end
       if i0 <= iend - n
-        let c = 2*sqrt(mean(rc2[i0-n,i0-1])^2 + mean(rs2[i0-n,i0-1])^2)
-        if c > lmax2
-          let lmax2 = c
+        let c = 2*sqrt(mean(flc[i0-n,i0-1])^2 + mean(fls[i0-n,i0-1])^2)
+        if c > lfloor
+          let lfloor = c
         end
       end
       let i0 = i0 + n/4
@@ -245,9 +254,9 @@ while nrun < length(offsets)
     end
     let l = 20*log10(lmax/peak)
     let lw = 20*log10(wmax/wpeak)
-    let l2 = 20*log10(lmax2/peak2)
-    if l2 > leak_twice
-      let const.leak_twice = l2
+    let lf = 20*log10(lfloor/peak)
+    if lf > leak_floor
+      let const.leak_floor = lf
     end
     let ltail = 20*log10(lfirst/peak)
     let lresidue = 20*log10(lres/peak)
@@ -308,19 +317,21 @@ setplot const
 let amp_mv = amp_lo*1e3
 let amp_hi_mv = amp_hi*1e3
 let gain_db = 20*log10(amp_mv/in_mv)
-let baseband_mv = baseband*1e3
+let baseband_rise_mv = bb_rise*1e3
+let baseband_fall_mv = bb_fall*1e3
 echo "amp_mv = $&amp_mv"
 echo "amp_hi_mv = $&amp_hi_mv"
 echo "in_mv = $&in_mv"
 echo "gain_db = $&gain_db"
 echo "leak_dbc = $&leak_all"
 echo "leak_window_dbc = $&leak_window"
-echo "leak_twice_dbc = $&leak_twice"
+echo "leak_floor_dbc = $&leak_floor"
 echo "leak_tail_dbc = $&leak_tail"
 echo "leak_residue_dbc = $&leak_residue"
 echo "leak_flip_dbc = $&leak_flip"
 echo "leak_noflip_dbc = $&leak_noflip"
-echo "baseband_mv = $&baseband_mv"
+echo "baseband_rise_mv = $&baseband_rise_mv"
+echo "baseband_fall_mv = $&baseband_fall_mv"
 echo "phase_deg = $&phase_worst"
 echo "gate_delay_ps = $&rise_ps"
 echo "gate_width_ns = $&width_ns"

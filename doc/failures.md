@@ -122,9 +122,9 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The leakage rows read the output coupling's recovery, not carrier.** A one-period phasor reads the slope of a baseband decay as carrier: the core bench at tt read core.leak_dbc -55.04 dBc with the bench's 10 pF output coupling and -81.43 dBc with 100 pF, and 16 mismatch samples moved tx.leak_dbc by under 1.5 dB, so no row saw the quad's cancellation (the plan's review document, third round, T4). The datasheet's "sample held at the driver's input, tau 0.81 to 0.92 ns" was the 10 pF coupling's recovery into 50 ohm and the driver's output. Fix: benches/measure.py takes off each point's centred running mean over one tank period before taking a period's phasor, so a decay reads as no carrier (a 20 mV decay after a 36 mV pulse reads -96 to -119 dBc for tau 0.5 to 2 ns, and a -60 dBc tone on it -60 +- 0.12 dB, tests/test_measure.py). The window's last period must end half a period before the next rise, as its running mean looks that far. The old reading stays printed as leak_window_dbc, held by a project row at -30 dBc; the core bench does the same in nutmeg. A first cut fitted a cubic jointly with the carrier inside each period; it misread the pulse's edges (1.06 dB of imbalance and a width 0.17 ns long on a trapezoid whose right answers are 0 dB and 1.0 ns) and was dropped.
 
-**The baseband mean reached past the leakage window.** In the first cut of the baseband removal the last periods of each gated-off window ran up to the next gate's rise, as the window reading's do, but each sample's centred mean reaches half a period further on: in the known-answer deck (tests/cases/carrier_measure.sp) a -60 dBc tone on a 20 mV decay read -58.63 dB at one phase, from means taken past the record's end, and in the core bench the same windows read into the next pulse's onset. Fix: with the removal, the window's last period ends half a period before the next rise; the tone now reads -59.96 and -59.95 dB, and decays of 0.5, 1 and 2 ns read -96.3, -105.1 and -118.5 dBc.
+**The core bench's baseband mean reached past its window.** The first nutmeg cut of the removal kept the window reading's last period, which ends at the next gate's rise, but each sample's centred mean looks half a period further: the known-answer deck (tests/cases/carrier_measure.sp) read a -60 dBc tone on a 20 mV decay as -58.63 dB at one tone phase, from means taken past the record's end. Fix: the removed reading's last period ends half a period before the next rise, as in measure.py; the tone now reads -59.96 and -59.95 dB at two phases, and decays of 0.5, 1 and 2 ns read -96.3, -105.1 and -118.5 dBc.
 
-**One pass of the baseband removal leaves a decay's curvature.** A centred mean over one period takes T^2/24 of a baseband decay's second derivative with it, and the period phasor reads that remainder's slope: the known-answer deck's 0.5 ns decay reads -96 dBc, and on the core bench at tt with the phase offset 0 alone, leak_dbc read -110.0 dBc with the 10 pF output coupling and -116.9 dBc with 100 pF, where the removal applied twice read -123.7 and -123.1 dBc (the bench's first cut, before pulse_gen's last inverters were added, one run at tt on the extracted core, its record read in numpy outside the repository). Over the three phase offsets the bench's figure moves 0.56 dB (-111.92 and -111.36 dBc), so the one-pass definition stands; the bench prints the twice-removed reading as leak_twice_dbc, for a leakage that comes near this floor.
+**The core's leakage reads the removal's own floor.** Fed from the bias, the buffer and pulse_gen's and pol_drv's stages, the core reads core.leak_dbc -108.7 to -115.8 dBc over the four corners, and leak_floor_dbc (what the removal reads from the output's baseband alone) lies within 0.4 dB of it at each corner (`signoff sim signoff/core.toml core --samples 0`, 2026-12-23, extracted core). Cause: a one-period centred mean leaves T^2/24 of a decay's second derivative, whose slope the period phasor reads; removing the mean a second time read -123.7 and -123.1 dBc with 10 and 100 pF at tt (one phase offset, the deck's first cut, its record read in numpy outside the repository). The figure is 79 dB inside its row and moves 0.22 dB between 10 and 100 pF over the three offsets, so the definition stands; a limit near -110 dBc would need the second pass.
 
 ## Core layout
 
