@@ -4,6 +4,7 @@ measured like the transistors', and the transistor record of the same corner."""
 import cmath
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -12,100 +13,296 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import tx  # noqa: E402
-from runner import ROOT, RUN, VDD  # noqa: E402
+from runner import HELD_OFF_CORE, LOAD, ROOT, RUN, VDD, transient  # noqa: E402
 
-# both signs, flips and runs; each pulse's code, for the width line
-CODES = tx.TRIM_CODES + [10, 5]
+# each pulse's trim code and q: both signs, flips and runs; codes 5 and 10 twice, for the trim choice
+CODES = [0, 5, 10, 15, 10, 5]
 POLS = [1, 1, 0, 0, 1, 0]
 CENTRAL_NS = 0.5
-# the held sample is fitted where it alone is left: after the carrier's own tail, across the window's start
-HOLD_FIT_NS = (0.6, 1.8)
-HOLD_TAUS_NS = np.linspace(0.1, 3.0, 291)
 SAMPLE_S = 2e-12
 ENVELOPE_EDGE_LEAST_S = 10e-12
 SOURCES = ["rtl/ctrl.sv", "model/tyrgate_model.sv", "tb/slot_clock.sv"]
+
+# tuning runs: vtune at these points and at vdd/2 and vdd - 0.1 V, each band from its own operating point,
+# since a band stepped inside a run leaves the banks' bias moving for ~10 ns and the tank ~10% high
+TUNE_LOW_V = (0.1, 0.3)
+TUNE_TOP_MARGIN_V = 0.1
+TUNE_STOP_NS = 7.0
+TUNE_READ_NS = 2.0
+# the varactor's transition, searched around vdd/2 where its gate is biased
+TUNE_CENTRES_V = np.arange(-0.6, 0.3001, 0.005)
+TUNE_WIDTHS_V = np.geomspace(0.02, 0.8, 80)
+
+# the core run: the first pulse read after the carrier source has run this many slots
+CORE_FIRST_SLOT = 1
+# each code is set after the last pulse has ended and before the clock falls, so the clock's fall meets
+# quiet trim pins, as in the record
+TRIM_LEAD_NS = 5.5
+# two idle slots after the pulses, fire low and every pin quiet: the clock's own feedthrough, read around
+# each clock edge in them
+IDLE_SLOTS = 2
+FEED_NS = (-0.3, 0.5)
+# the model's feedthrough at each clock edge: a triangle this wide each side of its peak
+FEED_EDGE_S = 25e-12
+# the reading per volt of that triangle: kicks spread over the tank's phase on a synthetic record
+FEED_KICKS = 48
+FEED_SPACING_S = 3.1e-9
+# the restore at a and b, read on a - b after each fall, before q can move
+RESTORE_FIT_NS = (0.06, 0.24)
+# the instant the driver's input is left holding, searched about the gate's 50% fall over less than half
+# a period, since half a period on the same wave is held with the opposite sign
+SAMPLE_DELAYS_S = np.arange(-45e-12, 15.5e-12, 0.5e-12)
+# the steady residue, read clear of the next clock edge and of the previous pulse's coupling
+STEADY_NS = (2.0, 0.75)
+# the output coupling, as runner.LOAD puts it: 10 pF into 50 ohm a side
+COUPLING_F = 10e-12
+LOAD_OHM = 50.0
+# the driver's output resistance is read at a frequency where the coupling is open
+ZOUT_HZ = 1e5
 
 
 def ratio(numerator, denominator):
     return complex(numerator.sum() / denominator.sum())
 
 
-def period_means(time, value, begin, end):
-    """Mean of value over each tank period, on the phasors' grid."""
-    means = np.empty(len(begin))
-    for j, (start, stop) in enumerate(zip(begin, end)):
-        grid = np.linspace(start, stop, measure.POINTS_PER_PERIOD + 1)
-        means[j] = np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
-    return means
+def tuning_run(band, vtune):
+    """The VCO with its buffers and the core held off, from the operating point at one band and vtune; its
+    frequency, tank amplitude and tank common mode over the last TUNE_READ_NS."""
+    held = "vvt vt_drive 0 {vdd/2}\n"
+    body = tx.common()
+    if held not in body:
+        raise measure.MeasureError("tx's deck no longer holds vtune at vdd/2 where the tuning run sets it")
+    body = body.replace(held, f"vvt vt_drive 0 {vtune:.4f}\n") + tx.band_pins(band) + tx.vco_group() + HELD_OFF_CORE
+    time, columns = transient("model", f"tune_b{band}_{int(round(vtune * 1000))}mv", body, TUNE_STOP_NS,
+                              ["v(tp)", "v(tn)"], {"tank": "v(tp)-v(tn)", "cm": "(v(tp)+v(tn))/2"})
+    begin, end, values, _ = measure.phasors(time, columns["tank"], columns["tank"])
+    stop = TUNE_STOP_NS * 1e-9
+    start = stop - TUNE_READ_NS * 1e-9
+    inside = (begin >= start) & (end <= stop)
+    if not inside.any():
+        raise measure.MeasureError(f"band {band} at vtune {vtune:.3f} V: no whole tank period read")
+    return (measure.frequency(time, columns["tank"], start, stop), float(np.median(np.abs(values[inside]))),
+            measure.window_mean(time, columns["cm"], start, stop))
+
+
+def tune_shape(vtune, vdd, centre, width):
+    """The varactor's transition: its gate sits at vdd/2, so it follows vtune - vdd/2."""
+    return np.tanh((np.asarray(vtune) - vdd / 2 - centre) / width)
+
+
+def fit_tuning(vtunes, vdd, frequencies, amplitudes):
+    """f = F_b / sqrt(1 + X_b t) and A = A_b + B_b t with t = tanh((vtune - vdd/2 - c) / w) shared by the
+    bands, as the varactor is; 1/f^2 is linear in the tank's capacitance. Rows are vtune points, columns
+    bands. c and w by search, the bands' terms by least squares. Returns c, w, F, X, A, B (per band)."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    inverse = 1.0 / np.asarray(frequencies, dtype=float) ** 2
+    scale = inverse.mean(axis=0)
+    best = None
+    for centre in TUNE_CENTRES_V:
+        shapes = tune_shape(vtunes[None, :], vdd, centre, TUNE_WIDTHS_V[:, None])
+        for shape, width in zip(shapes, TUNE_WIDTHS_V):
+            basis = np.column_stack([np.ones_like(shape), shape])
+            solution, _, rank, _ = np.linalg.lstsq(basis, inverse / scale, rcond=None)
+            if rank < 2:
+                continue
+            error = float(np.sum((basis @ solution - inverse / scale) ** 2))
+            if best is None or error < best[0]:
+                best = (error, centre, width, solution * scale)
+    if best is None:
+        raise measure.MeasureError("the tuning runs do not span the varactor's transition")
+    _, centre, width, solution = best
+    shape = tune_shape(vtunes, vdd, centre, width)
+    basis = np.column_stack([np.ones_like(shape), shape])
+    (tank, slope), _, _, _ = np.linalg.lstsq(basis, np.asarray(amplitudes, dtype=float), rcond=None)
+    return centre, width, 1.0 / np.sqrt(solution[0]), solution[1] / solution[0], tank, slope
+
+
+def tuning(vdd):
+    """Tuning runs at the corner: the band for the target at vdd/2 (as tx's band search picks it), the
+    model's f(band, vtune) and tank amplitude, and the tank's amplitude, frequency and common mode there."""
+    vtunes = [*TUNE_LOW_V, round(vdd / 2, 4), round(vdd - TUNE_TOP_MARGIN_V, 4)]
+    runs = [[tuning_run(band, vtune) for band in range(4)] for vtune in vtunes]
+    frequencies = np.array([[f for f, _, _ in run] for run in runs])
+    amplitudes = np.array([[a for _, a, _ in run] for run in runs])
+    centre_row = runs[2]
+    band = min(range(4), key=lambda code: abs(centre_row[code][0] - tx.TARGET_GHZ * 1e9))
+    centre, width, f_band, pull, tank, slope = fit_tuning(vtunes, vdd, frequencies, amplitudes)
+    parameters = {"VDD_FIT_V": vdd, "VTUNE_LO_V": min(vtunes), "VTUNE_HI_V": max(vtunes),
+                  "VAR_CENTRE_V": float(centre), "VAR_WIDTH_V": float(width)}
+    for code in range(4):
+        parameters[f"F_BAND{code}_HZ"] = float(f_band[code])
+        parameters[f"TUNE_BAND{code}"] = float(pull[code])
+        parameters[f"TANK_BAND{code}_V"] = float(tank[code])
+        parameters[f"TANK_TUNE{code}_V"] = float(slope[code])
+    for vtune, run in zip(vtunes, runs):
+        for code, (f, a, _) in enumerate(run):
+            print(f"tune_b{code}_{int(round(vtune * 1000))}mv_ghz = {f / 1e9:.6g}")
+            print(f"tune_b{code}_{int(round(vtune * 1000))}mv_tank_mv = {a * 1e3:.6g}")
+    return band, parameters, centre_row[band]
+
+
+def carrier(frequency, amplitude, common):
+    """The tank as an ideal source: amplitude differential, at the tank's common mode, hung from vdd as the
+    coil's centre tap hangs it, so a supply step reaches the buffers' gates as it does from the tank."""
+    offset = common - VDD
+    return (f"vtp tp vdd sin({offset:.5f} {amplitude / 2:.5f} {frequency:.6e} 0 0 0)\n"
+            f"vtn tn vdd sin({offset:.5f} {amplitude / 2:.5f} {frequency:.6e} 0 0 180)\n"
+            "xbias vdd vss ibias vbt vbb vbd vsw bias\nxbuf vdd vss tp tn bp bn vbb vsw vco_buf\n"
+            "xwbuf vss bp bn wires_vco_buf\nxwbias vss vbt vbb vbd vsw wires_bias\n")
+
+
+def core_run(band, tank):
+    """The core and its real neighbours (buffers, bias, pulse_gen, pol_drv, their wires, the supply and the
+    loads) driven by a carrier source at the tank's frequency, amplitude and common mode; one code and one
+    sign a pulse. Also the differential output resistance at ZOUT_HZ, from an ac run at the operating point."""
+    frequency, amplitude, common = tank
+    first = CORE_FIRST_SLOT
+    body = tx.common() + tx.clock() + tx.band_pins(band) + carrier(frequency, amplitude, common) + LOAD
+    body += tx.static("rst_n", "{vdd}")
+    body += tx.pwl_pin("fire", [(0.0, 1), (tx.clock_edge(first + len(CODES) - 1) + tx.SLOT_NS / 2 * 1e-9, 0)])
+    changes = [(0.0, POLS[0])] + [(tx.clock_edge(first + k - 1) - tx.SLOT_NS / 2 * 1e-9, pol) for k, pol in enumerate(POLS)]
+    body += tx.pwl_pin("pol", [(t, pol) for t, pol in changes if t >= 0.0])
+    body += ("xpulse vdd vss clk fire rst_n trim3 trim2 trim1 trim0 gate goff pend pulse_gen\n"
+             "xpol vdd vss pend pol rst_n q qb pol_drv\n"
+             "xcore vdd vss bp bn gate goff q qb vsw vbd outp outn core\n"
+             "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n"
+             "izout outp outn dc 0 ac 1\n")
+    for bit in range(4):
+        changes = [(0.0, CODES[0] >> bit & 1)]
+        changes += [(tx.clock_edge(first + k) - TRIM_LEAD_NS * 1e-9, code >> bit & 1) for k, code in enumerate(CODES)]
+        body += tx.pwl_pin(f"trim{bit}", changes)
+    lets = {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)", "clk": "v(clk)", "pend": "v(pend)",
+            "ab": "v(xcore.a)-v(xcore.b)", "q": "v(q)"}
+    saves = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(gate)", "v(clk)", "v(pend)", "v(xcore.a)", "v(xcore.b)", "v(q)"]
+    after = [f"ac lin 1 {ZOUT_HZ:g} {ZOUT_HZ:g}", "let zout = mag(v(outp)-v(outn))", "echo zout_ohm = $&zout"]
+    stop = tx.clock_edge(first + len(CODES) + IDLE_SLOTS) * 1e9 + 0.8
+    time, columns = transient("model", "core", body, stop, saves, lets, after=after)
+    log = (RUN / "core.log").read_text(errors="replace")
+    found = re.findall(r"^zout_ohm = ([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise measure.MeasureError("the core run's ac analysis gave no output resistance")
+    return first, time, columns, float(found[-1])
+
+
+def fit_restore(time, ab, falls):
+    """The restore's time constant at a and b: a - b after each fall, where the switches are off and q has
+    not moved, as h exp(-t / tau), by a line through log |a - b|; the median over the pulses."""
+    taus = []
+    for fall in falls:
+        inside = (time >= fall + RESTORE_FIT_NS[0] * 1e-9) & (time <= fall + RESTORE_FIT_NS[1] * 1e-9)
+        held = ab[inside]
+        if np.count_nonzero(inside) < 4 or np.any(held == 0.0) or np.any(np.sign(held) != np.sign(held[0])):
+            continue
+        slope, _ = np.polyfit(time[inside] - fall, np.log(np.abs(held)), 1)
+        if slope < 0:
+            taus.append(-1.0 / slope)
+    if len(taus) < 2:
+        raise measure.MeasureError("a - b did not decay after enough falls to read the restore")
+    return float(np.median(taus))
+
+
+def fit_sample(time, ab, falls, on, tau):
+    """Where and how much of the quad's output the driver's input keeps as the switches open: a - b after
+    each fall as (1 - k) on(fall + d) exp(-(t - d) / tau), on(t) the quad's on output; d by search, 1 - k
+    by least squares over every pulse. The rest, k, is the channel charge, which follows the signal."""
+    spans = []
+    for fall in falls:
+        inside = (time >= fall + RESTORE_FIT_NS[0] * 1e-9) & (time <= fall + RESTORE_FIT_NS[1] * 1e-9)
+        spans.append((fall, time[inside] - fall, ab[inside]))
+    best = None
+    held = np.concatenate([values for _, _, values in spans])
+    for delay in SAMPLE_DELAYS_S:
+        basis = np.concatenate([on(fall + delay) * np.exp(-(after - delay) / tau) for fall, after, _ in spans])
+        kept = float(basis @ held / (basis @ basis))
+        error = float(np.sum((kept * basis - held) ** 2))
+        # half a period on, the same wave held with the opposite sign: the charge cannot invert it
+        if 0.0 < kept <= 1.0 and (best is None or error < best[0]):
+            best = (error, delay, kept)
+    if best is None:
+        raise measure.MeasureError("a - b after the falls does not follow the quad's output held")
+    _, delay, kept = best
+    if delay in (SAMPLE_DELAYS_S[0], SAMPLE_DELAYS_S[-1]):
+        raise measure.MeasureError(f"the held sample's instant came out at the search's edge, {delay * 1e12:.1f} ps")
+    return float(delay), 1.0 - kept
 
 
 def tank_phase(time, tank, at):
-    """Phase (rad) of tank = A sin(phase) at time at, from the rising zero crossings around it."""
+    """Phase (rad) of tank = A sin(phase) at the times at, from the rising zero crossings around them."""
     zeros = measure.crossings(time, tank, 0.0)
-    before, after = zeros[zeros <= at], zeros[zeros > at]
-    if len(before) == 0 or len(after) == 0:
+    at = np.asarray(at, dtype=float)
+    index = np.searchsorted(zeros, at, side="right")
+    if np.any(index == 0) or np.any(index >= len(zeros)):
         raise measure.MeasureError("no tank period around a gate fall")
-    return 2 * math.pi * (at - before[-1]) / (after[0] - before[-1])
+    before, after = zeros[index - 1], zeros[index]
+    return 2 * math.pi * (at - before) / (after - before)
 
 
-def fit_hold(time, out, found, begin, end, signs, phases, tank_v):
-    """out's period means after each fall as s H sin(phase + theta) exp(-t / tau) plus a constant;
-    tau by search, each pulse's H and constant by least squares, then H's dependence on the phase."""
-    spans = []
-    for k, pulse in enumerate(found):
-        stop = found[k + 1]["rise"] if k + 1 < len(found) else pulse["rise"] + tx.SLOT_NS * 1e-9
-        inside = (begin >= pulse["fall"] + HOLD_FIT_NS[0] * 1e-9) & (end <= min(stop, pulse["fall"] + HOLD_FIT_NS[1] * 1e-9))
-        if np.count_nonzero(inside) < 4:
-            raise measure.MeasureError(f"pulse {k + 1}: too few periods to fit the held sample")
-        spans.append((begin[inside] + end[inside]) / 2 - pulse["fall"])
-        spans[-1] = (spans[-1], period_means(time, out, begin[inside], end[inside]))
-    best = None
-    for tau in HOLD_TAUS_NS * 1e-9:
-        error, heights = 0.0, []
-        for after, means in spans:
-            basis = np.column_stack([np.exp(-after / tau), np.ones_like(after)])
-            solution, residual, _, _ = np.linalg.lstsq(basis, means, rcond=None)
-            error += float(np.sum((basis @ solution - means) ** 2))
-            heights.append(solution[0])
-        if best is None or error < best[0]:
-            best = (error, tau, heights)
-    _, tau, heights = best
-    if tau in (HOLD_TAUS_NS[0] * 1e-9, HOLD_TAUS_NS[-1] * 1e-9):
-        raise measure.MeasureError(f"the held sample's decay fit ended at the search's edge, {tau * 1e9:.2f} ns")
-    scaled = np.array(heights) / (np.array(signs) * tank_v)
-    basis = np.column_stack([np.sin(phases), np.cos(phases)])
-    (along, across), _, _, _ = np.linalg.lstsq(basis, scaled, rcond=None)
-    return math.hypot(along, across), math.degrees(math.atan2(across, along)), tau
+def feedthrough(time, tank, out, edges):
+    """The clock's feedthrough: the largest carrier phasor of out around each of the edges (V)."""
+    begin, end, values, _ = measure.phasors(time, tank, out)
+    mid = (begin + end) / 2
+    readings = []
+    for edge in edges:
+        near = (mid >= edge + FEED_NS[0] * 1e-9) & (mid <= edge + FEED_NS[1] * 1e-9)
+        if not near.any():
+            raise measure.MeasureError("no tank period around a quiet clock edge")
+        readings.append(np.abs(values[near]).max())
+    return np.array(readings)
 
 
-def block_parameters(band, frequencies):
-    """pulse_gen, pol_drv and the core with the VCO and its buffers, one code and one sign a pulse;
-    its first four pulses, at tx's trim codes, also choose the trim as tx's trim run does."""
-    vectors = {"ab": "v(xcore.a)-v(xcore.b)", "q": "v(q)"}
-    first, time, columns = tx.gated_run("core", band, CODES, POLS, vectors.items())
+def kick(time, edges, width):
+    """Unit triangles of half-base width, each starting at one of the edges."""
+    shape = np.zeros_like(time)
+    for edge in edges:
+        shape += np.clip(1.0 - np.abs(time - edge - width) / width, 0.0, None)
+    return shape
+
+
+def kick_reading(frequency, width):
+    """What the period phasors read (their largest near the kick) for a unit triangle kick of half-base width
+    on a tank of this frequency; the median over kicks spread over the tank's phase."""
+    time = np.arange(0.0, FEED_SPACING_S * (FEED_KICKS + 1), 1e-12)
+    edges = FEED_SPACING_S * (np.arange(FEED_KICKS) + 0.5)
+    readings = feedthrough(time, np.sin(2 * np.pi * frequency * time), kick(time, edges, width), edges)
+    return float(np.median(readings))
+
+
+def coupling(zout_ohm):
+    """The output coupling from the driver's output resistance: out = d + rho LP(d), LP one pole at tau."""
+    resistance = zout_ohm / 2
+    return resistance / LOAD_OHM, COUPLING_F * (resistance + LOAD_OHM)
+
+
+def block_parameters(band, tank):
+    """The core run's figures: gate, trim, quad, commutator and driver, the steady residue, the restore."""
+    first, time, columns, zout = core_run(band, tank)
     keep = time >= tx.clock_edge(first) - 1e-9
     time = time[keep]
-    tank, out, gate, ab, q = (columns[name][keep] for name in ("tank", "out", "gate", "ab", "q"))
-    found, _ = measure.pulses(time, tank, out, gate, VDD, tx.SLOT_NS, ab)
+    tank_wave, out, gate, ab, q = (columns[name][keep] for name in ("tank", "out", "gate", "ab", "q"))
+    found, _ = measure.pulses(time, tank_wave, out, gate, VDD, tx.SLOT_NS, ab)
     if len(found) != len(CODES):
         raise measure.MeasureError(f"the core run gave {len(found)} pulses for {len(CODES)} codes")
-    begin, end, out_phasors, _ = measure.phasors(time, tank, out)
-    _, _, ab_phasors, _ = measure.phasors(time, tank, ab)
-    _, _, tank_phasors, _ = measure.phasors(time, tank, tank)
+    begin, end, out_phasors, _ = measure.phasors(time, tank_wave, out)
+    _, _, ab_phasors, _ = measure.phasors(time, tank_wave, ab)
+    _, _, tank_phasors, _ = measure.phasors(time, tank_wave, tank_wave)
     mid = (begin + end) / 2
-    trim, _ = tx.trim_choice({code: 1e9 * pulse["width"] for code, pulse in zip(CODES, found[:len(tx.TRIM_CODES)])})
-    frequency = measure.frequency(time, tank, found[0]["rise"], found[-1]["rise"] + tx.SLOT_NS * 1e-9)
-    tank_v = float(np.median(np.abs(tank_phasors)))
+    widths = {}
+    for code, pulse in zip(CODES, found):
+        widths.setdefault(code, []).append(1e9 * pulse["width"])
+    trim, _ = tx.trim_choice({code: float(np.mean(values)) for code, values in widths.items()})
+    frequency = tank[0]
     signs = [1.0 if np.interp(pulse["centre"], time, q) > VDD / 2 else -1.0 for pulse in found]
     if sorted(set(signs)) != [-1.0, 1.0] or [int(sign > 0) for sign in signs] != POLS:
         raise measure.MeasureError(f"q followed {signs} instead of {POLS}")
+    out_ratio, out_tau = coupling(zout)
+    through_coupling = 1.0 + out_ratio / complex(1.0, 2 * math.pi * frequency * out_tau)
 
     # on: quad gain, and the driver's from a - b to the output over the central 0.5 ns
     quad, driver = [], []
     for pulse, sign in zip(found, signs):
         central = np.abs(mid - pulse["centre"]) <= CENTRAL_NS / 2 * 1e-9
         quad.append(ratio(ab_phasors[central], tank_phasors[central]))
-        driver.append(ratio(out_phasors[central], ab_phasors[central]) / sign)
+        driver.append(ratio(out_phasors[central], ab_phasors[central]) / sign / through_coupling)
     on = complex(np.mean(quad))
     through = complex(np.mean(driver))
     lag = 180.0 - math.degrees(cmath.phase(through)) % 360.0
@@ -115,22 +312,35 @@ def block_parameters(band, frequencies):
     pole = 1.0 / complex(1.0, frequency / pole_hz)
     driver_gain = abs(through) * math.hypot(1.0, frequency / pole_hz)
 
-    # off: the residue over the last ns of each window, split by the sign q holds then
+    # off: the steady residue before each next pulse, split by the sign q holds then
     residues = {1.0: [], -1.0: []}
     for k, pulse in enumerate(found):
         stop = found[k + 1]["rise"] if k + 1 < len(found) else pulse["rise"] + tx.SLOT_NS * 1e-9
-        last = (begin >= stop - measure.RESIDUE_SPAN_NS * 1e-9) & (end <= stop)
-        window_sign = 1.0 if np.interp(stop - 0.1e-9, time, q) > VDD / 2 else -1.0
-        residues[window_sign].append(ratio(out_phasors[last], tank_phasors[last]))
+        steady = (begin >= stop - STEADY_NS[0] * 1e-9) & (end + (end - begin) / 2 <= stop - STEADY_NS[1] * 1e-9)
+        window_sign = 1.0 if np.interp(stop - STEADY_NS[1] * 1e-9, time, q) > VDD / 2 else -1.0
+        residues[window_sign].append(ratio(out_phasors[steady], tank_phasors[steady]))
     if not residues[1.0] or not residues[-1.0]:
         raise measure.MeasureError("the core run's windows do not hold both signs")
     follows = (np.mean(residues[1.0]) - np.mean(residues[-1.0])) / 2
     direct = complex((np.mean(residues[1.0]) + np.mean(residues[-1.0])) / 2)
-    off = complex(follows / (-driver_gain * pole))
+    off = complex(follows / (-driver_gain * pole * through_coupling))
+    falls = [pulse["fall"] for pulse in found]
+    restore_tau = fit_restore(time, ab, falls)
+    tank_v = float(np.median(np.abs(tank_phasors)))
 
-    # turn-off: the sample held at the driver's input
-    phases = np.array([tank_phase(time, tank, pulse["fall"]) for pulse in found])
-    hold_gain, hold_phase, hold_tau = fit_hold(time, out, found, begin, end, signs, phases, tank_v)
+    def quad_on(at):
+        return tank_v * abs(on) * np.sin(tank_phase(time, tank_wave, at) + cmath.phase(on))
+
+    sample_delay, injection = fit_sample(time, ab, falls, quad_on, restore_tau)
+
+    # the clock's own feedthrough, in the idle slots
+    clock = columns["clk"][keep]
+    quiet = time >= tx.clock_edge(first + len(CODES)) + tx.SLOT_NS / 2 * 1e-9 - 1e-9
+    clock_falls = measure.crossings(time[quiet], clock[quiet], VDD / 2, False)
+    clock_rises = measure.crossings(time[quiet], clock[quiet], VDD / 2, True)
+    per_volt = kick_reading(frequency, FEED_EDGE_S)
+    fed_fall = float(feedthrough(time[quiet], tank_wave[quiet], out[quiet], clock_falls).max()) / per_volt
+    fed_rise = float(feedthrough(time[quiet], tank_wave[quiet], out[quiet], clock_rises).max()) / per_volt
 
     # timing, from the clock's 50% rise, and the width line over the codes
     clock = measure.crossings(time, columns["clk"][keep], VDD / 2)
@@ -156,9 +366,6 @@ def block_parameters(band, frequencies):
     envelope_edge = min(float(np.mean(edges)), 2 * on_delay)
 
     parameters = {
-        "F_BAND0_HZ": frequencies[0], "F_BAND1_HZ": frequencies[1],
-        "F_BAND2_HZ": frequencies[2], "F_BAND3_HZ": frequencies[3],
-        "TANK_V": tank_v,
         "GATE_DELAY_S": float(np.mean(delays)), "GATE_WIDTH_S": float(at_zero + step * trim), "TRIM_REF": trim,
         "TRIM_STEP_S": float(step), "GATE_EDGE_S": float(np.mean(edges)),
         "PEND_FROM_FALL_S": float(np.mean(pends)), "Q_DELAY_S": float(np.mean(q_delays)),
@@ -166,12 +373,12 @@ def block_parameters(band, frequencies):
         "ENV_EDGE_S": float(envelope_edge),
         "ON_GAIN": abs(on), "ON_PHASE_DEG": math.degrees(cmath.phase(on)),
         "OFF_GAIN": abs(off), "OFF_PHASE_DEG": math.degrees(cmath.phase(off)),
-        "HOLD_GAIN": hold_gain, "HOLD_PHASE_DEG": hold_phase, "HOLD_TAU_S": hold_tau,
+        "RESTORE_TAU_S": restore_tau, "SAMPLE_DELAY_S": sample_delay, "INJECTION": injection,
         "DRIVER_GAIN": driver_gain, "DRIVER_POLE_HZ": pole_hz,
+        "OUT_RATIO": out_ratio, "OUT_TAU_S": out_tau,
         "DIRECT_GAIN": abs(direct), "DIRECT_PHASE_DEG": math.degrees(cmath.phase(direct)),
+        "FEED_FALL_V": fed_fall, "FEED_RISE_V": fed_rise, "FEED_EDGE_S": FEED_EDGE_S,
     }
-    # the band chosen runs at the core run's own frequency, with the gating's pull in it
-    parameters[f"F_BAND{band}_HZ"] = frequency
     return trim, parameters
 
 
@@ -217,8 +424,11 @@ def parameters_at_corner():
     """Band, trim and the model's parameters from the block runs at this corner."""
     tx.link_controller()
     (RUN / "model.log").unlink(missing_ok=True)
-    band, frequencies = tx.band_search()
-    trim, parameters = block_parameters(band, frequencies)
+    if not LOAD.startswith(f"cop outp op_load {COUPLING_F * 1e12:g}p\nrop op_load 0 {LOAD_OHM:g}\n"):
+        raise measure.MeasureError("the benches' output load is no longer the coupling the model reads")
+    band, parameters, tank = tuning(VDD)
+    trim, core = block_parameters(band, tank)
+    parameters.update(core)
     return band, trim, parameters
 
 
@@ -231,14 +441,18 @@ def print_parameters(parameters):
         print(f"{stem.lower()}{'_' + label if label else ''} = {value * scale:.6g}")
 
 
+FIGURES = ("leak_dbc", "leak_window_dbc", "baseband_rise_mv", "baseband_fall_mv", "baseband_rise_ratio",
+           "baseband_fall_ratio", "amp_lo_mv", "amp_hi_mv", "width_lo_ns", "width_hi_ns", "phase_deg", "imbal_db", "bits_ok")
+
+
 def main():
     band, trim, parameters = parameters_at_corner()
     model = model_record(parameters, band, trim)
     transistors = tx.record(band, trim)
-    for name in ("leak_dbc", "amp_lo_mv", "amp_hi_mv", "width_lo_ns", "width_hi_ns", "phase_deg", "imbal_db", "bits_ok"):
+    for name in FIGURES:
         print(f"{name} = {float(model[name]):.6g}")
-    print(f"transistor_leak_dbc = {transistors['leak_dbc']:.6g}")
-    print(f"transistor_amp_lo_mv = {transistors['amp_lo_mv']:.6g}")
+    for name in FIGURES[:-1]:
+        print(f"transistor_{name} = {float(transistors[name]):.6g}")
     print(f"agree_db = {abs(model['leak_dbc'] - transistors['leak_dbc']):.6g}")
     print(f"band = {band}")
     print(f"trim = {trim}")

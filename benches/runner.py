@@ -47,8 +47,9 @@ def tank_noise(plus, minus, stop_ns):
             f"gtank {plus} {minus} noise_unit 0 {{tank_noise_rms*noise_scale}}\n")
 
 
-def transient(bench, name, body, stop_ns, save, lets, step=STEP):
+def transient(bench, name, body, stop_ns, save, lets, step=STEP, after=()):
     """Run body for stop_ns at the given largest step; return time and the columns named by lets.
+    after: control lines run once the columns are written (their output is in the run's log).
     A failed operating point fails the bench: a transient started from a guessed state would
     leave the bias capacitors far from their levels (doc/failures.md)."""
     deck = RUN / f"{name}.sp"
@@ -60,7 +61,7 @@ def transient(bench, name, body, stop_ns, save, lets, step=STEP):
         ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(save), f"tran {step} {stop_ns:.3f}n 0 {step}",
         *[f"let {left} = {right}" for left, right in lets.items()],
-        f"wrdata {data} {' '.join(lets)}", "quit", ".endc"])
+        f"wrdata {data} {' '.join(lets)}", *after, "quit", ".endc"])
     deck.write_text(f"* {bench} {name}\n{OPTIONS}\n{body}{control}\n.end\n")
     data.unlink(missing_ok=True)
     with open(log, "w") as handle:

@@ -173,7 +173,7 @@ module ctrl_tb;
         frequency = dut.frequency();
         one_deg = dut.ON_PHASE_DEG + 180.0 - $atan(frequency / dut.DRIVER_POLE_HZ) * 180.0 / 3.14159265358979;
         // half the on-pulse's peak through the driver's pole
-        level = 0.5 * dut.DRIVER_GAIN * dut.ON_GAIN * dut.TANK_V / $sqrt(1.0 + (frequency / dut.DRIVER_POLE_HZ) ** 2);
+        level = 0.5 * dut.DRIVER_GAIN * dut.ON_GAIN * dut.amplitude() / $sqrt(1.0 + (frequency / dut.DRIVER_POLE_HZ) ** 2);
         one_sum = 0.0;
         zero_sum = 0.0;
 
