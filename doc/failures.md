@@ -133,3 +133,9 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 **The model's polarity flip did not follow the trim.** The model placed pend, where pol_drv takes pol and q flips, at the block run's mean delay after the clock, an average over codes 0 to 15, while the transistors' pend follows the trimmed chain's fall, 12 to 17 ps before the gate's 50% fall at every code. At fast_cold with the bench's trim of 13 the model's q moved 0.8 ps after the fall, against 0.20 to 0.23 ns in the transistors, and at trim 15 it moved 79 ps before the fall, inside the pulse: width_lo read 1.000 ns against 1.092 ns with pend at the trim's own time (Icarus records on the stored block runs, Design review, F2). Leakage did not move, so agree_db could not show it. Fix: pend is carried as an offset from the chain's fall (PEND_FROM_FALL_S), and the chain's timing is computed from the trim code in every cycle.
 
 **The trim code's offset wrapped.** At slow_hot the model's gate never fell before the next clock edge, and measure.py stopped with "its leakage window lies outside the record" (the model bench at slow_hot, 2026-12-23). Cause: the width was GATE_WIDTH_S + TRIM_STEP_S * (trim - TRIM_REF), and a 4-bit unsigned trim less an integer is an unsigned difference in SystemVerilog, so code 0 less the default reference 7 gave about 4.3e9 codes. Fix: both are converted to reals before the subtraction, and the bench passes the reference code with the width it measured there.
+
+**The model's off residue read the next pulse's onset once the baseband was removed.** After measure.py began removing each period's baseband content, the model bench at tt read model.leak_dbc -69.32 dBc against the transistors' -108.28 dBc, agree_db 38.96 dB (`signoff sim signoff/tyrgate.toml model --corner tt --samples 0`, run folder model-base-tt, 2026-12-23, extracted core). Cause: the off residue was read over each window's last ns, whose last periods' running means reach half a period past them, into the next clock's rise and the next gate's onset, and the last pulse's window ran past the end of the core run; OFF_GAIN read 4e-5 against about 1e-9. The held sample was also fitted to the output's period means 0.6 to 1.8 ns after each fall of a run of the same blocks, where the leakage is read, so the agreement compared a fit with its own data (Design review, third round, T3). Fix: the steady residue is read 2.0 to 0.75 ns before each next rise of a core run on a carrier source, and the turn-off terms come from a - b (the restore's time constant and the share held), the output coupling from the driver's output resistance in an ac run, and the clock's feedthrough from two idle slots of that run (benches/model.py).
+
+**A band stepped inside a tuning run left the tank 10% high.** A first tuning run per vtune stepped the band every 3 ns, as tx's band search does, and read band 2 at vtune 0.6 V at 438.9 mV where a run started in band 2 from the operating point reads 403.2 mV; the frequencies agreed within 0.5 MHz (scratch runs of benches/model.py's tuning runs at tt, 2026-12-23, schematic VCO). Cause: the banks' plates are biased through about 31 kohm and were still moving 2 ns after the step. Fix: each band and vtune runs 7 ns from its own operating point.
+
+**The core run's clock feedthrough is about twice the record's.** With the tank replaced by an ideal source, the carrier read around the quiet clock falls of the core run's idle slots is 0.22 and 0.23 uV, where the transistor record at the same corner, band and trim reads 0.010 to 0.182 uV around its 16 clock falls, and the old core run with the VCO 0.008 to 0.121 uV (model bench at tt, run folder model-new-tt, and the runs before it, 2026-12-23). The model carries the core run's figure, so its leak_dbc reads -102.95 dBc against the transistors' -105.96 dBc. Neither hanging the source from vdd, as the coil's centre tap hangs the tank, nor moving the trim pins' changes away from the clock's fall changed it by more than 1.5 dB. Open: the cause is not found.
