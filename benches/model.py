@@ -52,6 +52,10 @@ RESTORE_FIT_NS = (0.06, 0.24)
 # the instant the driver's input is left holding, searched about the gate's 50% fall over less than half
 # a period, since half a period on the same wave is held with the opposite sign
 SAMPLE_DELAYS_S = np.arange(-45e-12, 15.5e-12, 0.5e-12)
+# the driver's gain to the held baseband, read on the output's period means after each fall, before the
+# leakage window opens
+BASEBAND_NS = (0.1, 0.9)
+CHAIN_STEP_S = 1e-12
 # the steady residue, read clear of the next clock edge and of the previous pulse's coupling
 STEADY_NS = (2.0, 0.75)
 # the output coupling, as runner.LOAD puts it: 10 pF into 50 ohm a side
@@ -226,6 +230,38 @@ def fit_sample(time, ab, falls, on, tau):
     return float(delay), 1.0 - kept
 
 
+def chain(time, x, pole_hz, out_ratio, out_tau):
+    """The model's driver pole and output coupling on x (the driver's input times its gain), on a grid of
+    CHAIN_STEP_S: out = d + rho y, d one pole of x, tau_o y' = d - y."""
+    grid = np.arange(time[0], time[-1], CHAIN_STEP_S)
+    drive = np.interp(grid, time, x)
+    pole = math.exp(-CHAIN_STEP_S * 2 * math.pi * pole_hz)
+    coupling_decay = math.exp(-CHAIN_STEP_S / out_tau)
+    driven, coupled = np.empty_like(drive), np.empty_like(drive)
+    d = y = 0.0
+    for k, value in enumerate(drive):
+        d = value + (d - value) * pole
+        y = d + (y - d) * coupling_decay
+        driven[k], coupled[k] = d, y
+    return grid, driven + out_ratio * coupled
+
+
+def fit_baseband(time, tank, out, drive, falls, pole_hz, out_ratio, out_tau):
+    """The driver's gain to the held baseband over its gain to the carrier: the output's period means
+    BASEBAND_NS after each fall against those of the model's chain driven by -G s (a - b) of the same run."""
+    grid, predicted = chain(time, drive, pole_hz, out_ratio, out_tau)
+    begin, end, _, measured = measure.phasors(time, tank, out)
+    _, _, _, modelled = measure.phasors(grid, np.interp(grid, time, tank), predicted)
+    if len(modelled) != len(measured):
+        raise measure.MeasureError("the chain's periods do not match the run's")
+    after = np.zeros(len(begin), dtype=bool)
+    for fall in falls:
+        after |= (begin >= fall + BASEBAND_NS[0] * 1e-9) & (end <= fall + BASEBAND_NS[1] * 1e-9)
+    if np.count_nonzero(after) < 4:
+        raise measure.MeasureError("too few periods after the falls to read the baseband gain")
+    return float(measured[after] @ modelled[after] / (modelled[after] @ modelled[after]))
+
+
 def tank_phase(time, tank, at):
     """Phase (rad) of tank = A sin(phase) at the times at, from the rising zero crossings around them."""
     zeros = measure.crossings(time, tank, 0.0)
@@ -332,6 +368,8 @@ def block_parameters(band, tank):
         return tank_v * abs(on) * np.sin(tank_phase(time, tank_wave, at) + cmath.phase(on))
 
     sample_delay, injection = fit_sample(time, ab, falls, quad_on, restore_tau)
+    sign_now = np.where(q > VDD / 2, 1.0, -1.0)
+    baseband = fit_baseband(time, tank_wave, out, -driver_gain * sign_now * ab, falls, pole_hz, out_ratio, out_tau)
 
     # the clock's own feedthrough, in the idle slots
     clock = columns["clk"][keep]
@@ -374,7 +412,7 @@ def block_parameters(band, tank):
         "ON_GAIN": abs(on), "ON_PHASE_DEG": math.degrees(cmath.phase(on)),
         "OFF_GAIN": abs(off), "OFF_PHASE_DEG": math.degrees(cmath.phase(off)),
         "RESTORE_TAU_S": restore_tau, "SAMPLE_DELAY_S": sample_delay, "INJECTION": injection,
-        "DRIVER_GAIN": driver_gain, "DRIVER_POLE_HZ": pole_hz,
+        "DRIVER_GAIN": driver_gain, "DRIVER_POLE_HZ": pole_hz, "BASEBAND_GAIN": baseband,
         "OUT_RATIO": out_ratio, "OUT_TAU_S": out_tau,
         "DIRECT_GAIN": abs(direct), "DIRECT_PHASE_DEG": math.degrees(cmath.phase(direct)),
         "FEED_FALL_V": fed_fall, "FEED_RISE_V": fed_rise, "FEED_EDGE_S": FEED_EDGE_S,

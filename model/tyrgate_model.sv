@@ -56,7 +56,8 @@ module tyrgate_model #(
     parameter real INJECTION = 0.3067,
     parameter real RESTORE_TAU_S = 107.6e-12,
 
-    // driver: inverting gain and its one-pole band limit
+    // driver: inverting gain and its one-pole band limit; its gain to the held baseband, over the carrier's
+    parameter real BASEBAND_GAIN = 0.7087,
     parameter real DRIVER_GAIN = 0.6209,
     parameter real DRIVER_POLE_HZ = 5.9346e9,
 
@@ -243,7 +244,8 @@ module tyrgate_model #(
         ab = sign * m + (1.0 - envelope) * tank_v * OFF_GAIN * $sin(phase + OFF_PHASE_DEG * DEG);
 
         // driver: its pole, exact for an input linear across the step
-        x = -DRIVER_GAIN * sign * ab;
+        x = -DRIVER_GAIN * (envelope * sign * on + BASEBAND_GAIN * (1.0 - envelope) * hold
+                            + sign * (1.0 - envelope) * tank_v * OFF_GAIN * $sin(phase + OFF_PHASE_DEG * DEG));
         slope = (x - input_last) / STEP_S;
         driven = x - TAU_POLE * slope + (driven - input_last + TAU_POLE * slope) * POLE_DECAY;
         input_last = x;

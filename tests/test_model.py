@@ -130,6 +130,23 @@ def test_clock_feedthrough_known_answer():
     assert float(readings.max()) / per_volt < 0.4e-6 * 1.5
 
 
+def test_baseband_gain_known_answer():
+    # an output that passes 0.65 of a held sample's baseband through the model's own chain
+    step = 1e-12
+    time = np.arange(0.0, 40e-9, step)
+    tank = np.sin(2 * np.pi * CARRIER_HZ * time)
+    falls = [5.03e-9, 13.31e-9, 21.67e-9, 30.02e-9]
+    drive = np.zeros_like(time)
+    for k, fall in enumerate(falls):
+        after = (time >= fall) & (time < fall + 3e-9)
+        drive[after] = (-1) ** k * 0.02 * np.exp(-(time[after] - fall) / 0.107e-9)
+    grid, chained = model.chain(time, drive, 5.9e9, 0.98, 0.99e-9)
+    out = np.interp(time, grid, 0.65 * chained)
+    assert model.fit_baseband(time, tank, out, drive, falls, 5.9e9, 0.98, 0.99e-9) == pytest.approx(0.65, rel=0.02)
+    # read against the wrong coupling, the gain comes out elsewhere
+    assert model.fit_baseband(time, tank, out, drive, falls, 5.9e9, 0.49, 0.99e-9) > 0.7
+
+
 def test_output_coupling_of_a_known_load():
     # 40 ohm a side from the driver: 80 ohm across the outputs at low frequency
     ratio, tau = model.coupling(80.0)

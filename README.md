@@ -84,13 +84,13 @@ model/tyrgate_model.sv is a real-number model of the whole IP in SystemVerilog, 
 | pulse_gen | gate rises GATE_DELAY_S after clk's rise when fire is latched, with linear edges; width GATE_WIDTH_S + TRIM_STEP_S (trim - TRIM_REF) from its 10% rise to its 50% fall; pend PEND_FROM_FALL_S after the chain's fall in every cycle, q = pol Q_DELAY_S later | GATE_*, TRIM_*, PEND_FROM_FALL_S, Q_DELAY_S |
 | quad | on = A G_on sin(phase + phi_on); a - b = s m + (1 - e) A G_off sin(phase + phi_off), e(t) the switches' envelope, which starts at the gate's 10% point at the earliest | ENV_*, ON_*, OFF_* |
 | commutator and turn-off | m = e s on + (1 - e) h; h = (1 - k) s on from the pulse's middle to SAMPLE_DELAY_S after the gate's 50% fall, then h' = -h / tau_r; s = +1 while q is high, and q's move swaps a and b under a held m | SAMPLE_DELAY_S, INJECTION (k), RESTORE_TAU_S (tau_r) |
-| driver | d = one pole at f_p of (-G m) | DRIVER_GAIN, DRIVER_POLE_HZ |
+| driver | d = one pole at f_p of -G (e s on + beta (1 - e) h + s (1 - e) off), beta its gain to the held baseband over its gain to the carrier | DRIVER_GAIN, DRIVER_POLE_HZ, BASEBAND_GAIN (beta) |
 | output coupling | out = d + rho y + residue, tau_o y' = d - y; rho = R / 50 ohm, tau_o = 10 pF (R + 50 ohm), R the driver's output resistance a side; residue A G_d sin(phase + phi_d), which does not follow q | OUT_RATIO, OUT_TAU_S, DIRECT_* |
 | clock feedthrough | out += a triangle 2 FEED_EDGE_S wide from each clk fall and rise, peak FEED_FALL_V and FEED_RISE_V; outp = out / 2, outn = -out / 2 | FEED_FALL_V, FEED_RISE_V, FEED_EDGE_S |
 
 The defaults are the tt figures. The varactor's gate is biased at vdd/2, so t follows vtune - vdd/2 and the model's carrier moves with vdd through it; nothing else follows vdd. The model prints "warning: ..." when vtune leaves VTUNE_LO_V to VTUNE_HI_V (0.1 V to vdd - 0.1 V), when vdd - vss moves more than 1% from VDD_FIT_V, the corner's vdd at which every parameter was taken, and when ibias leaves 50 uA +-10%.
 
-benches/model.py takes every parameter at the corner from transistor runs that are not the record it is compared with. Sixteen tuning runs, 7 ns each from the operating point, hold vtune at 0.1 V, 0.3 V, vdd/2 and vdd - 0.1 V in each band with the core held off, and read the frequency, tank amplitude and tank common mode over their last 2 ns (a band stepped inside one run left the banks' bias moving and the tank about 10% high 2 ns later); f and A are fitted over all sixteen with c and w shared by the bands, as the varactor is, and the band nearest 7.7 GHz at vdd/2 is chosen as tx's band search chooses it. One core run drives the core and its real neighbours (the buffers, bias, pulse_gen, pol_drv, their wire loads, the supply network and the output loads) from an ideal carrier source at the tank's frequency, amplitude and common mode at vdd/2, hung from vdd as the coil's centre tap is, with six pulses of trim codes 0, 5, 10, 15, 10, 5 and both signs, then two idle slots with fire low and every pin quiet. From it come the trim (per-code mean widths, through tx's trim_choice), the gate's delay, edge and width line, pend and q, the quad's and the driver's complex gains at the pulse centre, and the leakage terms: tau_r from a line through log |a - b| 0.06 to 0.24 ns after each fall, before q can move; SAMPLE_DELAY_S and k from a - b over the same spans as (1 - k) on(fall + delay) exp(-(t - delay) / tau_r); R from an ac run at the operating point, the impedance across outp and outn at 100 kHz, where the 10 pF is open; the steady residue over 2.0 to 0.75 ns before each next rise, split by the sign q holds; and the clock's feedthrough, the largest carrier the period phasors read around each quiet clock edge of the idle slots, over what they read for a unit triangle at the median tank phase. No term is fitted to the output in the windows that the leakage reads. The model then runs tx's 16-pulse record, measured by benches/measure.py as the transistors are, and the bench runs the transistor record of the same corner and prints the model's and the transistors' leak_dbc, leak_window_dbc and baseband figures and model.agree_db.
+benches/model.py takes every parameter at the corner from transistor runs that are not the record it is compared with. Sixteen tuning runs, 7 ns each from the operating point, hold vtune at 0.1 V, 0.3 V, vdd/2 and vdd - 0.1 V in each band with the core held off, and read the frequency, tank amplitude and tank common mode over their last 2 ns (a band stepped inside one run left the banks' bias moving and the tank about 10% high 2 ns later); f and A are fitted over all sixteen with c and w shared by the bands, as the varactor is, and the band nearest 7.7 GHz at vdd/2 is chosen as tx's band search chooses it. One core run drives the core and its real neighbours (the buffers, bias, pulse_gen, pol_drv, their wire loads, the supply network and the output loads) from an ideal carrier source at the tank's frequency, amplitude and common mode at vdd/2, hung from vdd as the coil's centre tap is, with six pulses of trim codes 0, 5, 10, 15, 10, 5 and both signs, then two idle slots with fire low and every pin quiet. From it come the trim (per-code mean widths, through tx's trim_choice), the gate's delay, edge and width line, pend and q, the quad's and the driver's complex gains at the pulse centre, and the leakage terms: tau_r from a line through log |a - b| 0.06 to 0.24 ns after each fall, before q can move; SAMPLE_DELAY_S and k from a - b over the same spans as (1 - k) on(fall + delay) exp(-(t - delay) / tau_r); R from an ac run at the operating point, the impedance across outp and outn at 100 kHz, where the 10 pF is open; beta from the output's period means 0.1 to 0.9 ns after each fall, before the leakage window opens, against the model's driver and coupling driven by -G s (a - b) of the same run; the steady residue over 2.0 to 0.75 ns before each next rise, split by the sign q holds; and the clock's feedthrough, the largest carrier the period phasors read around each quiet clock edge of the idle slots, over what they read for a unit triangle at the median tank phase. No term is fitted to the output in the windows that the leakage reads. The model then runs tx's 16-pulse record, measured by benches/measure.py as the transistors are, and the bench runs the transistor record of the same corner and prints the model's and the transistors' leak_dbc, leak_window_dbc and baseband figures and model.agree_db.
 
 Records too long for the transistors run on the model. `make spectrum` drives it with 160 seeded random words back to back at 120 Mpps and takes the power spectral density into the two 50 ohm loads in 1 MHz over 1 us Hann segments. Its peak in 1 MHz is -59.12, -62.67 and -59.01 dBm/MHz at tt, slow_hot and fast_cold, 17.7 dB or more under the -41.3 dBm/MHz mask, near 7.55 to 7.76 GHz; the 10 dB bandwidth is 1.455, 1.461 and 1.495 GHz (6.92 to 8.38 GHz at tt); the total output power is -31.2, -34.5 and -30.8 dBm (spectrum bench, `make spectrum` on 7b10a1f's design, 2026-12-23, model figures).
 
