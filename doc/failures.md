@@ -138,4 +138,4 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **A band stepped inside a tuning run left the tank 10% high.** A first tuning run per vtune stepped the band every 3 ns, as tx's band search does, and read band 2 at vtune 0.6 V at 438.9 mV where a run started in band 2 from the operating point reads 403.2 mV; the frequencies agreed within 0.5 MHz (scratch runs of benches/model.py's tuning runs at tt, 2026-12-23, schematic VCO). Cause: the banks' plates are biased through about 31 kohm and were still moving 2 ns after the step. Fix: each band and vtune runs 7 ns from its own operating point.
 
-**The core run's clock feedthrough is about twice the record's.** With the tank replaced by an ideal source, the carrier read around the quiet clock falls of the core run's idle slots is 0.22 and 0.23 uV, where the transistor record at the same corner, band and trim reads 0.010 to 0.182 uV around its 16 clock falls, and the old core run with the VCO 0.008 to 0.121 uV (model bench at tt, run folder model-new-tt, and the runs before it, 2026-12-23). The model carries the core run's figure, so its leak_dbc reads -102.95 dBc against the transistors' -105.96 dBc. Neither hanging the source from vdd, as the coil's centre tap hangs the tank, nor moving the trim pins' changes away from the clock's fall changed it by more than 1.5 dB. Open: the cause is not found.
+**The core run's clock feedthrough does not predict the record's, so model_agreement is missed.** Under the baseband-free carrier measure the transistors' leak_dbc is the carrier read around the clock's fall in the gated-off windows, not the turn-off tail: around their 16 clock falls the transistor records read 0.010 to 0.182 uV at tt, 0.003 to 0.024 uV at slow_hot, 0.016 to 0.091 uV at slow_cold and 0.007 to 0.322 uV at fast_cold, while the two quiet clock falls of the model bench's core run, on an ideal carrier source, read 0.218 and 0.233, 0.076 and 0.080, 0.010 and 0.017, and 0.033 and 0.049 uV (model bench, run folders model-new-tt and model-new-corners, 2026-12-23, extracted core). The model carries the core run's figure, so agree_db is about 3 dB at tt and 4 to 14 dB elsewhere. The old core run with the VCO read 0.008 to 0.121 uV at tt, near the record; hanging the ideal source from vdd, as the coil's centre tap hangs the tank, and moving the trim pins' changes away from the clock's fall each changed the core run's figure by less than 1.5 dB. These are 0.2 to 0.3 uV at most, under ngspice's vntol of 1 uV and far under reltol times the outputs' 1.1 V. Open: the coupling path is not found, and the row reads a figure at the simulator's floor.
