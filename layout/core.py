@@ -3,12 +3,20 @@
 import os
 import pathlib
 import re
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
+
+# the kit's library writes and deletes fixed names in the temporary folder while it loads, so two
+# layouts built at once (the planted faults' builds) removed each other's file; each build gets its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="core-layout-")
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/layout/core.gds"
