@@ -136,6 +136,8 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The driver's current returned through thin metal1 bars.** Each driver side's 2.2 mA left through one 0.5 um metal1 bar about 22.6 um long to a side spine, and vss was pinned on the left spine only, so outp's sources saw 5.2 ohm and outn's 11.8 ohm (the plan's review document, third round, T1). In the schematic core those resistances cut amp_mv from 20.582 to 16.802 at tt, -1.76 dB, and unbalanced the leakage of the two flip states by 3.3 dB (core bench, scratch copy, 2026-12-23). Cause: no path was sized for its current, and the extraction holds capacitance only, so no bench saw it. Fix: each source strip is strapped in metal1 and metal2 into a 3 um vss bus under both drivers, pinned under each, the drains rise to a metal3 plate, and layout/core.py computes each high-current path's wiring resistance from its shapes and stops above 0.5 ohm (0.252 ohm a side now with the diffusion contacts, which a review found left out of the first count; Core layout in the README). The straps add about 29 fF from each output to vss, -0.09 dB on the extracted core.
 
+**The two faults' layout builds removed each other's file.** In a clean-clone run of .ci/run (2026-12-23) both of core.toml's planted faults failed to build, so neither counted as caught: the kit's PCell library writes a preprocessed module to a fixed name in the temporary folder and deletes it while it loads, and the two faults' builds ran at once and deleted each other's (FileNotFoundError on via_stack_code_pre.py). Fix: layout/core.py loads the library with a temporary folder of its own; three builds at once then ran clean.
+
 ## Model
 
 **The model's envelope spilled into the leakage window.** The first model record at tt read leak_dbc = -46.8 dBc against the transistors' -56.43 dBc (the model bench, `signoff sim signoff/tyrgate.toml model --corner tt --samples 0`, 2026-12-23, extracted core). Its worst pulse was not the turn-off tail but the window's last period, just before the next gate's 10% point. Cause: the switches' conduction envelope was given the gate's own edge, 72 ps, centred on the output's half point, which the block run puts only about 20 ps after the gate's 10% point once the driver pole's delay is taken off, so the envelope began to rise before the gate reached 10% of vdd. Below that point the switches' vgs is negative and the transistors pass nothing. Fix: the envelope starts at the gate's 10% point at the earliest, so its edge is at most twice its delay from there (benches/model.py). The same record then read -55.85 dBc.
