@@ -27,12 +27,24 @@ fix the project carries, the test or run that must show it fixed, and that run's
   wire loads, at the corners and crossings and four more cases; 40-sample DC mismatch runs; the
   bias's loop gain and start-up; a Magic extraction of the core at 8 um and 30 um halos.
 
+- T1 to T7: the third round (the plan's review document, third round), on the signed-off
+  design; T7 gathers its minor points. G1 to G7: a review of the repairs, by one fresh reviewer
+  who read the specification, the architecture and a one-page plan of the repairs, and ran its
+  own decks and scripts: the extracted core alone at tt with the core bench's stimulus and 5,
+  10 and 20 pF of output coupling, at reltol 1e-4 and 1e-5; synthetic signals through
+  measure.py (tones at and near the tank frequency, ramps, phase steps, bursts at the window's
+  end, fast baseband steps, gated carriers with slow edges); the trim bench at three crossings;
+  the driver's contact count from the drawn layout. It did not run a whole-IP record, the
+  model bench, mismatch samples or the core bench with real sources, which was not built yet.
+
 Figures name their run. "Schematic" means every block from its netlist; "extracted core"
 means the quad, commutator and driver from the drawn core's Magic extraction, the rest from
 the schematic. `signoff sim` runs are `signoff sim CONFIG BENCH --corner C --samples 0` unless
 samples are named. "CI run" is the clean-clone .ci/run of commit 8794caa (2026-12-23, extracted core);
 "CI run 2" is the clean-clone .ci/run of commit 7b10a1f (2026-12-23), after the VCO's resizing, with
-the model, the controller's benches, the flow and the trim row.
+the model, the controller's benches, the flow and the trim row. "CI run 3" is the clean-clone .ci/run
+of commit 7de50db (2026-12-23), after the carrier measure, the core's vss bus, the core bench's real
+sources, the model's tuning fit and the trim's re-centring.
 The runs named `make crossings, 2026-12-23`, `make vco-mismatch` and the band-end tables were made on
 8794caa's design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md);
 `make crossings` was run again on 0ef688a's design ("crossings run 2", below and in R12 and F1),
@@ -417,6 +429,278 @@ the other two were not.
      - None yet; the datasheet gives the power-up settling time as not measured.
      - a long supply-ramp run at each corner (not run)
      - Open, minor.
+   * - T1
+     - Each driver side's 2.2 mA returned through one 0.5 um metal1 bar to a side spine, and
+       vss was pinned on one spine only: 5.2 and 11.8 ohm, which the capacitance-only
+       extraction cannot see; on the schematic core they cost 1.76 dB and unbalanced the sides.
+     - serious
+     - Sources strapped in metal1 and metal2 into a 3 um vss bus under both drivers, joined
+       spine to spine and stacked to metal5 between them, pinned under each driver; drains to
+       a metal3 plate and column; layout/core.py computes each high-current path's wiring
+       resistance from its shapes and the kit's typical sheet, via and contact resistances and
+       stops above 0.5 ohm.
+     - the printed resistances; amp at tt before and after
+     - `make layout` (2026-12-23): sources to vss 0.252 ohm a side (0.117 of it the diffusion
+       contacts, G5), drain to pin 0.296, rsil to vdd 0.020, vss pin to vss pin 0.178 ohm.
+       Core bench at tt, schematic core, scratch copy: amp_mv 20.582 without wiring, 20.478
+       with all six paths at their values before the contacts were counted (-0.044 dB; about
+       -0.08 dB scaled to the present figures, not run), 16.802 with the old 5.2 and 11.8 ohm.
+       Extracted core (capacitance only): 17.991 before, 17.808 mV after the redraw, -0.09 dB,
+       from the straps' 29 fF more to vss. DRC, LVS and leakage_core clean, the layout slip
+       caught (CI run 3). Holds.
+   * - T2
+     - Every figure is taken on the flat top of the tuning curve: at tt in band 10 Kvco falls
+       from 2.55 to 0.03 GHz/V over vtune's reach, and a vtune source tied to vdd/2 hides
+       -0.79 GHz/V of supply pushing.
+     - serious
+     - The varactor is re-centred with the modes, where the wake's frequency step depends on it.
+     - a band-ends run outside CI
+     - Open: signoff/pending, review-T2.
+   * - T3
+     - The model ignored vtune and vdd (7.667 GHz at vtune 0.1 V against the transistors'
+       6.987 GHz), and its leakage terms were fitted to the windows of a run of the same blocks
+       where the agreement row reads.
+     - serious
+     - f(band, vtune) and the tank amplitude fitted from sixteen 7 ns tuning runs at the corner;
+       warnings outside the fitted vtune and vdd; leakage terms from a core run on a carrier
+       source and from the circuit's time constants (the restore at a and b, the driver's
+       output resistance with the 10 pF coupling), none from the compared windows.
+     - the model at vtune 0.2 and 1.0 V against the transistors at tt; agree_db at the four
+       corners
+     - Model against transistors at tt (a scratch bench running the model bench's tuning runs
+       and fit, `signoff sim`, 2026-12-23, schematic VCO): +0.48 to +0.94% at vtune 0.2 V,
+       -0.05 to +0.16% at 1.0 V over the four bands (band 10: 7.161 against 7.119 GHz, 7.677
+       against 7.679 GHz); the tank amplitude +2.3 to +2.7% and -1.4 to -2.9%. agree_db 6.18, 1.58, 4.20 and 9.41 dB at tt, slow_hot, slow_cold, fast_cold (CI
+       run 3): missed, because both leakages now sit at the simulator's floor (T4, G1); on
+       signoff/pending with three recorded attempts (doc/failures.md, Model).
+   * - T4
+     - A one-period phasor read the slope of the output coupling's recovery as carrier: the
+       core bench read -55.04 dBc with 10 pF and -81.43 dBc with 100 pF, and 16 mismatch
+       samples moved tx.leak_dbc by under 1.5 dB.
+     - serious
+     - measure.py and the core bench take off each point's centred running mean over one tank
+       period before demodulating; the old reading stays printed as leak_window_dbc with a
+       project row at -30 dBc in both configurations; the baseband at each gate edge and the
+       measure's own floor (leak_floor_dbc) are printed.
+     - known-answer tests; the core bench at 10 and 100 pF; the 16 samples' spread; R9's
+       check at the new level
+     - 29 known-answer tests of measure.py and 7 of the core bench's nutmeg code pass (CI run
+       3): a 20 mV decay after a 36 mV pulse reads -96.3, -105.1 and -118.5 dBc for tau 0.5,
+       1 and 2 ns, a -60 dBc tone on it -59.88 to -59.98 dB. Core bench at tt: -112.17 dBc with
+       10 pF and -111.95 dBc with 100 pF (0.22 dB; the old reading -56.53 and -82.80 dBc;
+       scratch copy, `signoff sim`, 2026-12-23). Four corners and the 16 samples below ("T4
+       and G1"). The new figure sits at the simulator's floor. Fixed as a measure; see G1.
+   * - T5
+     - The core bench, which the locked core row reads, fed the core from ideal sources: the
+       carrier through 200 ohm at vsw, 40 ps gate edges, vbd an ideal 183 uA copied from tt,
+       vsw fixed at 0.2 V.
+     - moderate
+     - The bias block itself makes vbb, vbd and vsw from 50 uA; the buffer drives bp and bn
+       through its real output network from a tank-like source; gate and goff come from a copy
+       of pulse_gen's output stages and q, qb from pol_drv's output inverters, with the undrawn
+       blocks' wire loads.
+     - core.leak_dbc at the four corners with the real sources
+     - core.leak_dbc -112.17, -108.67, -108.94 and -115.83 dBc at tt, slow_hot, slow_cold and fast_cold, each within 0.4 dB of its leak_floor_dbc; leak_window_dbc -56.53, -54.62, -55.65 and -58.80 dBc (CI run 3, extracted core); vsw 195, 165, 160 and 229 mV and vbd 553, 590,
+       608 and 502 mV at tt, slow_hot, slow_cold, fast_cold, from the bias block (scratch runs
+       of the same deck, 2026-12-23). Both planted faults caught (CI run 3). The copied gate
+       stages give 61 and 53 ps edges at tt against pulse_gen's 72 to 83 ps, as their inputs
+       are clean 40 ps edges. Holds.
+   * - T6
+     - The burst power-down's hazards: the tank's common-mode step at wake, the driver's gate
+       coupling, the timing logic's clock asleep, the ibias reference counted apart.
+     - serious
+     - Built with the modes.
+     - the modes bench's first-pulse, frequency-settling and sleep figures
+     - Open: signoff/pending, mode-burst.
+   * - T7
+     - The minor points of the third round: the trim search read one pulse a code and held
+       code 0 at both slow corners; the power row left the controller out; fire's hold in the
+       flow's constraints did not describe pulse_gen's latch; the controller's bench checks
+       the RTL against the model's idealised latch and pend.
+     - minor
+     - The chain's fixed capacitors 4.4u to 3.5u square and the trim capacitors 8% wider, so
+       the reach spans the corners; each code read on two pulses, its pins moved 5.5 ns before
+       its edge; the datasheet adds the flow's controller power to tx.power_mw, labelled; fire
+       held 0.5 ns past clk's rise, as the latch closes six inverters after it. The bench's
+       idealised latch is left as it is.
+     - tx trim_clamped at the corners and crossings; the flow's slack
+     - trim codes 9, 4, 3 and 13 at tt, slow_hot, slow_cold, fast_cold, trim_clamped 0 (CI run 3);
+       7, 8, 11, 7 and 7 at slow_fastpass, fast_slowpass, fast_hot_low, slow_fastpass_cold and
+       fast_slowpass_low, trim_clamped 0 (tx at each, `signoff sim benches/crossings.toml`,
+       2026-12-23). Flow: no violation, slack 0.96 (setup) and 0.28 (hold) at slow, 1.66 and 0.12 at fast ns (CI run 3). Total power at tt
+       12.14 mW with the controller's 0.79 mW, the flow's estimate at its fast corner and
+       default activity. The idealised latch: open, minor.
+   * - G1
+     - At nominal the new leak_dbc reads what the removal leaves of the bench's coupling
+       recovery and the simulator's floor, not the circuit's carrier: the core alone at tt
+       read leak_dbc within 0.4 dB of leak_floor_dbc, and -103.1, -114.0 and -120.4 dBc with
+       5, 10 and 20 pF of output coupling. model.agree_db compares two such floors.
+     - serious
+     - leak_dbc is quoted with leak_floor_dbc beside it, as an upper bound where the two lie
+       within a few dB; model_agreement stands on signoff/pending with its reason. A second
+       pass of the running mean was tried on the tx record at tt: -110.5 against -111.0 dBc for
+       one pass, so there the floor is the simulator's (R9 below), not the measure's.
+     - the R9 check at the new level; leak_floor_dbc at the corners
+     - tx leak_dbc moved 3.2 dB between reltol 1e-4 and 1e-5 at tt (below); the core bench,
+       fed from real sources, moved 0.22 dB between 10 and 100 pF and 0.001 dB with reltol / 10
+       (T4). Open: the carrier left at nominal is below what ngspice resolves in the whole-IP
+       record.
+   * - G2
+     - The carrier reading's last period ends half a period before the next rise, as its
+       running mean looks that far, and the first cut of the window reading ended there too: a
+       -30 dBc burst confined to the last 0.15 ns read -36.4 dBc.
+     - minor
+     - leak_window_dbc keeps the window's old end at the next rise, with a test of a -40 dBc
+       burst in the last 0.25 ns (reads -40.00). For leak_dbc no fix: the switches cannot pass
+       carrier before the gate crosses vsw plus a threshold, after its 10% point.
+     - tests/test_measure.py
+     - Passes (CI run 3). Holds.
+   * - G3
+     - leak_floor_dbc understates the measure's error for a baseband step faster than a period:
+       a 5 mV step with a 30 ps edge 3 ns after the fall, with no carrier, reads -27.9 dBc while
+       the floor prints -42.7 dBc.
+     - minor
+     - None: the floor is stated as holding for baseband slower than about 0.3 ns; the records'
+       recovery has a time constant near 1 ns.
+     - the reviewer's synthetic case
+     - Open, minor.
+   * - G4
+     - The edge baseband figures include the gated carrier's own mean over a period at its
+       edges: up to 3.1 mV at the fall with no baseband at all and 150 ps edges.
+     - minor
+     - None: the figure is the period mean the plan defines; the records' 7 to 17 mV are well
+       above it.
+     - the reviewer's synthetic case
+     - Open, minor.
+   * - G5
+     - layout/core.py left the diffusion contacts (17 ohm a cut) out of the source and drain
+       paths, about 0.117 ohm a path.
+     - minor
+     - The contacts of each strip are counted from the PCell's shapes.
+     - `make layout`
+     - 0.252 and 0.296 ohm, under 0.5 (2026-12-23). Fixed.
+   * - G6
+     - The locked core row still read the plain one-period phasor.
+     - minor
+     - The core bench takes off the running mean in nutmeg, as measure.py does (T5's change).
+     - core.leak_dbc against leak_window_dbc
+     - Fixed (T4, T5).
+   * - G7
+     - tx.power_mw leaves the controller out, as it runs through d_cosim and draws no supply
+       current.
+     - minor
+     - The datasheet gives the total with the flow's estimate beside tx.power_mw; the locked
+       row's figure stays tx.power_mw.
+     - doc/datasheet.md
+     - 12.14 mW at tt with the controller's estimate, under 14 mW. Holds.
+
+T4 and G1: leakage at the corners, old and new
+----------------------------------------------
+
+"Old" is the leakage row as it read before the baseband removal (CI run 2, 7b10a1f's design);
+"new" is CI run 3, with leak_window_dbc, the same plain reading on the new design, beside it.
+tx is the whole IP (extracted core, the rest schematic); core is the core bench, which before
+T5 fed the core from ideal sources and now from the bias, the buffer and copies of the driving
+stages. All figures in dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - tx.leak_dbc, old
+     - -56.51
+     - -56.01
+     - -55.61
+     - -58.85
+   * - tx.leak_dbc, new
+     - -111.09
+     - -115.18
+     - -111.14
+     - -100.23
+   * - tx.leak_floor_dbc
+     - -114.17
+     - -114.89
+     - -111.45
+     - -109.75
+   * - tx.leak_window_dbc
+     - -56.10
+     - -57.57
+     - -55.61
+     - -58.73
+   * - core.leak_dbc, old
+     - -55.04
+     - -51.81
+     - -52.89
+     - -57.47
+   * - core.leak_dbc, new
+     - -112.17
+     - -108.67
+     - -108.94
+     - -115.83
+   * - core.leak_floor_dbc
+     - -112.04
+     - -108.45
+     - -108.58
+     - -115.64
+   * - core.leak_window_dbc
+     - -56.53
+     - -54.62
+     - -55.65
+     - -58.80
+
+The 16 mismatch samples at tt (CI run 3): leak_dbc -103.97 to -87.53 dBc, a spread of 16.4 dB,
+against -57.03 to -56.30 dBc (0.7 dB) for the old reading in CI run 2; their leak_floor_dbc
+-113.21 to -96.41 dBc, so in the worst sample the carrier stands about 9 dB over the floor;
+leak_window_dbc -56.87 to -55.83 dBc; amp_lo_mv 31.56 to 39.68 mV, widths 0.954 to 1.032 ns,
+bits_ok 16 in each. So mismatch now shows in the leakage row, where the quad's cancellation
+leaves about -88 dBc; at nominal the carrier is under what the record resolves.
+
+The baseband at the gate's edges in the tx records (CI run 3): the largest period mean within
+1 ns after the rise is 7.27, 4.51, 5.97 and 6.54 mV (0.20, 0.19, 0.23 and 0.17 of the pulse
+peak) and after the fall 15.26, 6.46, 9.21 and 16.85 mV (0.43, 0.27, 0.36 and 0.43) at tt,
+slow_hot, slow_cold and fast_cold.
+
+R9 at the carrier measure's level
+---------------------------------
+
+tx at tt, the same design, at the bench's settings and with reltol 1e-5 and a 1 ps largest step
+(scratch copy of the bench, `signoff sim`, 2026-12-23, schematic core before the vss bus):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - leak_dbc
+     - leak_floor_dbc
+     - leak_window_dbc
+     - amp_lo / amp_hi (mV)
+     - width_lo / width_hi (ns)
+     - band f (GHz)
+   * - reltol 1e-4, 2 ps
+     - -111.04
+     - -114.37
+     - -56.19
+     - 35.85 / 36.31
+     - 1.004 / 1.027
+     - 7.6673
+   * - reltol 1e-5, 1 ps
+     - -107.88
+     - -114.64
+     - -56.33
+     - 36.01 / 36.52
+     - 1.006 / 1.026
+     - 7.6852
+
+leak_dbc moves 3.2 dB, outside R9's 1 dB: at nominal the figure sits at the simulator's floor,
+about 0.1 uV of carrier on 36 mV pulses, under ngspice's vntol of 1 uV, and 3 to 7 dB over the
+measure's own floor. Every other figure stays inside R9's tolerances (amplitudes +0.45% and
++0.58%, widths +0.2% and -0.1%, leak_window_dbc 0.14 dB; the band frequency +0.23%, from the
+halved step of the band search). The core bench, with ideal carrier timing and no controller,
+moved 0.001 dB with reltol / 10 (T4).
 
 R9, R15 and D3: tolerances and cost of one tx run
 --------------------------------------------------

@@ -134,37 +134,6 @@ def load_pulses(word, slot_ns):
     return shown
 
 
-def load_leakage():
-    return {corner: figure_from_log(TX_RUN / corner / "command.log", "leak_dbc") for corner in TX_CORNERS}
-
-
-def load_spectrum():
-    spectra = {}
-    for corner in SPECTRUM_CORNERS:
-        rows = load_csv(SPECTRUM_RUN / corner / "psd.csv", "frequency_hz,psd_dbm_mhz", 1000)
-        if np.any(np.diff(rows[:, 0]) <= 0):
-            raise PlotError(f"{(SPECTRUM_RUN / corner / 'psd.csv').relative_to(ROOT)}: frequency does not rise")
-        spectra[corner] = {"f": rows[:, 0] * 1e-9, "psd": rows[:, 1],
-                           "peak": figure_from_log(SPECTRUM_RUN / corner / "command.log", "psd_peak_dbm_mhz"),
-                           "bw": figure_from_log(SPECTRUM_RUN / corner / "command.log", "bw_10db_ghz")}
-    return spectra
-
-
-def load_tuning():
-    curves = {}
-    for corner in TUNING_CORNERS:
-        rows = load_csv(TUNING_RUN / corner / "tuning.csv", "band,vtune_v,f_ghz", 8)
-        bands = sorted(set(rows[:, 0].astype(int)))
-        if bands != [0, 1, 2, 3]:
-            raise PlotError(f"{(TUNING_RUN / corner / 'tuning.csv').relative_to(ROOT)}: bands {bands}, not 0 to 3")
-        curves[corner] = {band: rows[rows[:, 0] == band][:, 1:] for band in bands}
-    return curves
-
-
-def smooth(values, bins=21):
-    return np.convolve(values, np.ones(bins) / bins, mode="same")
-
-
 def draw_pulses(plt, shown):
     fig, axis = plt.subplots(figsize=SIZE)
     gate = axis.twinx()
@@ -188,22 +157,35 @@ def draw_pulses(plt, shown):
     return fig
 
 
+LEAK_FIGURES = [("leak_window_dbc", "the plain one-period reading (leak_window_dbc)", "s"),
+                 ("leak_dbc", "carrier, baseband removed (tx.leak_dbc)", "o"),
+                 ("leak_floor_dbc", "the measure's floor for the record's baseband", "v")]
+
+
+def load_leakage():
+    return {name: {corner: figure_from_log(TX_RUN / corner / "command.log", name) for corner in TX_CORNERS}
+            for name, _, _ in LEAK_FIGURES}
+
+
 def draw_leakage(plt, leakage):
     fig, axis = plt.subplots(figsize=SIZE)
     x = np.arange(len(TX_CORNERS))
-    values = [leakage[corner] for corner in TX_CORNERS]
-    axis.plot(x, values, "o", color="C0", label="tx.leak_dbc")
-    for k, value in enumerate(values):
-        axis.annotate(f"{value:.2f}", (k, value), textcoords="offset points", xytext=(8, -3), fontsize=7)
+    lowest = 0.0
+    for index, (name, text, marker) in enumerate(LEAK_FIGURES):
+        values = [leakage[name][corner] for corner in TX_CORNERS]
+        lowest = min(lowest, min(values))
+        axis.plot(x, values, marker, color=f"C{index}", label=text)
+        for k, value in enumerate(values):
+            axis.annotate(f"{value:.1f}", (k, value), textcoords="offset points", xytext=(8, -3), fontsize=6)
     axis.axhline(LEAK_LIMIT_DBC, color="C3", lw=1.0, label="limit, -30 dBc")
     axis.fill_between([-0.5, len(x) - 0.5], LEAK_LIMIT_DBC, 0, color="C3", alpha=0.08)
     axis.set_xlim(-0.5, len(x) - 0.5)
-    axis.set_ylim(min(values) - 8, LEAK_LIMIT_DBC + 5)
+    axis.set_ylim(lowest - 8, LEAK_LIMIT_DBC + 5)
     axis.set_xticks(x, TX_CORNERS, fontsize=8)
     axis.set_ylabel("leakage (dBc)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="center right")
+    axis.legend(fontsize=6, loc="center right")
     axis.set_title("gated-off carrier against the pulse, extracted core (make test)", fontsize=9)
     fig.tight_layout()
     return fig

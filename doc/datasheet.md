@@ -149,7 +149,7 @@ These have no figure yet, and none is given.
 | phase noise and frequency drift of the free-running VCO | not measured |
 | supply rejection, and behaviour with ibias away from 50 uA | not measured |
 | output return loss | not measured |
-| area of the whole IP | not measured, as only the core (70.4 by 80.9 um, 5698 um2) is drawn and the controller placed (3529 um2 of cells) |
+| area of the whole IP | not measured, as only the core (70.4 by 82.1 um, 5779 um2) is drawn and the controller placed (3529 um2 of cells) |
 
 ## Band and trim codes
 
@@ -185,13 +185,13 @@ The word goes out LSB first, data0 in the first pulse. A 1 is sent with q high, 
 
 ### Timing
 
-Every register of the controller moves on clk's falling edge, away from pend, where the polarity driver takes pol 1.2 to 1.5 ns after clk's rise. For each bit the controller sets pol one cycle ahead of fire. The polarity driver takes pol at pend in the slot before the pulse, so q holds the bit through its pulse. The pulse generator's fire latch is open while clk is low and closes at clk's rise, and a latched fire raises the gate at that rise.
+Every register of the controller moves on clk's falling edge, away from pend, where the polarity driver takes pol 1.2 to 1.5 ns after clk's rise. For each bit the controller sets pol one cycle ahead of fire. The polarity driver takes pol at pend in the slot before the pulse, so q holds the bit through its pulse. The pulse generator's fire latch is open while its buffered clock is low and closes six inverter delays after clk's rise, and a latched fire raises the gate at that rise.
 
 | event | timing | source |
 |---|---|---|
 | load, data and rst_n's release, from the chip | launched 0.2 to 2.0 ns after clk's rise, taken at the next fall | the flow's constraints |
 | ready, to the chip's rising-edge registers | settled 2.0 ns before clk's rise, held 0.2 ns past it | the flow's constraints |
-| fire, to the fire latch | settled 0.2 ns before clk's rise, held 0.2 ns past it | the flow's constraints |
+| fire, to the fire latch | settled 0.2 ns before clk's rise, held 0.5 ns past it | the flow's constraints |
 | pol, to the polarity driver | settled 0.6 ns after clk's rise, held until 2.5 ns after it | the flow's constraints |
 | clk's rise to the gate's 10% point | 0.174 (fast_cold), 0.250 (tt), 0.389 ns (slow_hot, slow_cold) | tx records at the four corners, on the design before the VCO's resizing, which leaves pulse_gen as it was |
 | clk's rise to pend | 1.20 to 1.21 (fast_cold), 1.27 to 1.28 (tt), 1.40 to 1.46 ns (slow) | the same records |
@@ -248,6 +248,6 @@ The VCO's frequency against vtune for each band code at tt, slow_hot and fast_co
 
 ![core layout](core_layout.png)
 
-The drawn core, gate_quad, bpsk_mod and driver in one layout of 70.4 by 80.9 um (`make layout-png`, drawn layout).
+The drawn core, gate_quad, bpsk_mod and driver in one layout of 70.4 by 82.1 um, with the vss bus under the two driver halves (`make layout-png`, drawn layout).
 
 `make plots` draws these figures from the tx runs that `make test` leaves and from the runs of `make spectrum`, `make tuning` and `make layout-png`, which it makes first.
