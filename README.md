@@ -1,6 +1,6 @@
 # tyrgate
 
-tyrgate is a 6 to 10 GHz BPSK impulse-radio UWB transmitter IP on IHP SG13G2 (1.2 V sg13_lv devices) for a wearable body-area-network chip. A free-running LC VCO at 7.2 to 8.2 GHz is gated into 1 ns pulses at 120 Mpps by a cross-quad of NMOS switches. Two dummy switches, held off and fed from the opposite VCO phase, cancel the active pair's drain-source feedthrough, so the carrier left in the gated-off interval stays at least 30 dB under the pulse. A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller serialises a 16-bit word into pulse polarities. A real-number model of the whole IP, fitted at each corner from short transistor runs, agrees with the transistors' leakage within 1 dB and carries the records too long for them. The reference manual is doc/datasheet.md.
+tyrgate is a 6 to 10 GHz BPSK impulse-radio UWB transmitter IP on IHP SG13G2 (1.2 V sg13_lv devices) for a wearable body-area-network chip. A free-running LC VCO at 7.2 to 8.2 GHz is gated into 1 ns pulses at 120 Mpps by a cross-quad of NMOS switches. Two dummy switches, held off and fed from the opposite VCO phase, cancel the active pair's drain-source feedthrough, so the carrier left in the gated-off interval stays at least 30 dB under the pulse. A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller serialises a 16-bit word into pulse polarities. A real-number model of the whole IP, fitted at each corner from short transistor runs of its blocks, follows band, vtune and the trim and carries the records too long for the transistors; its leakage cannot yet be checked against theirs, as both now lie at the simulator's floor. The reference manual is doc/datasheet.md.
 
 The technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitters Integrated With Leakage-Cancelling Circuit" (IEEE Transactions on Microwave Theory and Techniques, 2013), Sections II and III-B.
 
@@ -20,47 +20,54 @@ bias: the VCO tail's reference from ibias; the buffer and driver from G + F - T 
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 7b10a1f (2026-12-23, empty HOME, 8 cores): `make test`, that is the project's tests and `signoff run` on signoff/core.toml and on signoff/tyrgate.toml, both SIGNOFF PASS. signoff/pending still holds two rows of the project's own, on the plan's start-up gain margin and on the plan's document, which no check reads. "Extracted core" means the quad, commutator and driver from the drawn layout's Magic extraction and every other block from its schematic; "schematic" means the VCO, its buffers and the bias from their netlists, loaded by the extracted core held off. The tank's start-up noise is a seeded current sized from .noise; corners are the kit's models: tt (1.2 V, 27 C), slow_hot (slow MOS, 1.08 V, 85 C), slow_cold (slow MOS, 1.08 V, 0 C), fast_cold (fast MOS, 1.32 V, 0 C). The full reference is doc/datasheet.md.
+Every figure below comes from the clean-clone run of .ci/run on commit 7de50db (2026-12-23, empty HOME, 8 cores): `make test`, that is the project's tests and `signoff run` on signoff/core.toml (SIGNOFF PASS) and on signoff/tyrgate.toml (SIGNOFF OPEN: everything that fails is on signoff/pending, which is model_agreement and the rows of the modes, not built yet). Only SIGNOFF PASS is signed off, so tyrgate.toml is not. "Extracted core" means the quad, commutator and driver from the drawn layout's Magic extraction and every other block from its schematic; "schematic" means the VCO, its buffers and the bias from their netlists, loaded by the extracted core held off. The tank's start-up noise is a seeded current sized from .noise; corners are the kit's models: tt (1.2 V, 27 C), slow_hot (slow MOS, 1.08 V, 85 C), slow_cold (slow MOS, 1.08 V, 0 C), fast_cold (fast MOS, 1.32 V, 0 C). The full reference is doc/datasheet.md.
 
 | row | figure | limit | tt | slow_hot | slow_cold | fast_cold | status | source |
 |---|---|---|---|---|---|---|---|---|
-| leakage | tx.leak_dbc | at most -30 dBc | -56.51 | -56.01 | -55.61 | -58.85 | met | extracted core |
-| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc | -56.30 | | | | met | extracted core |
-| leakage_mismatch (stretch) | the same | at most -40 dBc | -56.30 | | | | met | extracted core |
-| leakage_core (core.toml) | core.leak_dbc | at most -30 dBc | -55.04 | -51.81 | -52.89 | -57.47 | met | extracted core alone |
+| leakage | tx.leak_dbc | at most -30 dBc | -111.09 | -115.18 | -111.14 | -100.23 | met, at the simulator's floor | extracted core |
+| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc | -87.53 | | | | met | extracted core |
+| leakage_mismatch (stretch) | the same | at most -40 dBc | -87.53 | | | | met | extracted core |
+| leakage_window (the project's row) | tx.leak_window_dbc | at most -30 dBc | -56.10 | -57.57 | -55.61 | -58.73 | met | extracted core |
+| leakage_core (core.toml) | core.leak_dbc | at most -30 dBc | -112.17 | -108.67 | -108.94 | -115.83 | met, at the measure's floor | extracted core with the bias, buffer and driving stages |
+| leakage_core_window (core.toml, the project's row) | core.leak_window_dbc | at most -30 dBc | -56.53 | -54.62 | -55.65 | -58.80 | met | the same |
 | vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.738 | 6.706 | 6.756 | 6.799 | met | schematic |
 | vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.527 | 8.499 | 8.471 | 8.556 | met | schematic |
 | vco_bands | vco.overlap_mhz | at least 0 MHz | 384.5 | 249.0 | 180.8 | 481.9 | met | schematic |
 | vco_startup | vco.startup_ns | at most 10 ns | 3.59 | 4.42 | 3.75 | 3.08 | met | schematic |
-| width_short | tx.width_lo_ns | at least 0.8 ns | 0.970 | 0.956 | 0.979 | 0.951 | met | extracted core |
-| width_long | tx.width_hi_ns | at most 1.2 ns | 1.027 | 0.987 | 1.045 | 1.002 | met | extracted core |
-| phase | tx.phase_deg | 170 to 190 deg | 180.07 | 179.97 | 180.04 | 180.08 | met | extracted core |
-| amplitude_low | tx.amp_lo_mv | at least 15 mV | 36.03 | 24.39 | 25.63 | 38.79 | met | extracted core |
-| amplitude_high | tx.amp_hi_mv | at most 60 mV | 37.05 | 24.41 | 26.33 | 39.88 | met | extracted core |
-| power | tx.power_mw | at most 14 mW at tt | 11.34 | 10.02 | 8.53 | 12.49 | met (tt) | extracted core |
+| bias_startup | bias.startup_ns | at most 200 ns | 98.0 | 130.3 | 131.1 | 71.2 | met | schematic |
+| bias_loop | bias.loop_gain_max_db | at most -3 dB | -6.09 | -5.84 | -5.88 | -6.27 | met | schematic |
+| width_short | tx.width_lo_ns | at least 0.8 ns | 1.004 | 1.038 | 0.969 | 0.961 | met | extracted core |
+| width_long | tx.width_hi_ns | at most 1.2 ns | 1.027 | 1.041 | 1.009 | 1.006 | met | extracted core |
+| phase | tx.phase_deg | 170 to 190 deg | 179.99 | 179.99 | 179.99 | 179.99 | met | extracted core |
+| amplitude_low | tx.amp_lo_mv | at least 15 mV | 35.52 | 24.17 | 25.33 | 38.35 | met | extracted core |
+| amplitude_high | tx.amp_hi_mv | at most 60 mV | 35.98 | 24.27 | 25.59 | 38.85 | met | extracted core |
+| power | tx.power_mw | at most 14 mW at tt | 11.35 | 10.02 | 8.53 | 12.49 | met (tt) | extracted core |
 | function_typ | tx.bits_ok | 16 at tt | 16 | | | | met | extracted core |
 | function | tx.bits_ok | 16 at every corner | 16 | 16 | 16 | 16 | met | extracted core |
-| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.091 | 0.002 | 0.072 | 0.036 | met | extracted core |
-| model_agreement | model.agree_db | at most 3 dB | 0.80 | 0.66 | 0.68 | 0.31 | met | model against extracted core |
+| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.019 | 0.006 | 0.020 | 0.016 | met | extracted core |
+| model_agreement | model.agree_db | at most 3 dB | 6.18 | 1.58 | 4.20 | 9.41 | missed, pending | model against extracted core |
 | ctrl_bench | ctrl.errors | 0 | 0 | | | | met | RTL in Icarus, around the model |
 | ctrl_coverage | ctrl.checked | at least 1000 | 1116 | | | | met | RTL in Icarus, around the model |
 | ctrl_reset | ctrl.unknowns | 0 | 0 | | | | met | RTL in Icarus |
 | flow_routed | flow.violations | 0 | 0 | | | | met | OpenROAD flow |
 | flow_setup_slow, flow_hold_slow | flow.setup_slow_ns, flow.hold_slow_ns | at least 0 ns | 0.963, 0.277 | | | | met | OpenROAD flow, OpenSTA |
 | flow_setup_fast, flow_hold_fast | flow.setup_fast_ns, flow.hold_fast_ns | at least 0 ns | 1.655, 0.117 | | | | met | OpenROAD flow, OpenSTA |
-| trim_linearity (the project's row) | trim.trim_inl_lsb | at most 0.5 LSB | 0.150 | 0.182 | 0.267 | 0.068 | met | schematic pulse_gen, extracted core as its load |
+| trim_linearity (the project's row) | trim.trim_inl_lsb | at most 0.5 LSB | 0.185 | 0.193 | 0.264 | 0.104 | met | schematic pulse_gen, extracted core as its load |
+| ook_function_typ, ook_function, burst_function_typ, burst_function, mode_leakage | modes.* | | | | | | not built, pending | |
 
-The flow's rows, the controller's rows and the model's agreement are judged at one corner, tt, as the specification's lock has them: the flow times its slow and fast Liberty corners itself, and the controller's benches are logic. The model's own tx figures at tt read leak_dbc -55.71 dBc, amp_lo_mv 35.31 mV, widths 0.992 to 1.027 ns and bits_ok 16, beside the transistors' -56.51 dBc, 36.03 mV and 0.970 to 1.027 ns.
+The flow's and the controller's rows are judged at one corner, tt, as the specification's lock has them: the flow times its slow and fast Liberty corners itself, and the controller's benches are logic.
 
-The drawn core also passes DRC (the kit's KLayout deck, no error), LVS (Magic and netgen: 30 devices and 18 nets, circuits match uniquely) and its two planted faults (tests/faults/: a layout slip caught by LVS, a commutator input slip caught by leakage_core), and tyrgate.toml's two planted faults are caught in the same run: a controller slip (tests/faults/ctrl_slip.patch, a load taken while ready is low) by ctrl_bench, and a trim capacitor drawn at the next bit's size (tests/faults/trim_weight.patch) by trim_linearity. That capacitor slip also moves the model: on a patched copy at tt the model bench's trim step read 33.3 against 46.8 ps a code, its trim 10 against 7 and its width_lo 1.049 against 1.001 ns (model bench, `signoff sim`, 2026-12-23, on the design before the VCO's resizing).
+Leakage is the carrier left in the gated-off interval, read period by period against the tank after each point's running mean over one tank period has been taken off, so the output coupling's recovery after each pulse (a baseband step of 6 to 17 mV at the gate's fall, decaying with about 1 ns into the bench's 10 pF and 50 ohm) reads as no carrier. At nominal the carrier is under what the record resolves: leak_dbc lies within 3 dB of the measure's own floor for the record's baseband (tx.leak_floor_dbc -114.17, -114.89, -111.45 and -109.75 dBc) except at fast_cold, and it moved 3.2 dB at tt when reltol was divided by 10 (doc/design_review.rst, R9 at the carrier measure's level), about 0.1 uV of carrier. So these figures are upper bounds, about 70 dB inside the row. Under mismatch the quad's cancellation shows: the 16 samples at tt read -103.97 to -87.53 dBc, the worst 9 dB over its floor. The plain one-period reading, which counts the recovery's slope and which the leakage rows used until this run, is kept as leak_window_dbc with project rows at -30 dBc. model_agreement compares two readings at that floor and is on signoff/pending (doc/failures.md, Model).
 
-Margins: amp_lo_mv has 4.2 dB over 15 mV at slow_hot and amp_hi_mv 3.6 dB under 60 mV at fast_cold, at the band the bench picks (band 10, 7.55 to 7.77 GHz). The VCO's ends lie 5.6% inside 7.2 GHz (fast_cold) and 3.3% inside 8.2 GHz (slow_cold) at the four corners, and 1.4% and 1.3% inside at the crossings that push them furthest (slow MOS with fast passives at 1.08 V and 0 C, fast MOS with slow passives at 1.08 V and 0 C; doc/design_review.rst, F1). At the five crossings of `make crossings` (on 0ef688a's design, extracted core, 2026-12-23) every row is met, with amp_lo_mv 25.12 to 39.44 mV and leak_dbc at most -55.73 dBc. Leakage is set by the sample held at the driver's input at turn-off: its decay's slope at the window's start, 1.0 ns after the fall, is what the period phasors read (leak_tail_dbc equals leak_dbc), and the steady residue at the window's end lies 32 to 44 dB under it.
+The drawn core also passes DRC (the kit's KLayout deck, no error), LVS (Magic and netgen: 18 devices and 12 ports match) and its two planted faults (tests/faults/: a layout slip caught by LVS, a commutator input slip caught by leakage_core at -4.25 to -3.46 dBc), and tyrgate.toml's two planted faults are caught in the same run: a controller slip (tests/faults/ctrl_slip.patch, a load taken while ready is low) by ctrl_bench, and a trim capacitor drawn at the next bit's size (tests/faults/trim_weight.patch) by trim_linearity. That capacitor slip also moves the model: on a patched copy at tt the model bench's trim step read 33.3 against 46.8 ps a code, its trim 10 against 7 and its width_lo 1.049 against 1.001 ns (model bench, `signoff sim`, 2026-12-23, on the design before the VCO's resizing and the trim's re-centring).
 
-In the 16 mismatch samples at tt (same run) amp_lo_mv ran from 31.82 to 39.96 mV (-1.1 to +0.9 dB about the nominal 36.03), leak_dbc from -57.03 to -56.30 dBc, widths 0.960 to 1.056 ns, bits_ok 16 in each.
+Margins: amp_lo_mv has 4.1 dB over 15 mV at slow_hot and amp_hi_mv 3.8 dB under 60 mV at fast_cold, at the band the bench picks (band 10, 7.55 to 7.77 GHz). The VCO's ends lie 5.6% inside 7.2 GHz (fast_cold) and 3.3% inside 8.2 GHz (slow_cold) at the four corners, and 1.4% and 1.3% inside at the crossings that push them furthest (slow MOS with fast passives at 1.08 V and 0 C, fast MOS with slow passives at 1.08 V and 0 C; doc/design_review.rst, F1). At the five crossings of `make crossings` (on 0ef688a's design, extracted core, 2026-12-23) every row was met, with amp_lo_mv 25.12 to 39.44 mV; tx alone was run again at the five crossings on the re-centred trim (`signoff sim benches/crossings.toml tx`, 2026-12-23): trim codes 7, 8, 11, 7 and 7, none clamped, amp_lo_mv 24.83 to 38.74 mV, widths 0.963 to 1.029 ns, leak_dbc -102.95 to -114.77 dBc.
 
-VCO (same run, the frequencies and amplitudes from runs started at the operating point, start-up and device voltages from supply-ramp runs): the largest device voltage is 1.265 V at tt and 1.416 V at fast_cold, against the models' 1.6 V; the off bank plates reach 1.025 V and the varactor 1.247 V at fast_cold; the tank swings 263 to 431 mV differential at tt; the switch level vsw reads 0.195 V at tt, 0.165 V at slow_hot, 0.160 V at slow_cold and 0.229 V at fast_cold.
+In the 16 mismatch samples at tt (same run) amp_lo_mv ran from 31.56 to 39.68 mV (-1.0 to +1.0 dB about the nominal 35.52), leak_window_dbc from -56.87 to -55.83 dBc, widths 0.954 to 1.032 ns, bits_ok 16 in each.
 
-At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2). The trim search chose code 7 at tt and 12 at fast_cold, and held code 0 at both slow corners (trim_clamped 1), where code 0's width already lies near 1.0 ns; the widths there stay inside the width rows.
+VCO (same run, the frequencies and amplitudes from runs started at the operating point, start-up and device voltages from supply-ramp runs): the largest device voltage is 1.265 V at tt and 1.416 V at fast_cold, against the models' 1.6 V; the tank swings 263 to 431 mV differential at tt; the switch level vsw reads 0.195 V at tt, 0.165 V at slow_hot, 0.160 V at slow_cold and 0.229 V at fast_cold.
+
+At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2). The trim search, which reads codes 0, 5, 10 and 15 on two pulses each, chose codes 9, 4, 3 and 13 at tt, slow_hot, slow_cold and fast_cold, none clamped: the trim's 16 codes span 0.58 to 1.36 ns of gate at tt, 0.84 to 1.74 ns at slow_hot, 0.87 to 1.75 ns at slow_cold and 0.42 to 1.09 ns at fast_cold (trim bench, same run).
 
 ## Core layout
 
@@ -96,7 +103,9 @@ The defaults are the tt figures. The varactor's gate is biased at vdd/2, so t fo
 
 benches/model.py takes every parameter at the corner from transistor runs that are not the record it is compared with. Sixteen tuning runs, 7 ns each from the operating point, hold vtune at 0.1 V, 0.3 V, vdd/2 and vdd - 0.1 V in each band with the core held off, and read the frequency, tank amplitude and tank common mode over their last 2 ns (a band stepped inside one run left the banks' bias moving and the tank about 10% high 2 ns later); f and A are fitted over all sixteen with c and w shared by the bands, as the varactor is, and the band nearest 7.7 GHz at vdd/2 is chosen as tx's band search chooses it. One core run drives the core and its real neighbours (the buffers, bias, pulse_gen, pol_drv, their wire loads, the supply network and the output loads) from an ideal carrier source at the tank's frequency, amplitude and common mode at vdd/2, hung from vdd as the coil's centre tap is, with six pulses of trim codes 0, 5, 10, 15, 10, 5 and both signs, then two idle slots with fire low and every pin quiet. From it come the trim (per-code mean widths, through tx's trim_choice), the gate's delay, edge and width line, pend and q, the quad's and the driver's complex gains at the pulse centre, and the leakage terms: tau_r from a line through log |a - b| 0.06 to 0.24 ns after each fall, before q can move; SAMPLE_DELAY_S and k from a - b over the same spans as (1 - k) on(fall + delay) exp(-(t - delay) / tau_r); R from an ac run at the operating point, the impedance across outp and outn at 100 kHz, where the 10 pF is open; beta from the output's period means 0.1 to 0.9 ns after each fall, before the leakage window opens, against the model's driver and coupling driven by -G s (a - b) of the same run; the steady residue over 2.0 to 0.75 ns before each next rise, split by the sign q holds; and the clock's feedthrough, the largest carrier the period phasors read around each quiet clock edge of the idle slots, over what they read for a unit triangle at the median tank phase. No term is fitted to the output in the windows that the leakage reads. The model then runs tx's 16-pulse record, measured by benches/measure.py as the transistors are, and the bench runs the transistor record of the same corner and prints the model's and the transistors' leak_dbc, leak_window_dbc and baseband figures and model.agree_db.
 
-Records too long for the transistors run on the model. `make spectrum` drives it with 160 seeded random words back to back at 120 Mpps and takes the power spectral density into the two 50 ohm loads in 1 MHz over 1 us Hann segments. Its peak in 1 MHz is -59.12, -62.67 and -59.01 dBm/MHz at tt, slow_hot and fast_cold, 17.7 dB or more under the -41.3 dBm/MHz mask, near 7.55 to 7.76 GHz; the 10 dB bandwidth is 1.455, 1.461 and 1.495 GHz (6.92 to 8.38 GHz at tt); the total output power is -31.2, -34.5 and -30.8 dBm (spectrum bench, `make spectrum` on 7b10a1f's design, 2026-12-23, model figures).
+In the clean-clone CI run of 7de50db the model against the transistors, at tt, slow_hot, slow_cold and fast_cold (model figures against extracted core): leak_window_dbc -58.60, -56.39, -57.09 and -59.05 against -56.10, -56.57, -55.61 and -58.96 dBc; the baseband at the fall 15.96, 6.04, 9.03 and 18.44 against 15.26, 4.85, 9.21 and 17.47 mV; amp_lo_mv 34.72, 23.93, 25.63 and 36.95 against 35.52, 24.16, 25.33 and 38.34 mV; leak_dbc -104.92, -112.50, -106.94 and -111.15 against -111.09, -114.08, -111.14 and -101.74 dBc, so model.agree_db reads 6.18, 1.58, 4.20 and 9.41 dB. The last pair lies at the simulator's floor (Results), and the row is on signoff/pending. Against the transistors' tuning at tt (a scratch bench running the model bench's tuning runs and fit, `signoff sim`, 2026-12-23) the model's frequency is 0.48 to 0.94% high at vtune 0.2 V and -0.05 to +0.16% off at 1.0 V over the four bands, where the previous model, with no vtune term, was 9.7% off at 0.1 V.
+
+Records too long for the transistors run on the model. `make spectrum` drives it with 160 seeded random words back to back at 120 Mpps and takes the power spectral density into the two 50 ohm loads in 1 MHz over 1 us Hann segments. Its peak in 1 MHz is -59.12, -62.67 and -59.01 dBm/MHz at tt, slow_hot and fast_cold, 17.7 dB or more under the -41.3 dBm/MHz mask, near 7.55 to 7.76 GHz; the 10 dB bandwidth is 1.455, 1.461 and 1.495 GHz (6.92 to 8.38 GHz at tt); the total output power is -31.2, -34.5 and -30.8 dBm (spectrum bench, `make spectrum` on 7b10a1f's design, 2026-12-23, model figures); `make spectrum` has not been run on the present model.
 
 ## Controller
 
@@ -132,12 +141,13 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 | run | CPU (user + system) | wall | machine |
 |---|---|---|---|
+| the whole .ci/run on a clean clone of 7de50db, empty HOME (`/usr/bin/time -v`): core.toml (DRC, LVS, extraction, the core bench with its real sources at 4 corners, 2 faults) and tyrgate.toml (tx, vco, model with its tuning runs, trim and bias at 4 corners, tx at 16 mismatch samples, ctrl, flow, 2 faults) | 11122 s (185 min) | 1575 s (26.3 min), passed | 8 cores |
 | the whole .ci/run on a clean clone of 7b10a1f, empty HOME (`/usr/bin/time -v`): core.toml (DRC, LVS, extraction, core bench at 4 corners, 2 faults) and tyrgate.toml (tx, vco, model and trim at 4 corners, tx at 16 mismatch samples, ctrl, flow, 2 faults) | 9140 s (152 min) | 1312 s (21.9 min), passed | 8 cores |
 | the same on 8794caa, before the model, the controller's benches, the flow and the trim row | 8974 s (150 min) | 1289 s (21.5 min), passed | 8 cores |
 | runs at tt inside the clean-clone .ci/run of 7de7bf6 (one ngspice or Icarus thread each, eight at a time), from each run folder's first to last file: model (band search, one core run, the model's record, one transistor record), tx (band search, one trim run, one record), vco, trim, ctrl, flow | one thread each | 358, 375, 200, 83, 53 and 63 s | 8 cores |
 | `make crossings`: five benches at five crossings, six at a time (8794caa's design) | 4684 s | 14.5 min | 8 cores |
 
-On a machine of 2 cores the whole .ci/run's 152 CPU-minutes would take about 76 minutes, within the 120-minute limit and over the 30-minute aim, which 8 cores meet.
+On a machine of 2 cores the whole .ci/run's 185 CPU-minutes would take about 93 minutes, within the 120-minute limit and over the 30-minute aim, which 8 cores meet. The run sits 15 CPU-minutes under the 200 allowed: the core bench costs about three times what it did with ideal sources (100 to 110 s a corner), and the model bench's sixteen tuning runs add about a fifth to it.
 
 ## Layout of the project
 

@@ -150,4 +150,4 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **A band stepped inside a tuning run left the tank 10% high.** A first tuning run per vtune stepped the band every 3 ns, as tx's band search does, and read band 2 at vtune 0.6 V at 438.9 mV where a run started in band 2 from the operating point reads 403.2 mV; the frequencies agreed within 0.5 MHz (scratch runs of benches/model.py's tuning runs at tt, 2026-12-23, schematic VCO). Cause: the banks' plates are biased through about 31 kohm and were still moving 2 ns after the step. Fix: each band and vtune runs 7 ns from its own operating point.
 
-**The core run's clock feedthrough does not predict the record's, so model_agreement is missed.** Under the baseband-free carrier measure the transistors' leak_dbc is the carrier read around the clock's fall in the gated-off windows, not the turn-off tail: around their 16 clock falls the transistor records read 0.010 to 0.182 uV at tt, 0.003 to 0.024 uV at slow_hot, 0.016 to 0.091 uV at slow_cold and 0.007 to 0.322 uV at fast_cold, while the two quiet clock falls of the model bench's core run, on an ideal carrier source, read 0.218 and 0.233, 0.076 and 0.080, 0.010 and 0.017, and 0.033 and 0.049 uV (model bench, run folders model-new-tt and model-new-corners, 2026-12-23, extracted core). The model carries the core run's figure, so agree_db is about 3 dB at tt and 4 to 14 dB elsewhere. The old core run with the VCO read 0.008 to 0.121 uV at tt, near the record; hanging the ideal source from vdd, as the coil's centre tap hangs the tank, and moving the trim pins' changes away from the clock's fall each changed the core run's figure by less than 1.5 dB. These are 0.2 to 0.3 uV at most, under ngspice's vntol of 1 uV and far under reltol times the outputs' 1.1 V. Open: the coupling path is not found, and the row reads a figure at the simulator's floor.
+**The core run's clock feedthrough does not predict the record's, so model_agreement is missed.** Under the baseband-free carrier measure the transistors' leak_dbc is the carrier read around the clock's fall in the gated-off windows, not the turn-off tail: around their 16 clock falls the transistor records read 0.010 to 0.182 uV at tt, 0.003 to 0.024 uV at slow_hot, 0.016 to 0.091 uV at slow_cold and 0.007 to 0.322 uV at fast_cold, while the two quiet clock falls of the model bench's core run, on an ideal carrier source, read 0.218 and 0.233, 0.076 and 0.080, 0.010 and 0.017, and 0.033 and 0.049 uV (model bench, run folders model-new-tt and model-new-corners, 2026-12-23, extracted core). The model carries the core run's figure, so agree_db is about 3 dB at tt and 4 to 14 dB elsewhere. The old core run with the VCO read 0.008 to 0.121 uV at tt, near the record; hanging the ideal source from vdd, as the coil's centre tap hangs the tank, and moving the trim pins' changes away from the clock's fall each changed the core run's figure by less than 1.5 dB. These are 0.2 to 0.3 uV at most, under ngspice's vntol of 1 uV and far under reltol times the outputs' 1.1 V. Open: the coupling path is not found, and the row reads a figure at the simulator's floor. The three recorded attempts: the old held-sample model with the off residue read over each window's last ns (agree_db 38.96 dB at tt); the leakage terms from the core run on a carrier source (3.00, 4.51, 4.04 and 13.59 dB); the same with the source hung from vdd and the trim pins moved away from the clock's fall (each core-run figure within 1.5 dB of the second attempt's). On the merged design the clean-clone CI run of 7de50db read 6.18, 1.58, 4.20 and 9.41 dB, with the transistors' tx.leak_dbc moving 3.2 dB between reltol 1e-4 and 1e-5 at tt (doc/design_review.rst, R9 at the carrier measure's level), so model_agreement stands on signoff/pending.
