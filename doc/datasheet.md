@@ -1,6 +1,6 @@
 # tyrgate datasheet
 
-tyrgate is a BPSK impulse-radio UWB transmitter IP for the 6 to 10 GHz band, built on IHP SG13G2 from the kit's 1.2 V sg13_lv devices. It sends one pulse of about 1 ns for each bit of a 16-bit word at 120 Mpps, and carries the bit in the sign of the pulse's carrier. A free-running LC VCO, covering 7.2 to 8.2 GHz, is gated into pulses by a cross-quad of NMOS switches, in which two held-off dummy switches, fed from the opposite VCO phase, cancel the active pair's feedthrough. Between pulses the carrier stays more than 55 dB under the pulse at every corner (CI run, below). A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller takes the words through a load and ready handshake and serialises them, LSB first, into pulse polarities.
+tyrgate is a BPSK impulse-radio UWB transmitter IP for the 6 to 10 GHz band, built on IHP SG13G2 from the kit's 1.2 V sg13_lv devices. It sends one pulse of about 1 ns for each bit of a 16-bit word at 120 Mpps, and carries the bit in the sign of the pulse's carrier. A free-running LC VCO, covering 7.2 to 8.2 GHz, is gated into pulses by a cross-quad of NMOS switches, in which two held-off dummy switches, fed from the opposite VCO phase, cancel the active pair's feedthrough. Between pulses the carrier stays more than 87 dB under the pulse at every corner and in every mismatch sample (CI run, below). A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller takes the words through a load and ready handshake and serialises them, LSB first, into pulse polarities.
 
 The VCO has no frequency loop of its own. The chip sets its band code and tuning voltage, and the pulse width trim code. The gating technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitters Integrated With Leakage-Cancelling Circuit" (IEEE Transactions on Microwave Theory and Techniques, 2013), Sections II and III-B.
 
@@ -24,7 +24,7 @@ Each figure below names its run from this table. "Extracted core" means the quad
 
 | run | command | design, date | level |
 |---|---|---|---|
-| CI run | the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 7b10a1f, 2026-12-23 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
+| CI run | the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 7de50db, 2026-12-23 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
 | spectrum | `make spectrum`, the spectrum bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit 7b10a1f's design, 2026-12-23 | model |
 | tuning | `make tuning`, the tuning bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit 7b10a1f's design, 2026-12-23 | schematic |
 
@@ -85,19 +85,30 @@ The figures hold over the four corners, with vtune at vdd / 2 and band and trim 
 
 | parameter | figure | min | typ | max | unit | limit | level | run |
 |---|---|---|---|---|---|---|---|---|
-| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -58.85 (fast_cold) | -56.51 | -55.61 (slow_cold) | dBc | at most -30 | extracted core | CI run |
-| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -56.30 | | dBc | at most -25, stretch -40 | extracted core | CI run |
-| steady residue over the interval's last ns | tx.leak_residue_dbc | -100.09 (slow_hot) | -92.79 | -90.50 (fast_cold) | dBc | | extracted core | CI run |
-| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 24.39 (slow_hot) | 36.03 to 37.05 | 39.88 (fast_cold) | mV | 15 to 60 | extracted core | CI run |
-| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.951 (fast_cold) | 0.970 to 1.027 | 1.045 (slow_cold) | ns | 0.8 to 1.2 | extracted core | CI run |
-| carrier phase of the 1-pulses less that of the 0-pulses | tx.phase_deg | 179.97 (slow_hot) | 180.07 | 180.08 (fast_cold) | deg | 170 to 190 | extracted core | CI run |
-| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.002 (slow_hot) | 0.091 | 0.091 (tt) | dB | at most 1, stretch | extracted core | CI run |
+| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -115.18 (slow_hot) | -111.09 | -100.23 (fast_cold) | dBc | at most -30 | extracted core | CI run |
+| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -87.53 | | dBc | at most -25, stretch -40 | extracted core | CI run |
+| the measure's floor for the record's baseband | tx.leak_floor_dbc | -114.89 (slow_hot) | -114.17 | -109.75 (fast_cold) | dBc | | extracted core | CI run |
+| the interval read by the plain one-period phasor | tx.leak_window_dbc | -58.73 (fast_cold) | -56.10 | -55.61 (slow_cold) | dBc | at most -30, the project's row | extracted core | CI run |
+| baseband step after the gate's fall, largest period mean within 1 ns | tx.baseband_fall_mv | 6.46 (slow_hot) | 15.26 | 16.85 (fast_cold) | mV | | extracted core | CI run |
+| the same after the gate's rise | tx.baseband_rise_mv | 4.51 (slow_hot) | 7.27 | 7.27 (tt) | mV | | extracted core | CI run |
+| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 24.17 (slow_hot) | 35.52 to 35.98 | 38.85 (fast_cold) | mV | 15 to 60 | extracted core | CI run |
+| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.961 (fast_cold) | 1.004 to 1.027 | 1.041 (slow_hot) | ns | 0.8 to 1.2 | extracted core | CI run |
+| carrier phase of the 1-pulses less that of the 0-pulses | tx.phase_deg | 179.99 | 179.99 | 179.99 | deg | 170 to 190 | extracted core | CI run |
+| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.006 (slow_hot) | 0.019 | 0.020 (slow_cold) | dB | at most 1, stretch | extracted core | CI run |
 | pulses present and carrying their own bit | tx.bits_ok | 16 | 16 | 16 | of 16 | 16 | extracted core | CI run |
-| power of the whole IP over the record | tx.power_mw | 8.53 (slow_cold) | 11.34 | 12.49 (fast_cold) | mW | at most 14 at tt | extracted core | CI run |
+| power of the IP's analog blocks over the record | tx.power_mw | 8.53 (slow_cold) | 11.35 | 12.49 (fast_cold) | mW | at most 14 at tt | extracted core | CI run |
+| the same with the controller, its power the flow's estimate at the fast corner and default activity | tx.power_mw + flow.power_uw | | 12.14 | | mW | | extracted core and OpenROAD flow | CI run |
 | carrier in the chosen band | tx.f_band_ghz | 7.545 (slow_cold) | 7.667 | 7.772 (fast_cold) | GHz | | extracted core | CI run |
-| leakage of the drawn core alone | core.leak_dbc | -57.47 (fast_cold) | -55.04 | -51.81 (slow_hot) | dBc | at most -30 | extracted core | CI run |
+| carrier of the drawn core alone, fed from the bias, buffer and driving stages | core.leak_dbc | -115.83 (fast_cold) | -112.17 | -108.67 (slow_hot) | dBc | at most -30 | extracted core | CI run |
+| the same, the plain reading | core.leak_window_dbc | -58.80 (fast_cold) | -56.53 | -54.62 (slow_hot) | dBc | at most -30, the project's row | extracted core | CI run |
 
-The leakage is the turn-off tail at the start of the gated-off interval, which begins 1.0 ns after the gate falls: a sample of the carrier held at the driver's input when the switches open, which decays with a time constant of 0.81 to 0.92 ns (the model bench's fit, CI run), and whose slope is what the period phasors read there. leak_tail_dbc equals leak_dbc at every corner, and the steady residue at the interval's end lies 32 to 44 dB under it. In the CI run's 16 mismatch samples at tt, amp_lo_mv ran from 31.82 to 39.96 mV and the widths from 0.960 to 1.056 ns, with bits_ok 16 in each. At the band's ends, on the design before the VCO's resizing, the amplitude read 19.11 to 43.08 mV (doc/design_review.rst, R12).
+### Leakage
+
+The leakage is the carrier that the output still carries in the gated-off interval, from 1.0 ns after the gate falls until the next gate rises, against the pulse's peak. Each tank period's output phasor is taken after the output's running mean over one period, centred on each point, has been removed, so a baseband step or decay under the carrier reads as no carrier. The window's last period ends half a period before the next rise, as its running mean looks that far.
+
+At nominal the carrier left is below what the simulation resolves. tx.leak_dbc lies within 3 dB of the measure's own floor for the record's baseband at tt, slow_hot and slow_cold and 10 dB over it at fast_cold, and at tt it moved 3.2 dB when reltol was divided by 10 (Design review, R9 at the carrier measure's level), at about 0.1 uV of carrier on a 36 mV pulse. The figures are therefore upper bounds. Under mismatch the quad's cancellation becomes visible: the 16 fixed-seed samples at tt read -103.97 to -87.53 dBc, the worst about 9 dB over its floor.
+
+The output also carries a baseband transient at each gate edge, content below 1 GHz: after the fall the largest period mean within 1 ns is 6.5 to 16.9 mV over the corners (0.27 to 0.43 of the pulse peak), after the rise 4.5 to 7.3 mV (0.17 to 0.23). The model takes the step at the fall as the sample of the carrier that a and b hold when the switches open, restored through their resistors and passed by the driver, and its baseband_fall_mv follows the transistors' within 1.9 dB at the four corners (CI run). The transient recovers through the load's AC coupling. The bench loads each output with 10 pF in series with 50 ohm to ground, so the recovery's time constant is near 1 ns. The plain one-period phasor, which reads the slope of that recovery as carrier, gives -58.7 to -55.6 dBc (leak_window_dbc); with 100 pF of coupling the same reading on the core bench falls from -56.5 to -82.8 dBc while the carrier reading moves 0.22 dB (Design review, T4). A load with a different coupling therefore sees the same carrier and a different baseband recovery.
 
 ### VCO
 
@@ -114,7 +125,7 @@ The frequencies, swings and power come from runs that start at the operating poi
 
 ### Spectrum (model figures)
 
-The spectrum run drives the model with 160 seeded random words back to back at 120 Mpps and takes the power spectral density of the power into both 50 ohm loads in 1 MHz, over 1 us Hann segments. The mask line is -41.3 dBm/MHz. These are model figures, not transistor figures.
+The spectrum run drives the model with 160 seeded random words back to back at 120 Mpps and takes the power spectral density of the power into both 50 ohm loads in 1 MHz, over 1 us Hann segments. The mask line is -41.3 dBm/MHz. These are model figures, not transistor figures. They were made on 7b10a1f's model, before its tuning fit and new leakage terms, and have not been run again.
 
 | parameter | tt | slow_hot | fast_cold | unit |
 |---|---|---|---|---|
@@ -127,15 +138,22 @@ The spectrum run drives the model with 160 seeded random words back to back at 1
 
 ### Model
 
-The real-number model (model/tyrgate_model.sv) takes its parameters at each corner from short transistor runs of the blocks and runs the tx bench's record, measured the same way. Its leakage agrees with the transistors' within 0.31 to 0.80 dB, against a limit of 3 dB (model.agree_db, CI run).
+The real-number model (model/tyrgate_model.sv) takes its parameters at each corner from short transistor runs of the blocks that are not the record it is compared with (sixteen tuning runs and one core run on a carrier source), and runs the tx bench's record, measured the same way. Its plain window reading lies within 2.5 dB of the transistors', its baseband step at the fall within 1.9 dB and its pulse amplitude within 0.4 dB. Its carrier leakage cannot be checked against theirs, as both lie at the simulator's floor, so model.agree_db misses its 3 dB and stands on the project's pending list.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | unit | limit |
 |---|---|---|---|---|---|---|
-| model.leak_dbc | -55.71 | -55.35 | -54.93 | -58.54 | dBc | |
-| transistors' tx.leak_dbc in the same bench | -56.51 | -56.01 | -55.61 | -58.85 | dBc | |
-| model.agree_db | 0.80 | 0.66 | 0.68 | 0.31 | dB | at most 3 |
-| model.amp_lo_mv | 35.31 | 24.02 | 25.16 | 37.60 | mV | |
-| held sample's decay, hold_tau_ns | 0.86 | 0.92 | 0.82 | 0.81 | ns | |
+| model.leak_dbc | -104.92 | -112.50 | -106.94 | -111.15 | dBc | |
+| transistors' tx.leak_dbc in the same bench | -111.09 | -114.08 | -111.14 | -101.74 | dBc | |
+| model.agree_db | 6.18 | 1.58 | 4.20 | 9.41 | dB | at most 3, missed |
+| model.leak_window_dbc | -58.60 | -56.39 | -57.09 | -59.05 | dBc | |
+| transistors' tx.leak_window_dbc | -56.10 | -56.57 | -55.61 | -58.96 | dBc | |
+| model.baseband_fall_mv | 15.96 | 6.04 | 9.03 | 18.44 | mV | |
+| transistors' tx.baseband_fall_mv | 15.26 | 4.85 | 9.21 | 17.47 | mV | |
+| model.amp_lo_mv | 34.72 | 23.93 | 25.63 | 36.95 | mV | |
+| restore at a and b, restore_tau_ns | 0.108 | 0.124 | 0.120 | 0.096 | ns | |
+| output coupling, out_tau_ns | 0.99 | 1.14 | 1.01 | 0.89 | ns | |
+
+Against the transistors' tuning at tt the model's frequency is 0.48 to 0.94% high at vtune 0.2 V and within -0.05 to +0.16% at 1.0 V over the four bands (a scratch bench of the model bench's tuning runs and fit, 2026-12-23, schematic VCO). The model warns when vtune leaves 0.1 V to vdd - 0.1 V or vdd moves more than 1% from the vdd it was fitted at.
 
 ### Not measured
 
@@ -144,7 +162,7 @@ These have no figure yet, and none is given.
 | item | state |
 |---|---|
 | the output spectrum on transistors | not measured, the spectrum above being the model's |
-| the controller's power at its operating activity | not measured, the flow's figure below being at its default activity |
+| the controller's power at its operating activity | not measured, the flow's figure below being at its default activity; the total in the Transmitter table uses that figure |
 | the earliest first word after power-up, and the time the whole IP takes to settle after the supply ramp | not measured (see Reset and start-up; Design review, F4) |
 | phase noise and frequency drift of the free-running VCO | not measured |
 | supply rejection, and behaviour with ibias away from 50 uA | not measured |
@@ -164,16 +182,16 @@ band[1:0] switches two capacitor banks across the tank, band0 about 39 fF and ba
 
 The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V, each from a run that starts at the operating point, so the varactor bias is settled. The tail currents are the design values of the VCO's netlist. The band ends agree with the vco bench's f_lo and f_hi in the CI run.
 
-trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 39 to 54 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 46.3 ps a code at tt, 53.5 ps at slow_hot, 52.3 ps at slow_cold and 39.4 ps at fast_cold, and no code lies further from the line through codes 0 and 15 than 0.15, 0.18, 0.27 and 0.07 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search picks the code nearest a 1.0 ns envelope from codes 0, 5, 10 and 15.
+trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.577, 0.836, 0.865 and 0.424 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.19, 0.19, 0.26 and 0.10 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0, 5, 10 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between the two that bracket it.
 
-| corner | trim code chosen | shortest and longest envelope (ns) | note |
-|---|---|---|---|
-| tt | 7 | 0.970, 1.027 | |
-| slow_hot | 0 | 0.956, 0.987 | trim_clamped 1 |
-| slow_cold | 0 | 0.979, 1.045 | trim_clamped 1 |
-| fast_cold | 12 | 0.951, 1.002 | |
+| corner | trim code chosen | shortest and longest envelope (ns) |
+|---|---|---|
+| tt | 9 | 1.004, 1.027 |
+| slow_hot | 4 | 1.038, 1.041 |
+| slow_cold | 3 | 0.969, 1.009 |
+| fast_cold | 13 | 0.961, 1.006 |
 
-The codes and widths are from the CI run. At the slow corners code 0 already gives about 1.0 ns, so the search holds it (Design review, D7).
+The codes and widths are from the CI run, none clamped (trim_clamped 0). At the five crossings of the specification's ranges tx chose codes 7, 8, 11, 7 and 7 (Design review, T7).
 
 ## Controller interface and timing
 
@@ -226,17 +244,17 @@ The controller goes through the kit's stock OpenROAD flow on the sg13g2 standard
 | cell area | 3529 um2 |
 | power, report_power at the flow's default activity, fast corner | 793 uW |
 
-The power figure assumes the flow's default switching activity, not the controller's own. In the transistor benches the controller runs as logic through d_cosim and draws no supply current, so tx.power_mw does not hold it.
+The power figure assumes the flow's default switching activity, not the controller's own, at the fast corner. In the transistor benches the controller runs as logic through d_cosim and draws no supply current, so tx.power_mw does not hold it; with this estimate the whole IP takes 12.14 mW at tt (Transmitter, above).
 
 ## Curves
 
 ![pulses](pulses.png)
 
-One pulse of each sign, pulses 2 (bit 1) and 3 (bit 0) of the tt record, each timed from the tank's first rising zero crossing after its gate's rise, with the gate (CI run, extracted core).
+One pulse of each sign, pulses 2 (bit 1) and 3 (bit 0) of the tt record, each timed from the tank's first rising zero crossing after its gate's rise, with the gate (CI run, extracted core). The baseband step after each fall is visible after each pulse.
 
 ![leakage](leakage.png)
 
-tx.leak_dbc at the four corners against the -30 dBc limit (CI run, extracted core).
+tx.leak_dbc, the measure's floor tx.leak_floor_dbc and the plain reading tx.leak_window_dbc at the four corners against the -30 dBc limit (CI run, extracted core; drawn by doc/plots.py from the CI run's tx folders).
 
 ![spectrum](spectrum.png)
 
