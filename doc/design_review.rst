@@ -69,8 +69,10 @@ the other two were not.
        window, end it at the next gate's 10% crossing, end pulse 16's where a 17th gate
        would rise.
      - measure.py known-answer cases (`make measure-test`); tx leak figure
-     - 21 tests passed (`make measure-test`, 2026-12-23). tx at tt, extracted core: leak_dbc
-       -56.43 dBc (CI run). Holds.
+     - 29 tests of measure.py passed (CI run 3). The carrier reading's last period now ends
+       half a period before the next rise, as its running mean looks that far (T4, G2); the
+       plain reading keeps the old end. tx at tt, extracted core: leak_dbc -111.09 dBc,
+       leak_window_dbc -56.10 dBc (CI run 3). Holds.
    * - R2
      - The delay chain sat behind the clock gate, so bit 0 was never taken and the unreset
        polarity flop could sit at mid-rail. bits_ok read 15.
@@ -149,7 +151,10 @@ the other two were not.
        reltol / 10.
      - tolerance table (below)
      - leak_dbc moved 0.02 dB with reltol / 10 and 0.18 dB with a 0.5 ps step at the new
-       settings (tx at tt, schematic core, 2026-12-22, table below). Holds.
+       settings (tx at tt, schematic core, 2026-12-22, table below), on the plain reading.
+       At the carrier measure's level (T4) it moves 3.2 dB with reltol / 10 and a 1 ps step:
+       the nominal figure sits at the simulator's floor, about 0.1 uV (section below); every
+       other figure holds. Open at the new level, recorded; see G1.
    * - R10
      - The sample held on a and b at turn-off was inverted by the next polarity flip and
        passed into the window at -35 to -43 dBc.
@@ -158,7 +163,9 @@ the other two were not.
      - tx leakage after a flip against after no flip
      - leak_flip_dbc against leak_noflip_dbc at the crossings: -58.07 / -57.26,
        -56.76 / -55.74, -56.76 / -57.23, -58.19 / -58.41, -55.16 / -55.25 dBc
-       (`make crossings`, extracted core, 2026-12-23). Holds.
+       (`make crossings`, extracted core, 2026-12-23), on the plain reading. On the carrier
+       reading the flip states read -111.09 / -111.93 dBc at tt, at the floor (CI run 3);
+       the plain reading holds its -30 dBc project row. Holds.
    * - R11
      - Trim caps switched at their bottom plate floated in idle and made the first pulse
        about 1.5 ns wide at slow_hot.
@@ -247,8 +254,9 @@ the other two were not.
      - Drawn so that each of those nets sees bp and bn equally within 0.2 fF (layout/core.py).
      - sensitivity run; extracted couplings; core and tx leakage on the extracted core
      - 1 fF bp to a moves core.leak_dbc from -55.6 to -39.5 dBc; couplings equal to the
-       extractor's last digit (tables below). Extracted leakage: core.leak_dbc -51.81 to
-       -57.47 dBc, tx.leak_dbc -54.31 to -58.63 dBc at the four corners (CI run). Holds.
+       extractor's last digit (tables below). Extracted leakage on the carrier reading:
+       core.leak_dbc -108.67 to -115.83 dBc, tx.leak_dbc -100.23 to -115.18 dBc at the four
+       corners, -87.53 dBc in the worst of 16 mismatch samples (CI run 3). Holds.
    * - R15
      - A 184 ns record took 162,000 time points at a 2 ps step: the noise source's 10 ps
        breakpoints and the XSPICE bridges' trtol of 1.
