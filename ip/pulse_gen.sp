@@ -19,7 +19,7 @@ xm4 ck ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=
 xm5 n0 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm6 n0 ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xr1 n0 n1 vss rppd w=0.5u l=11u b=0
-xc1 n1 vss cap_cmim w=3.5u l=3.5u
+xc1 n1 vss cap_cmim w=3.5u l=3.5u $ with xc2, code 0 sits near 0.85 ns at the slow corners
 xm7 n2 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm8 n2 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xm9 n2a n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -62,7 +62,7 @@ xm35 t3 t3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 xm36 t3 t3b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm37 n3 t3 c3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xm38 n3 t3b c3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xc6 c3 vss cap_cmim w=7.3u l=7.3u
+xc6 c3 vss cap_cmim w=7.3u l=7.3u $ bits sized so codes 0 to 15 span the corners, about 52 ps a code at tt
 
 * fire latch, transparent while the clock is low
 xm39 fireb fire vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
