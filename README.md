@@ -81,7 +81,7 @@ Extracted capacitance to bp and bn (`signoff extract signoff/core.toml core`, 20
 
 Each driver's six source strips are strapped 0.29 um wide in metal1 and metal2, with via1 all along, down into a 3 um vss bus under both drivers: metal1 and metal2 from spine to spine, metal1 to metal5 between the drain columns. vss is pinned on the bus under each driver. The five drain strips rise through via1 and via2 to a metal3 plate over the device, which meets a 2 um metal3 column beside it; the column carries the output pin and runs down to the termination's far end. The two terminations' vdd heads are joined across the centre in metal1 and metal2, with the vdd pin on metal1. layout/core.py computes the wiring resistance of each high-current path from its own shapes and the kit's typical sheet and via resistances (SG13G2 typical interconnect technology file: metal1 0.110, metal2 to metal5 0.088 ohm/sq, via1 to via4 9 ohm, a diffusion contact 17 ohm; values at 27 C, which metal exceeds by about a fifth at 85 C): squares of each bar with stacked layers in parallel, a third of the length of a strip that collects its current evenly along it, and via and contact cuts counted. It stops, naming the path, if any exceeds 0.5 ohm. From `make layout` (2026-12-23): sources to the vss pin 0.252 ohm a side, of which the diffusion contacts are 0.117, drain to the output pin 0.296 ohm, rsil to the vdd pin 0.020 ohm, one vss pin to the other 0.178 ohm. The previous drawing returned each side's 2.2 mA through a 0.5 um metal1 bar to a spine, 5.2 and 11.8 ohm (the plan's review document, third round, T1).
 
-The extraction holds capacitance only, so the benches do not see these resistances. With all six in the schematic core (sources, drains and vdd feeds) at their values before the contacts were counted (0.135, 0.179 and 0.020 ohm), the core bench reads amp_mv = 20.478 against 20.582 without them, -0.04 dB, so the paths with their contacts cost about -0.08 dB (scaled, not run); the sources' 0.135 ohm alone gives 20.497, and the previous drawing's 5.2 and 11.8 ohm give 16.802, -1.76 dB (tt, schematic, a scratch copy, `signoff sim signoff/core.toml core --corner tt --samples 0`, 2026-12-23). The straps raise each output's capacitance to vss from 17.3 to 46.7 fF, which the extraction does see: amp_mv = 17.808 against 17.991 for the previous drawing, -0.09 dB (tt, extracted core; `signoff run signoff/core.toml` and `signoff sim` on the previous drawing, 2026-12-23). The signoff run passes DRC, LVS and both faults, with core.leak_dbc -51.68 to -57.38 dBc at the four corners.
+The extraction holds capacitance only, so the benches do not see these resistances. With all six in the schematic core (sources, drains and vdd feeds) at their values before the contacts were counted (0.135, 0.179 and 0.020 ohm), the core bench reads amp_mv = 20.478 against 20.582 without them, -0.04 dB, so the paths with their contacts cost about -0.08 dB (scaled, not run); the sources' 0.135 ohm alone gives 20.497, and the previous drawing's 5.2 and 11.8 ohm give 16.802, -1.76 dB (tt, schematic, a scratch copy, `signoff sim signoff/core.toml core --corner tt --samples 0`, 2026-12-23). The straps raise each output's capacitance to vss from 17.3 to 46.7 fF, which the extraction does see: amp_mv = 17.808 against 17.991 for the previous drawing, -0.09 dB (tt, extracted core; `signoff run signoff/core.toml` and `signoff sim` on the previous drawing, 2026-12-23). The signoff run of core.toml on that drawing, before the core bench's real sources and the carrier reading, passed DRC, LVS and both faults with core.leak_dbc -51.68 to -57.38 dBc at the four corners; the CI run's figures are in Results.
 
 `make layout` writes build/layout/core.gds, and `make layout-png` draws doc/core_layout.png from it. `make test` builds the layout before signoff.
 
