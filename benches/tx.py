@@ -14,7 +14,8 @@ SLOT_NS = 1e3 / 120.0
 CLOCK_DELAY_NS = 1.0
 TARGET_GHZ = 7.7
 TARGET_WIDTH_NS = 1.0
-TRIM_CODES = [0, 5, 10, 15]
+# the trim's ends; the width follows the line between them within the trim bench's trim_inl_lsb
+TRIM_CODES = [0, 15]
 # pulses of one code spread by about a trim step, so each code is read on this many pulses
 TRIM_REPEATS = 2
 # a code moves after the last pulse has ended and before the clock falls, so the chain's whole rise
@@ -173,7 +174,7 @@ def trim_choice(widths):
 
 
 def trim_search(band):
-    """One short run of four spread codes, each read twice."""
+    """One short run of the two end codes, each read twice."""
     widths, pend = trim_run("trim", band, TRIM_CODES)
     best, clamped = trim_choice(widths)
     return best, widths, pend, clamped

@@ -527,7 +527,7 @@ the other two were not.
        the RTL against the model's idealised latch and pend.
      - minor
      - The chain's fixed capacitors 4.4u to 3.5u square and the trim capacitors 8% wider, so
-       the reach spans the corners; each code read on two pulses, its pins moved 5.5 ns before
+       the reach spans the corners; each code read on two pulses (codes 0 and 15 since CI run 3, for CI's CPU budget, the same codes chosen at tt, slow_cold and fast_cold), its pins moved 5.5 ns before
        its edge; the datasheet adds the flow's controller power to tx.power_mw, labelled; fire
        held 0.5 ns past clk's rise, as the latch closes six inverters after it. The bench's
        idealised latch is left as it is.

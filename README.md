@@ -67,7 +67,7 @@ In the 16 mismatch samples at tt (same run) amp_lo_mv ran from 31.56 to 39.68 mV
 
 VCO (same run, the frequencies and amplitudes from runs started at the operating point, start-up and device voltages from supply-ramp runs): the largest device voltage is 1.265 V at tt and 1.416 V at fast_cold, against the models' 1.6 V; the tank swings 263 to 431 mV differential at tt; the switch level vsw reads 0.195 V at tt, 0.165 V at slow_hot, 0.160 V at slow_cold and 0.229 V at fast_cold.
 
-At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2). The trim search, which reads codes 0, 5, 10 and 15 on two pulses each, chose codes 9, 4, 3 and 13 at tt, slow_hot, slow_cold and fast_cold, none clamped: the trim's 16 codes span 0.58 to 1.36 ns of gate at tt, 0.84 to 1.74 ns at slow_hot, 0.87 to 1.75 ns at slow_cold and 0.42 to 1.09 ns at fast_cold (trim bench, same run).
+At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2). The trim search, which in that run read codes 0, 5, 10 and 15 on two pulses each, chose codes 9, 4, 3 and 13 at tt, slow_hot, slow_cold and fast_cold, none clamped. To keep the CI run inside its CPU budget (CPU time, below) it now reads codes 0 and 15 on two pulses each and takes the code off the line between them, which the trim row holds within 0.26 of a code; tx at tt, slow_cold and fast_cold then chose the same codes 9, 3 and 13 with every figure unchanged (`signoff sim signoff/tyrgate.toml tx --samples 0`, 2026-12-23, extracted core), and its trim run took 83 s against 134 s. The trim's 16 codes span 0.58 to 1.36 ns of gate at tt, 0.84 to 1.74 ns at slow_hot, 0.87 to 1.75 ns at slow_cold and 0.42 to 1.09 ns at fast_cold (trim bench, same run).
 
 ## Core layout
 

@@ -116,7 +116,7 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The pulse generator bench stopped at its first step with a third pulse generator.** With the trim sweep's pulse_gen and its core added, benches/pulse_gen.sp stopped at fast_cold with 'timestep too small' at 0.6 fs on vss, and at slow_hot and slow_cold it ran past its 10 minutes (pulse_gen, `signoff sim`, 2026-12-23). The same deck ran without the third core, and with klu it ran with it. With klu and xtrtol = 7 it ran, but took 404, 516, 438 and 427 s of CPU at tt, slow_hot, slow_cold and fast_cold, against 375, 387 and 346 s for the deck of two pulse generators, and the pulse_gen bench, which no row had read before, would then have run at four corners in CI with its fault. Fix: the sweep has a deck of its own, benches/trim.sp, one pulse generator with its wire load and a core as its load, fire held high and no controller, 137 ns long; it takes 81 s of CPU at tt and reads trim_inl_lsb = 0.150 there (trim, `signoff sim`, 2026-12-23, extracted core), and benches/pulse_gen.sp is as it was. Its first cut stopped at 137.4 ns, before code 15's pulse fell at slow_hot and slow_cold (1.81 and 1.83 ns wide), so the clean-clone CI run of 7de7bf6 failed trim_linearity there with no value; the deck now runs to 139.5 ns and reads 0.182 and 0.267 LSB at those corners (CI run of 7b10a1f).
 
-**The trim sweep read code 8 short at slow_cold.** In the first cut of the sweep each trim bit changed 3 ns before its pulse's clock edge, as in tx's trim run, and code 8 read 1468.0 ps against 1480.0 ps with the sweep's pins held at code 8; codes 7 and 15 agreed within 2.5 ps (slow_cold, ngspice on the bench's run deck, 2026-12-23). Cause: 3 ns before the edge is only 1.2 ns after the clock's fall, while n3 is still rising through xr2, so bit 3's capacitor was switched in partway through the rise. Holding code 15 through the idle gap, so that no capacitor is first switched in from its operating point, gave back only 2.7 ps. Fix: each code now changes 5.5 ns before its edge, after the last pulse has ended and before the clock falls, so the chain's whole rise runs on the new code. Codes 0, 7, 8 and 15 of the sweep now read within 0.2 ps of the same codes held static at slow_cold, and trim_inl_lsb there rose from 0.247 to 0.269. tx's own trim run (benches/tx.py, and the model bench's core run, which shares it) moved its codes 3 ns before the edge until 2026-12-23; it now moves them 5.5 ns before the edge too, and reads each code on two pulses, as pulses of one code spread by about a trim step in a record.
+**The trim sweep read code 8 short at slow_cold.** In the first cut of the sweep each trim bit changed 3 ns before its pulse's clock edge, as in tx's trim run, and code 8 read 1468.0 ps against 1480.0 ps with the sweep's pins held at code 8; codes 7 and 15 agreed within 2.5 ps (slow_cold, ngspice on the bench's run deck, 2026-12-23). Cause: 3 ns before the edge is only 1.2 ns after the clock's fall, while n3 is still rising through xr2, so bit 3's capacitor was switched in partway through the rise. Holding code 15 through the idle gap, so that no capacitor is first switched in from its operating point, gave back only 2.7 ps. Fix: each code now changes 5.5 ns before its edge, after the last pulse has ended and before the clock falls, so the chain's whole rise runs on the new code. Codes 0, 7, 8 and 15 of the sweep now read within 0.2 ps of the same codes held static at slow_cold, and trim_inl_lsb there rose from 0.247 to 0.269. tx's own trim run (benches/tx.py, and the model bench's core run, which shares it) moved its codes 3 ns before the edge until 2026-12-23; it now moves them 5.5 ns before the edge too, and reads each code on two pulses, as pulses of one code spread by about a trim step in a record. Reading codes 0, 5, 10 and 15 twice made each tx run's trim run 134 s long and the clean-clone CI run 228 CPU-minutes in one of two runs of the same commit, over the 200 allowed; it now reads codes 0 and 15 twice (83 s), and the codes chosen at tt, slow_cold and fast_cold did not move.
 
 **The trim deck stopped at its last point.** With the chain's capacitors resized, the trim deck stopped with 'timestep too small' at 139.5 ns at tt and fast_cold, on vss, after its last pulse had been measured (trim, `signoff sim`, 2026-12-23). Cause: the deck's end fell exactly on the start of the clock's last fall, a breakpoint. The deck now ends at 139.3 ns, after code 15's fall at every corner (1.75 ns at slow_cold, rising 135.7 ns in).
 
