@@ -67,7 +67,7 @@ In the 16 mismatch samples at tt (same run) amp_lo_mv ran from 31.56 to 39.68 mV
 
 VCO (same run, the frequencies and amplitudes from runs started at the operating point, start-up and device voltages from supply-ramp runs): the largest device voltage is 1.265 V at tt and 1.416 V at fast_cold, against the models' 1.6 V; the tank swings 263 to 431 mV differential at tt; the switch level vsw reads 0.195 V at tt, 0.165 V at slow_hot, 0.160 V at slow_cold and 0.229 V at fast_cold.
 
-At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2). The trim search, which in that run read codes 0, 5, 10 and 15 on two pulses each, chose codes 9, 4, 3 and 13 at tt, slow_hot, slow_cold and fast_cold, none clamped. To keep the CI run inside its CPU budget (CPU time, below) it now reads codes 0 and 15 on two pulses each and takes the code off the line between them, which the trim row holds within 0.26 of a code; tx at tt, slow_cold and fast_cold then chose the same codes 9, 3 and 13 with every figure unchanged (`signoff sim signoff/tyrgate.toml tx --samples 0`, 2026-12-23, extracted core), and its trim run took 83 s against 134 s. The trim's 16 codes span 0.58 to 1.36 ns of gate at tt, 0.84 to 1.74 ns at slow_hot, 0.87 to 1.75 ns at slow_cold and 0.42 to 1.09 ns at fast_cold (trim bench, same run).
+At every corner the band search chose band 10 (7.55 to 7.77 GHz at vtune = vdd/2). The trim search, which in that run read codes 0, 5, 10 and 15 on two pulses each, chose codes 9, 4, 3 and 13 at tt, slow_hot, slow_cold and fast_cold, none clamped. To keep the CI run inside its CPU budget (CPU time, below) it now reads codes 0 and 15 on two pulses each and takes the code off the line between them, which the trim row holds within 0.26 of a code; tx at tt, slow_cold and fast_cold then chose the same codes 9, 3 and 13 with every figure unchanged (`signoff sim signoff/tyrgate.toml tx --samples 0`, 2026-12-23, extracted core), and its trim run took 83 s against 134 s. In the clean-clone CI run of 1cc00bf, with that search, slow_hot chose code 3 against 4, with widths 0.953 to 0.968 ns against 1.038 to 1.041 ns and every row still met; the 16 mismatch samples chose codes 8 and 9, with widths 0.947 to 1.031 ns and leak_dbc -99.67 to -87.53 dBc. Every other figure of that run equals the table's. The trim's 16 codes span 0.58 to 1.36 ns of gate at tt, 0.84 to 1.74 ns at slow_hot, 0.87 to 1.75 ns at slow_cold and 0.42 to 1.09 ns at fast_cold (trim bench, same run).
 
 ## Core layout
 
@@ -141,13 +141,15 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 | run | CPU (user + system) | wall | machine |
 |---|---|---|---|
+| the whole .ci/run on a clean clone of 1cc00bf (the trim search on codes 0 and 15), empty HOME (`/usr/bin/time -v`) | 12044 s (200.7 min) | 1739 s (29.0 min), passed | 8 cores |
+| the same on 5520c20 (the trim search on codes 0, 5, 10 and 15), empty HOME | 13681 s (228 min) | 1966 s (32.8 min), passed | 8 cores |
 | the whole .ci/run on a clean clone of 7de50db, empty HOME (`/usr/bin/time -v`): core.toml (DRC, LVS, extraction, the core bench with its real sources at 4 corners, 2 faults) and tyrgate.toml (tx, vco, model with its tuning runs, trim and bias at 4 corners, tx at 16 mismatch samples, ctrl, flow, 2 faults) | 11122 s (185 min) | 1575 s (26.3 min), passed | 8 cores |
 | the whole .ci/run on a clean clone of 7b10a1f, empty HOME (`/usr/bin/time -v`): core.toml (DRC, LVS, extraction, core bench at 4 corners, 2 faults) and tyrgate.toml (tx, vco, model and trim at 4 corners, tx at 16 mismatch samples, ctrl, flow, 2 faults) | 9140 s (152 min) | 1312 s (21.9 min), passed | 8 cores |
 | the same on 8794caa, before the model, the controller's benches, the flow and the trim row | 8974 s (150 min) | 1289 s (21.5 min), passed | 8 cores |
 | runs at tt inside the clean-clone .ci/run of 7de7bf6 (one ngspice or Icarus thread each, eight at a time), from each run folder's first to last file: model (band search, one core run, the model's record, one transistor record), tx (band search, one trim run, one record), vco, trim, ctrl, flow | one thread each | 358, 375, 200, 83, 53 and 63 s | 8 cores |
 | `make crossings`: five benches at five crossings, six at a time (8794caa's design) | 4684 s | 14.5 min | 8 cores |
 
-On a machine of 2 cores the whole .ci/run's 185 CPU-minutes would take about 93 minutes, within the 120-minute limit and over the 30-minute aim, which 8 cores meet. The run sits 15 CPU-minutes under the 200 allowed: the core bench costs about three times what it did with ideal sources (100 to 110 s a corner), and the model bench's sixteen tuning runs add about a fifth to it.
+The CPU budget is not held with margin: three clean-clone runs of nearly the same code took 185, 228 and 200.7 CPU-minutes, against 200, and 26.3 to 32.8 minutes of wall time on 8 cores, against 30 (the same bench's CPU time moves by a fifth with the machine's load); this stands on signoff/pending as ci-budget. On a machine of 2 cores 200 CPU-minutes would take about 100 minutes, within the 120-minute limit. The cost grew in this round because the core bench costs about three times what it did with ideal sources (100 to 110 s a corner), and the model bench's sixteen tuning runs add about a fifth to it. The twenty tx runs (four corners and sixteen samples, about 420 to 470 s each under load) are two thirds of the total.
 
 ## Layout of the project
 

@@ -182,7 +182,7 @@ band[1:0] switches two capacitor banks across the tank, band0 about 39 fF and ba
 
 The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V, each from a run that starts at the operating point, so the varactor bias is settled. The tail currents are the design values of the VCO's netlist. The band ends agree with the vco bench's f_lo and f_hi in the CI run.
 
-trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.577, 0.836, 0.865 and 0.424 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.19, 0.19, 0.26 and 0.10 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between them; in the CI run it still read codes 0, 5, 10 and 15, and the two searches chose the same codes at tt, slow_cold and fast_cold (tx, `signoff sim`, 2026-12-23).
+trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.577, 0.836, 0.865 and 0.424 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.19, 0.19, 0.26 and 0.10 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between them; in the CI run it still read codes 0, 5, 10 and 15, and the two searches chose the same codes at tt, slow_cold and fast_cold (tx, `signoff sim`, 2026-12-23); at slow_hot the present search chose code 3, with envelopes of 0.953 to 0.968 ns (clean-clone CI run of 1cc00bf).
 
 | corner | trim code chosen | shortest and longest envelope (ns) |
 |---|---|---|
