@@ -35,9 +35,6 @@ TUNE_WIDTHS_V = np.geomspace(0.02, 0.8, 80)
 
 # the core run: the first pulse read after the carrier source has run this many slots
 CORE_FIRST_SLOT = 1
-# each code is set after the last pulse has ended and before the clock falls, so the clock's fall meets
-# quiet trim pins, as in the record
-TRIM_LEAD_NS = 5.5
 # two idle slots after the pulses, fire low and every pin quiet: the clock's own feedthrough, read around
 # each clock edge in them
 IDLE_SLOTS = 2
@@ -171,10 +168,7 @@ def core_run(band, tank):
              "xcore vdd vss bp bn gate goff q qb vsw vbd outp outn core\n"
              "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n"
              "izout outp outn dc 0 ac 1\n")
-    for bit in range(4):
-        changes = [(0.0, CODES[0] >> bit & 1)]
-        changes += [(tx.clock_edge(first + k) - TRIM_LEAD_NS * 1e-9, code >> bit & 1) for k, code in enumerate(CODES)]
-        body += tx.pwl_pin(f"trim{bit}", changes)
+    body += tx.trim_pins(first, CODES)
     lets = {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)", "clk": "v(clk)", "pend": "v(pend)",
             "ab": "v(xcore.a)-v(xcore.b)", "q": "v(q)"}
     saves = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(gate)", "v(clk)", "v(pend)", "v(xcore.a)", "v(xcore.b)", "v(q)"]

@@ -114,6 +114,16 @@ def band_search():
     return best, found
 
 
+def trim_pins(first, codes):
+    """trim[3:0] stepped to one code a pulse from slot first, each code TRIM_LEAD_NS before its edge."""
+    pins = ""
+    for bit in range(4):
+        changes = [(0.0, codes[0] >> bit & 1)]
+        changes += [(clock_edge(first + k) - TRIM_LEAD_NS * 1e-9, code >> bit & 1) for k, code in enumerate(codes)]
+        pins += pwl_pin(f"trim{bit}", changes)
+    return pins
+
+
 def gated_run(name, band, codes, pols=None, vectors=()):
     """pulse_gen and the core with the VCO, fire held high, one trim code a pulse. pols gives each
     pulse's q, moved at the clock's fall a slot ahead as the controller moves pol; None holds pol high."""
@@ -129,10 +139,7 @@ def gated_run(name, band, codes, pols=None, vectors=()):
              "xpol vdd vss pend pol rst_n q qb pol_drv\n"
              "xcore vdd vss bp bn gate goff q qb vsw vbd outp outn core\n"
              "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n")
-    for bit in range(4):
-        changes = [(0.0, codes[0] >> bit & 1)]
-        changes += [(clock_edge(first + k) - TRIM_LEAD_NS * 1e-9, code >> bit & 1) for k, code in enumerate(codes)]
-        body += pwl_pin(f"trim{bit}", changes)
+    body += trim_pins(first, codes)
     lets = {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)", "clk": "v(clk)", "pend": "v(pend)"}
     lets.update(dict(vectors))
     saves = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(gate)", "v(clk)", "v(pend)"] + [
