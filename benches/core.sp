@@ -8,7 +8,7 @@ core bench: quad, commutator and driver fed as in the transmitter
 .include ip/wires/pol_drv.sp
 
 .param fc=7.7g period=8.3333n t0=2.4n phase0=0
-.param tank=0.35 cout=10p
+.param tank=0.35 cout=10p skew=0
 .csparam fc=fc period=period t0=t0 vddc=vdd
 
 * supply and the ibias pin, as the transmitter bench feeds them
@@ -48,6 +48,9 @@ xmqbp qb b2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd
 xwpol q qb 0 wires_pol_drv
 
 xcore vddcore 0 bp bn gate goff q qb vsw vbd outp outn core
+
+* an uncancelled coupling from bp into a, outside the core: the layout's leakage budget (--at skew=...)
+cskew bp xcore.a {skew}
 
 * 50 ohm loads, ac-coupled off chip
 ccp outp loadp {cout}

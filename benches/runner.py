@@ -61,7 +61,7 @@ def transient(bench, name, body, stop_ns, save, lets, step=STEP, after=()):
         ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(save), f"tran {step} {stop_ns:.3f}n 0 {step}",
         *[f"let {left} = {right}" for left, right in lets.items()],
-        f"wrdata {data} {' '.join(lets)}", *after, "quit", ".endc"])
+        f"wrdata {data} {' '.join(lets)}", "rusage all", *after, "quit", ".endc"])
     deck.write_text(f"* {bench} {name}\n{OPTIONS}\n{body}{control}\n.end\n")
     data.unlink(missing_ok=True)
     with open(log, "w") as handle:
