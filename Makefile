@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean spectrum tuning plots \
-  plots-setup
+  plots-setup profile
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -104,3 +104,11 @@ plots: plots-setup spectrum tuning layout-png
 
 plots-setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
+
+# outside CI: tx and the model bench at tt, then each transient's time points, Newton iterations and
+# CPU seconds from ngspice's rusage, with the time points per ns in each part of the slot
+profile: rtl build/layout/core.gds
+	@mkdir -p build
+	signoff sim signoff/tyrgate.toml tx model --corner tt --samples 0 -j 2 --out build/profile \
+	  > build/profile.log 2>&1; status=$$?; tail -n 3 build/profile.log; [ $$status -eq 0 ] || exit 1
+	@for bench in tx model; do echo "$$bench at tt:"; $(PYTHON) benches/profile.py build/profile/spec/$$bench/tt 1.2 || exit 1; done
