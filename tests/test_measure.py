@@ -16,12 +16,14 @@ RECORD = CASES["record"]
 
 
 def synthetic(bits, tone_dbc=None, tone_phase_deg=0.0, held=None, tau_ns=0.5, peaks=None, flip_q=None, lag_deg=0.0,
-              amplitude=None):
+              amplitude=None, widths=None, outer=None):
     """A gated carrier with trapezoid edges, one pulse a slot after an idle slot, on an uneven time grid.
-    The quad's output a - b is the gated carrier at sign_deg from a 1's output; lag_deg delays the output."""
+    The quad's output a - b is the gated carrier at sign_deg from a 1's output; lag_deg delays the output.
+    widths are the gates' widths (ns) a pulse; outer = (ns, deg) turns a 1's carrier by deg, a 0's by -deg,
+    farther than ns from its pulse's centre."""
     f = RECORD["carrier_ghz"] * 1e9
     slot = RECORD["slot_ns"] * 1e-9
-    delay, width, edge = RECORD["gate_delay_ns"] * 1e-9, RECORD["gate_width_ns"] * 1e-9, RECORD["edge_ps"] * 1e-12
+    delay, edge = RECORD["gate_delay_ns"] * 1e-9, RECORD["edge_ps"] * 1e-12
     vdd, amplitude = RECORD["vdd"], amplitude or RECORD["amplitude_v"]
     stop = (len(bits) + 2) * slot
     rng = np.random.default_rng(7)
@@ -38,11 +40,15 @@ def synthetic(bits, tone_dbc=None, tone_phase_deg=0.0, held=None, tau_ns=0.5, pe
     held = held or {}
     for k, bit in enumerate(bits):
         start = (k + 1) * slot + delay
+        width = (widths[k] if widths else RECORD["gate_width_ns"]) * 1e-9
         ramp = np.clip((time - start + edge / 2) / edge, 0, 1) * np.clip((start + width + edge / 2 - time) / edge, 0, 1)
         gate += vdd * ramp
         peak = peaks[k] if peaks else amplitude
         sign = 1.0 if bit else -1.0
-        out += sign * peak * ramp * np.sin(2 * np.pi * f * time - lag)
+        turn = 0.0
+        if outer:
+            turn = sign * math.radians(outer[1]) * (np.abs(time - start - width / 2) > outer[0] * 1e-9)
+        out += sign * peak * ramp * np.sin(2 * np.pi * f * time - lag + turn)
         ab += RECORD["ab_v"] * ramp * np.sin(2 * np.pi * f * time - anchor)
         level = bit if flip_q is None or k != flip_q else 1 - bit
         q += vdd * level * ((time >= (k + 1) * slot - 0.3 * slot) & (time < (k + 2) * slot - 0.3 * slot))
@@ -296,3 +302,126 @@ def test_burst_just_before_the_next_rise_reads_in_the_window_reading():
     result = run((time, tank, out, gate, q, ab), case["bits"])
     assert result["leak_window_dbc"] > -46
     assert result["leak_dbc"] < result["leak_window_dbc"]
+
+
+def gate_times(k, widths=None):
+    """Pulse k's gate rise at 10% of vdd, its fall at vdd/2 and the next pulse's rise (s)."""
+    slot, edge = RECORD["slot_ns"] * 1e-9, RECORD["edge_ps"] * 1e-12
+    start = (k + 1) * slot + RECORD["gate_delay_ns"] * 1e-9
+    width = (widths[k] if widths else RECORD["gate_width_ns"]) * 1e-9
+    rise = start - 0.4 * edge
+    return rise, start + width, rise + slot
+
+
+def tone_burst(time, start, stop, volts, ramp_ns):
+    """A carrier tone flat from start to stop (s), with raised-cosine ramps of ramp_ns outside them."""
+    ramp = ramp_ns * 1e-9
+    up = np.clip((time - start + ramp) / ramp, 0, 1)
+    down = np.clip((stop + ramp - time) / ramp, 0, 1)
+    envelope = (0.5 - 0.5 * np.cos(np.pi * up)) * (0.5 - 0.5 * np.cos(np.pi * down))
+    return volts * envelope * np.sin(2 * np.pi * RECORD["carrier_ghz"] * 1e9 * time + 0.7)
+
+
+def with_bursts(bits, bursts, ramp_ns):
+    """The plain record, plus per pulse (from, to, dBc) tone bursts, times (s) from that pulse's edges."""
+    time, tank, out, gate, q, ab = synthetic(bits)
+    for start, stop, dbc in bursts:
+        out = out + tone_burst(time, start, stop, RECORD["amplitude_v"] * 10 ** (dbc / 20), ramp_ns)
+    return run((time, tank, out, gate, q, ab), bits)
+
+
+def ordered(values, order):
+    return values[::-1] if order else values
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tone_bursts_read_the_worst_pulse_in_both_orders(order):
+    # a burst mid-window, unequal a pulse, larger first then larger last
+    case = CASES["tone_bursts"]
+    bursts = []
+    for k, dbc in enumerate(ordered(case["levels_dbc"], order)):
+        _, fall, _ = gate_times(k)
+        bursts.append((fall + case["flat_from_fall_ns"][0] * 1e-9, fall + case["flat_from_fall_ns"][1] * 1e-9, dbc))
+    result = with_bursts(case["bits"], bursts, case["ramp_ns"])
+    assert abs(result["leak_dbc"] - max(case["levels_dbc"])) <= case["tolerance_db"]
+    # neither the window's first period nor its last ns holds a burst
+    assert result["leak_tail_dbc"] < case["clean_below_dbc"]
+    assert result["leak_residue_dbc"] < case["clean_below_dbc"]
+    assert result["bits_ok"] == 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tail_reads_the_worst_pulse_in_both_orders(order):
+    # a burst over the window's first period, unequal a pulse
+    case = CASES["tail_bursts"]
+    bursts = []
+    for k, dbc in enumerate(ordered(case["levels_dbc"], order)):
+        _, fall, _ = gate_times(k)
+        bursts.append((fall + case["flat_from_fall_ns"][0] * 1e-9, fall + case["flat_from_fall_ns"][1] * 1e-9, dbc))
+    result = with_bursts(case["bits"], bursts, case["ramp_ns"])
+    assert abs(result["leak_tail_dbc"] - max(case["levels_dbc"])) <= case["tolerance_db"]
+    assert abs(result["leak_dbc"] - max(case["levels_dbc"])) <= case["tolerance_db"]
+    assert result["amp_lo_mv"] == pytest.approx(1e3 * RECORD["amplitude_v"], abs=0.2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_residue_reads_the_last_ns_in_both_orders(order):
+    # per pulse a burst inside the window's last 1.0 ns and a larger one ending before it
+    case = CASES["residue_bursts"]
+    late, early = ordered(case["late_dbc"], order), ordered(case["early_dbc"], order)
+    bursts = []
+    for k in range(2):
+        _, _, next_rise = gate_times(k)
+        span = case["late_before_rise_ns"]
+        bursts.append((next_rise - span[0] * 1e-9, next_rise - span[1] * 1e-9, late[k]))
+        span = case["early_before_rise_ns"]
+        bursts.append((next_rise - span[0] * 1e-9, next_rise - span[1] * 1e-9, early[k]))
+    result = with_bursts(case["bits"], bursts, case["ramp_ns"])
+    assert abs(result["leak_residue_dbc"] - max(case["late_dbc"])) <= case["tolerance_db"]
+    assert abs(result["leak_dbc"] - max(case["early_dbc"])) <= case["tolerance_db"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_widths_in_both_orders(order):
+    # the envelope is read a tank period at a time, so a width is good to about a quarter period
+    case = CASES["unequal_widths"]
+    widths = ordered(case["widths_ns"], order)
+    result = run(synthetic(case["bits"], widths=widths), case["bits"])
+    assert abs(result["width_lo_ns"] - min(widths)) < case["tolerance_ns"]
+    assert abs(result["width_hi_ns"] - max(widths)) < case["tolerance_ns"]
+
+
+def first_period_after(start, tau_ns):
+    """Mean over the first whole tank period from start (s) of a unit step there, decaying."""
+    f = RECORD["carrier_ghz"] * 1e9
+    period, tau = 1 / f, tau_ns * 1e-9
+    begin = math.ceil(start * f) / f
+    return math.exp(-(begin - start) / tau) * tau / period * (1 - math.exp(-period / tau))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_baseband_step_at_the_rise_in_both_orders(order):
+    # a step from the gate's 10% rise, decaying; its mean over the first whole tank period after the rise
+    case = CASES["rise_step"]
+    steps = ordered(case["steps_v"], order)
+    time, tank, out, gate, q, ab = synthetic(case["bits"])
+    expect = 0.0
+    for k, step in enumerate(steps):
+        rise, _, _ = gate_times(k)
+        after = time >= rise
+        out[after] += step * np.exp(-(time[after] - rise) / (case["tau_ns"] * 1e-9))
+        expect = max(expect, step * first_period_after(rise, case["tau_ns"]))
+    result = run((time, tank, out, gate, q, ab), case["bits"])
+    assert result["baseband_rise_mv"] == pytest.approx(1e3 * expect, rel=case["rel"])
+    assert result["baseband_rise_ratio"] == pytest.approx(expect / RECORD["amplitude_v"], rel=case["rel"])
+
+
+def test_phase_reads_the_central_half_ns():
+    # each carrier turned 90 deg farther than 0.4 ns from its pulse's centre, a 1's one way and a 0's the
+    # other: the central 0.5 ns read 180 deg apart, as their periods and the running mean about them
+    # reach 0.38 ns from it; over the central 1.0 ns they would read 202 deg
+    case = CASES["outer_phase"]
+    result = run(synthetic(case["bits"], outer=(case["outer_ns"], case["turn_deg"])), case["bits"])
+    assert abs(result["phase_deg"] - 180.0) < case["tolerance_deg"]
+    assert result["sign_error_deg"] < case["tolerance_deg"]
+    assert result["bits_ok"] == len(case["bits"])
