@@ -93,6 +93,8 @@ set num_threads=1
 * the turn-off phase steps ~61 deg a pulse; the offsets fill the gaps
 setplot const
 let offsets = vector(3)*20
+* six pulses; q flips after 1, 3 and 5, is high in 1, 4 and 5
+let npulse = 6
 let flipped = vector(6)*0
 let flipped[0] = 1
 let flipped[2] = 1
@@ -101,6 +103,8 @@ let qhigh = vector(6)*0
 let qhigh[0] = 1
 let qhigh[3] = 1
 let qhigh[4] = 1
+
+* measure: begin
 let leak_all = -200
 let leak_window = -200
 let leak_floor = -200
@@ -171,7 +175,7 @@ while nrun < length(offsets)
   let fls = vf*sin(af)
 
   let k = 0
-  while k < 6
+  while k < npulse
     let tr = grise + k*period
     let tf = gfall + k*period
 
@@ -341,5 +345,6 @@ echo "gate_width_ns = $&width_ns"
 echo "vsw_mv = $&vsw_mv"
 echo "vbd_mv = $&vbd_mv"
 echo "core_power_mw = $&power"
+* measure: end
 .endc
 .end

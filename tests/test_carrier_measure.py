@@ -13,8 +13,8 @@ REMOVAL = re.compile(r"(?ms)^  \* baseband: .*?^  let rs = .*?$")
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice is not installed")
+    # no ngspice is a failure, not a skip
+    assert shutil.which("ngspice"), "ngspice is not installed"
     folder = tmp_path_factory.mktemp("carrier")
     run = subprocess.run(["ngspice", "-b", str(CASE)], cwd=folder, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
