@@ -138,10 +138,10 @@ while nrun < length(offsets)
   let n = 128
   let dt = 1/fc/n
 
-  * the first gate's edges at half height; every pulse repeats them
+  * the first gate's rise at 10% and fall at half height, as measure.py; every pulse repeats them
   let ia = floor((t0 - 0.3n)/dt)
   let ib = floor((t0 + 0.5n)/dt)
-  let grise = (ib + 1 - mean(v(gate)[ia,ib] gt vddc/2)*(ib - ia + 1))*dt
+  let grise = (ib + 1 - mean(v(gate)[ia,ib] gt 0.1*vddc)*(ib - ia + 1))*dt
   let ia = ib
   let ib = floor((t0 + 1.5n)/dt)
   let gfall = (ia + mean(v(gate)[ia,ib] gt vddc/2)*(ib - ia + 1))*dt
@@ -209,15 +209,16 @@ while nrun < length(offsets)
       let i0 = i0 + n/4
     end
 
-    * leakage, periods wholly inside the window; the baseband mean reaches half a period on,
-    * so its last period ends half a period before the next rise
-    * the turn-off tail at its start, the steady residue over its last ns
+    * leakage, whole tank periods from the tank's first rise 1 ns after the fall, as measure.py;
+    * the baseband mean reaches half a period on, so its last period ends half a period before
+    * the next rise; the turn-off tail at its start, the steady residue over its last ns
     let lmax = 0
     let lfloor = 0
     let lres = 0
     let wmax = 0
     let wpeak = 0
-    let i0 = ceil((tf + 1n)/dt)
+    let cycle = offsets[nrun]/360
+    let i0 = floor((ceil((tf + 1n)*fc + cycle) - cycle)*n + 0.5)
     let ifirst = i0
     let ires = floor((tr + period - 1n)/dt)
     let iend = floor((tr + period)/dt) - n
@@ -246,7 +247,7 @@ while nrun < length(offsets)
           let lfloor = c
         end
       end
-      let i0 = i0 + n/4
+      let i0 = i0 + n
     end
 
     * the window reading before the baseband removal, against its own peak

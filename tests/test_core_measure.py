@@ -1,10 +1,11 @@
 """Known answers for the core bench's nutmeg measurement.
 
 The measurement is benches/core.sp's own text, from its line "* measure: begin" to "* measure: end",
-put into tests/cases/core_measure.sp: two pulses of a behavioural signal, each case in both orders.
+put into tests/cases/core_measure.sp: two pulses of a behavioural signal; tones and decay in both orders.
 "tones": unequal pulses, inputs, tone bursts in the gated-off windows and baseband steps at the edges;
 "decay": a baseband decay from each fall alone, whose removal leaves a known carrier and floor;
-"turn": each carrier turned 90 deg, a 1's one way and a 0's the other, outside its central 0.8 ns.
+"turn": each carrier turned 90 deg, a 1's one way and a 0's the other, outside its central 0.8 ns;
+"growing": a tone growing up to the next rise, whose last whole tank period reads it largest.
 """
 
 import cmath
@@ -26,7 +27,7 @@ BEGIN, END = "* measure: begin", "* measure: end"
 FIGURES = ["amp_mv", "amp_hi_mv", "in_mv", "gain_db", "leak_dbc", "leak_window_dbc", "leak_floor_dbc", "leak_tail_dbc",
            "leak_residue_dbc", "leak_flip_dbc", "leak_noflip_dbc", "baseband_rise_mv", "baseband_fall_mv", "phase_deg",
            "gate_delay_ps", "gate_width_ns", "vsw_mv", "vbd_mv", "core_power_mw"]
-RUNS = [("tones", 0), ("tones", 1), ("decay", 0), ("decay", 1), ("turn", 0)]
+RUNS = [("tones", 0), ("tones", 1), ("decay", 0), ("decay", 1), ("turn", 0), ("growing", 0)]
 
 FC = DECK["fc_ghz"] * 1e9
 T = 1 / FC
@@ -54,14 +55,16 @@ def deck_text(name, order):
     case = CASES[name]
     amp = ordered(case["amp_v"], order)
     values = {"o0": case["offsets"][order], "o1": case["offsets"][1 - order], "taur": case["rise_tau_ns"] * 1e-9,
-              "tauf": case["fall_tau_ns"] * 1e-9, "taus": max(case["onset_ns"], 1e-6) * 1e-9, "tn0": case["turn_deg"], "tn1": -case["turn_deg"],
+              "tauf": case["fall_tau_ns"] * 1e-9, "taus": max(case["onset_ns"], 1e-6) * 1e-9,  # 1 fs: no onset
+              "taug": case.get("growing_tau_ns", 1.0) * 1e-9, "tn0": case["turn_deg"], "tn1": -case["turn_deg"],
               "rcore": DECK["rcore_ohm"], "vsw": DECK["vsw_v"], "vbd": DECK["vbd_v"]}
     for k in range(2):
         values[f"a{k}"] = amp[k]
         values[f"b{k}"] = ordered(case["vin_v"], order)[k]
         values[f"r{k}"] = ordered(case["rise_v"], order)[k]
         values[f"d{k}"] = ordered(case["fall_v"], order)[k]
-        for key, label in (("tail_dbc", "tl"), ("mid_dbc", "md"), ("early_dbc", "er"), ("late_dbc", "lt")):
+        for key, label in (("tail_dbc", "tl"), ("mid_dbc", "md"), ("early_dbc", "er"), ("late_dbc", "lt"),
+                           ("growing_dbc", "g")):
             level = ordered(case[key], order)[k] if key in case else None
             values[f"{label}{k}"] = 0.0 if level is None else amp[k] * 10 ** (level / 20)
     params = "\n".join(f".param {key}={value!r}" for key, value in values.items())
@@ -85,21 +88,43 @@ def parse(stdout):
     return figures
 
 
-def simulate(folder, name, order):
-    path = folder / f"{name}_{order}.sp"
-    path.write_text(deck_text(name, order))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
+def run_deck(path):
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, timeout=120)
     if run.returncode != 0:
         raise RuntimeError(f"ngspice failed on {path.name}: {run.stderr[-2000:]}")
     return parse(run.stdout)
 
 
+def simulate(folder, name, order):
+    path = folder / f"{name}_{order}.sp"
+    path.write_text(deck_text(name, order))
+    return run_deck(path)
+
+
+class Runs:
+    """Each case's figures, or the error of its run, raised by the test that reads it."""
+
+    def __init__(self, results):
+        self.results = results
+
+    def __getitem__(self, run):
+        if isinstance(self.results[run], Exception):
+            raise self.results[run]
+        return self.results[run]
+
+
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("core_measure")
+
+    def attempt(run):
+        try:
+            return simulate(folder, *run)
+        except (OSError, RuntimeError, ValueError, subprocess.SubprocessError) as error:
+            return error
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda run: simulate(folder, *run), RUNS))
-    return dict(zip(RUNS, results))
+        return Runs(dict(zip(RUNS, pool.map(attempt, RUNS))))
 
 
 # the bench's definitions, on the linearized grid
@@ -110,8 +135,8 @@ def first_above(crossing):
 
 
 def edges():
-    """The first pulse's rise (at half height) and fall as the bench reads them."""
-    return first_above(T0), first_above(TOFF)
+    """The first pulse's rise (at 10%) and fall (at half height) as the bench reads them."""
+    return first_above(TON), first_above(TOFF)
 
 
 def baseband_steps(name, order):
@@ -140,9 +165,11 @@ def edge_baseband(steps, edge):
     return max(abs(period_mean(steps, index * DT)) for index in range(first, last + 1, N // 4))
 
 
-def window_start(rise, fall):
-    """The first period of a pulse's gated-off window."""
-    return math.ceil((fall + 1e-9) / DT) * DT
+def window_start(fall, offset):
+    """The first period of a pulse's gated-off window: the tank's first rise 1 ns after the fall, on the
+    nearest sample. The tank is sin(2 pi fc t + offset)."""
+    cycle = offset / 360
+    return math.floor((math.ceil((fall + 1e-9) * FC + cycle) - cycle) * N + 0.5) * DT
 
 
 def decay_terms(volts, tau, onset):
@@ -215,25 +242,27 @@ def test_tones_gate_and_supplies(figures):
 # decay: what the removal leaves of a decay, its floor and the plain reading, in both orders
 
 def decay_readings(order):
-    """Per pulse, the carrier reading, the floor and the plain reading of its window's first period.
+    """Per pulse and offset, the carrier reading, the floor and the plain reading of its window's first period.
     The removal takes off the running mean, sinh(x)/x of each exponential, x = T/(2 tau): it keeps
     1 - sinh(x)/x of it, and the floor, the running mean of what it keeps, sinh(x)/x of that."""
     case = CASES["decay"]
-    rise, fall = edges()
+    _, fall = edges()
     readings = []
     for k in range(2):
-        start = window_start(rise + k * SLOT, fall + k * SLOT)
-        terms = decay_terms(ordered(case["fall_v"], order)[k], case["fall_tau_ns"] * 1e-9, case["onset_ns"] * 1e-9)
-        kept, floor, plain = 0, 0, 0
-        for volts, tau in terms:
-            x = T / (2 * tau)
-            share = math.sinh(x) / x
-            phasor = decay_phasor(volts * math.exp(-(start - TOFF - k * SLOT) / tau), tau)
-            kept += (1 - share) * phasor
-            floor += share * (1 - share) * phasor
-            plain += phasor
-        peak = ordered(case["amp_v"], order)[k]
-        readings.append((abs(kept) / peak, abs(floor) / peak, abs(plain) / peak))
+        for offset in case["offsets"]:
+            start = window_start(fall + k * SLOT, offset)
+            terms = decay_terms(ordered(case["fall_v"], order)[k], case["fall_tau_ns"] * 1e-9,
+                                case["onset_ns"] * 1e-9)
+            kept, floor, plain = 0, 0, 0
+            for volts, tau in terms:
+                x = T / (2 * tau)
+                share = math.sinh(x) / x
+                phasor = decay_phasor(volts * math.exp(-(start - TOFF - k * SLOT) / tau), tau)
+                kept += (1 - share) * phasor
+                floor += share * (1 - share) * phasor
+                plain += phasor
+            peak = ordered(case["amp_v"], order)[k]
+            readings.append((abs(kept) / peak, abs(floor) / peak, abs(plain) / peak))
     return readings
 
 
@@ -262,6 +291,38 @@ def test_phase_over_the_central_span(figures):
     assert found["phase_deg"] == pytest.approx((360 * FC * SLOT - 180) % 360, abs=0.05)
 
 
+# growing: the window is read on whole tank periods, so its last period ends up to a period before the
+# latest one the window allows
+
+def growing_reading(volts, tau, cut, start):
+    """One-period phasor of the removal's output for volts exp((t - cut)/tau) sin(2 pi fc t + 0.7), t < cut,
+    from start. The running mean of Im(A exp(zt)), z = 1/tau + j w, is Im(g A exp(zt)) with
+    g = -sinh(x)/(x + j pi), x = T/(2 tau); the phasor keeps the demodulated term and the image at 2 w."""
+    w = 2 * math.pi * FC
+    x = T / (2 * tau)
+    amplitude = volts * math.exp(-cut / tau) * cmath.exp(0.7j) * (1 + math.sinh(x) / complex(x, math.pi))
+    direct = amplitude / 1j / T * tau * (math.exp((start + T) / tau) - math.exp(start / tau))
+    rate = complex(1 / tau, -2 * w)
+    image = -amplitude.conjugate() / 1j / T * cmath.exp(rate * start) * (math.exp(T / tau) - 1) / rate
+    return abs(direct + image)
+
+
+def test_growing_tone_reads_at_the_last_whole_period(figures):
+    case, found = CASES["growing"], figures[("growing", 0)]
+    rise, fall = edges()
+    tau = case["growing_tau_ns"] * 1e-9
+    readings = []
+    for k in range(2):
+        for offset in case["offsets"]:
+            first = round(window_start(fall + k * SLOT, offset) / DT)
+            last = math.floor((rise + k * SLOT + SLOT) / DT) - N - N // 2
+            start = (first + (last - first) // N * N) * DT
+            volts = case["amp_v"][k] * 10 ** (case["growing_dbc"][k] / 20)
+            readings.append(growing_reading(volts, tau, TON + (k + 1) * SLOT, start) / case["amp_v"][k])
+    assert found["leak_dbc"] == pytest.approx(db(max(readings)), abs=0.2)
+    assert found["leak_residue_dbc"] == pytest.approx(db(max(readings)), abs=0.2)
+
+
 def test_the_case_runs_the_bench_text():
     deck = deck_text("tones", 0)
     assert measurement(BENCH.read_text()) in deck
@@ -271,6 +332,20 @@ def test_the_case_runs_the_bench_text():
 def test_a_bench_without_markers_fails():
     with pytest.raises(ValueError):
         measurement(BENCH.read_text().replace(END, ""))
+
+
+def test_a_failing_run_fails(tmp_path):
+    path = tmp_path / "broken.sp"
+    path.write_text("broken\n.include nowhere.sp\nr1 a 0 1\n.op\n.end\n")
+    with pytest.raises(RuntimeError):
+        run_deck(path)
+
+
+def test_a_run_without_figures_fails(tmp_path):
+    path = tmp_path / "silent.sp"
+    path.write_text("silent\nv1 a 0 1\nr1 a 0 1\n.op\n.end\n")
+    with pytest.raises(ValueError):
+        run_deck(path)
 
 
 def test_garbled_output_fails():

@@ -27,13 +27,15 @@ core bench measurement: known answers on two pulses of a behavioural signal
 * gate: 10% at ton, 50% at t0 and at toff
 vgate gate 0 pulse(0 {vdd} {t0-20p} 40p 40p {toff-t0-40p} {period})
 
-* each pulse: gated carrier, baseband steps at its rise and fall, tone bursts in its window
+* each pulse: gated carrier, baseband steps at its rise and fall, tone bursts in its window and
+* a tone growing by e every taug up to the next rise
 bp0 outp mid v = {a0}*sin(2*pi*fc*(time-ton)+turn(time,ton,tn0))*(time>=ton)*(time<toff)
 + + {r0}*decay(time,ton,taur) + {d0}*onset(time,toff,tauf,taus)
-+ + burst(time,toff,t1,tl0,md0*grow,er0,lt0)*sin(2*pi*fc*time+0.7)
++ + (burst(time,toff,t1,tl0,md0*grow,er0,lt0) + {g0}*exp(min(time-t1,0)/taug)*(time<t1))*sin(2*pi*fc*time+0.7)
 bp1 mid 0 v = -{a1}*sin(2*pi*fc*(time-t1)+turn(time,t1,tn1))*(time>=t1)*(time<t1off)
 + + {r1}*decay(time,t1,taur) + {d1}*onset(time,t1off,tauf,taus)
-+ + burst(time,t1off,t1+period,tl1,md1*grow,er1,lt1)*sin(2*pi*fc*time+0.7)
++ + (burst(time,t1off,t1+period,tl1,md1*grow,er1,lt1) + {g1}*exp(min(time-t1-period,0)/taug)*(time<t1+period))
++ * sin(2*pi*fc*time+0.7)
 voutn outn 0 0
 
 * the quad's input, its amplitude a pulse
