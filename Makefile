@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup rtl layout layout-png flow sim test measure-test signoff pending crossings vco-mismatch clean spectrum tuning plots \
+.PHONY: setup rtl layout layout-png flow sim test measure-test mutations signoff pending crossings vco-mismatch clean spectrum tuning plots \
   plots-setup
 
 setup:
@@ -38,6 +38,10 @@ sim: setup rtl
 
 measure-test: setup
 	$(PYTHON) -m pytest -q tests
+
+# planted faults in measure.py and core.sp's measurement, each on a copy, outside CI (about 2.5 min)
+mutations: setup
+	$(PYTHON) tests/mutations.py
 
 signoff: rtl build/layout/core.gds
 	@status=0; for config in $(CONFIGS); do \
