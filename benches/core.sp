@@ -93,6 +93,8 @@ set num_threads=1
 * the turn-off phase steps ~61 deg a pulse; the offsets fill the gaps
 setplot const
 let offsets = vector(3)*20
+* six pulses; q flips after 1, 3 and 5, is high in 1, 4 and 5
+let npulse = 6
 let flipped = vector(6)*0
 let flipped[0] = 1
 let flipped[2] = 1
@@ -101,6 +103,8 @@ let qhigh = vector(6)*0
 let qhigh[0] = 1
 let qhigh[3] = 1
 let qhigh[4] = 1
+
+* measure: begin
 let leak_all = -200
 let leak_window = -200
 let leak_floor = -200
@@ -134,10 +138,10 @@ while nrun < length(offsets)
   let n = 128
   let dt = 1/fc/n
 
-  * the first gate's edges at half height; every pulse repeats them
+  * the first gate's rise at 10% and fall at half height, as measure.py; every pulse repeats them
   let ia = floor((t0 - 0.3n)/dt)
   let ib = floor((t0 + 0.5n)/dt)
-  let grise = (ib + 1 - mean(v(gate)[ia,ib] gt vddc/2)*(ib - ia + 1))*dt
+  let grise = (ib + 1 - mean(v(gate)[ia,ib] gt 0.1*vddc)*(ib - ia + 1))*dt
   let ia = ib
   let ib = floor((t0 + 1.5n)/dt)
   let gfall = (ia + mean(v(gate)[ia,ib] gt vddc/2)*(ib - ia + 1))*dt
@@ -171,7 +175,7 @@ while nrun < length(offsets)
   let fls = vf*sin(af)
 
   let k = 0
-  while k < 6
+  while k < npulse
     let tr = grise + k*period
     let tf = gfall + k*period
 
@@ -205,15 +209,16 @@ while nrun < length(offsets)
       let i0 = i0 + n/4
     end
 
-    * leakage, periods wholly inside the window; the baseband mean reaches half a period on,
-    * so its last period ends half a period before the next rise
-    * the turn-off tail at its start, the steady residue over its last ns
+    * leakage, whole tank periods from the tank's first rise 1 ns after the fall, as measure.py;
+    * the baseband mean reaches half a period on, so its last period ends half a period before
+    * the next rise; the turn-off tail at its start, the steady residue over its last ns
     let lmax = 0
     let lfloor = 0
     let lres = 0
     let wmax = 0
     let wpeak = 0
-    let i0 = ceil((tf + 1n)/dt)
+    let cycle = offsets[nrun]/360
+    let i0 = floor((ceil((tf + 1n)*fc + cycle) - cycle)*n + 0.5)
     let ifirst = i0
     let ires = floor((tr + period - 1n)/dt)
     let iend = floor((tr + period)/dt) - n
@@ -242,7 +247,7 @@ while nrun < length(offsets)
           let lfloor = c
         end
       end
-      let i0 = i0 + n/4
+      let i0 = i0 + n
     end
 
     * the window reading before the baseband removal, against its own peak
@@ -341,5 +346,6 @@ echo "gate_width_ns = $&width_ns"
 echo "vsw_mv = $&vsw_mv"
 echo "vbd_mv = $&vbd_mv"
 echo "core_power_mw = $&power"
+* measure: end
 .endc
 .end
