@@ -1,5 +1,6 @@
 """core: gate_quad, bpsk_mod and driver drawn from the kit's PCells, mirrored about x = 0."""
 
+import math
 import os
 import pathlib
 import re
@@ -56,11 +57,17 @@ CUTS = {
     "TopVia1": (0.42, 0.42, 0.42, 0.1, 0.42),
 }
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-# typical sheet (ohm/sq) and cut (ohm) resistances from the kit's typical interconnect technology file
+# sheet (ohm/sq) and cut (ohm) resistances: typical from the kit's typical interconnect technology
+# file; high end from the Max column of its process specification, the kit having no worst-case file
 ITF = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf").read_text()
-SHEET = {name: float(value) for name, value in re.findall(r"CONDUCTOR\s+(\w+)\s*\{[^}]*RPSQ=([\d.]+)", ITF)}
-CUT = {name: float(value) for name, value in re.findall(r"VIA\s+(\w+)\s*\{[^}]*RPV=([\d.]+)", ITF)}
-LIMIT = 0.5           # ohm, any high-current path
+TYPICAL = {name: float(value) for name, value in re.findall(r"CONDUCTOR\s+(\w+)\s*\{[^}]*RPSQ=([\d.]+)", ITF)}
+TYPICAL.update({name: float(value) for name, value in re.findall(r"VIA\s+(\w+)\s*\{[^}]*RPV=([\d.]+)", ITF)})
+HIGH = {  # SG13G2 Process Specification Rev. 1.2, 2.13 (RSMET1-5, RSTM1) and 2.14 (RCM1NSD, RCM1NPLY, RVIA1-4, RTV1)
+    "Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021,
+    "ContIntActiv": 22.0, "Cont": 20.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0,
+}
+VALUES = {"typical": TYPICAL, "high end": HIGH}
+LIMIT = 0.5           # ohm, any high-current path, at either value set
 PINS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 
 
@@ -117,9 +124,26 @@ def vias(low, high, x1, y1, x2, y2):
     return counts
 
 
-def bar(length, width, *metals):
-    """A bar's resistance; stacked layers, joined by via arrays along it, in parallel."""
-    return length / width / sum(1 / SHEET[metal] for metal in metals)
+# a path is a list of terms, each a function of the value set
+def bar(length, width, *metals, share=1):
+    """A bar's resistance; stacked layers, joined by via arrays along it, in parallel; share alike bars in parallel."""
+    return lambda v: length / width / sum(1 / v[metal] for metal in metals) / share
+
+
+def cuts(via, count, share=1):
+    return lambda v: v[via] / count / share
+
+
+def ladder(length, width, low, high, stack, per_um):
+    """In at one end of the low layer, out at the other end of the high one, the two joined along
+    the way by per_um stacks of cuts a um (the layers between not counted): two coupled lines,
+    R = (ra rb L + (ra^2 + rb^2) coth(kL)/k + 2 ra rb csch(kL)/k) / (ra + rb), k^2 = g (ra + rb)."""
+    def ohm(v):
+        ra, rb = v[low] / width, v[high] / width
+        k = math.sqrt(per_um / sum(v[via] for via in stack) * (ra + rb))
+        return (ra * rb * length + (ra ** 2 + rb ** 2) / (k * math.tanh(k * length))
+                + 2 * ra * rb / (k * math.sinh(k * length))) / (ra + rb)
+    return ohm
 
 
 def label(name, metal, x, y, half=0.1):
@@ -332,7 +356,9 @@ poly_top = max(finger.top for finger in fingers)
 STRAP = 0.29          # each strip strapped 0.29 um wide: 0.22 um apart at the fingers' 0.51 um pitch
 Y_BUS_TOP = Y_DRIVER - 0.45
 Y_BUS_BOT = Y_BUS_TOP - 3.0
-OUT_W = 2.0           # drain column beside each driver, in metal3 over the bus
+OUT_W = 6.0           # drain column beside each driver, in metal3 over the bus: about 2 squares to the pin
+DRAIN_DROP = 0.23     # drain strips below the diffusion, 0.22 um from the bus: one more via1 and via2 each
+HEAD_OUT = 1.3        # far head's via field past the head, 0.47 um from vbd
 
 termination = pcell("termination")
 t_heads = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(termination.begin_shapes_rec(L["Metal1"])).each()),
@@ -343,6 +369,7 @@ X_BIAS = max(X_OUT + 0.75, 1.4 + t_heads[-1].top - t_heads[0].bottom + 0.4) + 1.
 X_SPINE = X_BIAS + 2.3
 Y_TERM_TOP = Y_BUS_BOT - 0.6
 Y_TERM_BOT = Y_TERM_TOP - t_body.width()
+Y_RUN_BOT = Y_TERM_BOT - 0.8  # far head's via field below the body, 0.8 um from vbd
 OUTPUT = {-1: "outp", 1: "outn"}
 ohms = {}
 column = {}
@@ -374,13 +401,15 @@ for side in (-1, 1):
         if index % 2 == 0:
             vias("Metal1", "Metal2", cx - STRAP / 2, Y_BUS_TOP, cx + STRAP / 2, top_y)
         else:
-            for via, count in vias("Metal1", "Metal3", cx - STRAP / 2, bottom, cx + STRAP / 2, top_y).items():
+            for via, count in vias("Metal1", "Metal3", cx - STRAP / 2, bottom - DRAIN_DROP, cx + STRAP / 2, top_y).items():
                 drain_cuts[via] = drain_cuts.get(via, 0) + count
     outer = left if side < 0 else right
     column[side] = (outer + side * 0.5, outer + side * (0.5 + OUT_W))
     box("Metal3", right if side < 0 else left, bottom, column[side][1], top_y)
-    box("Metal3", column[side][0], Y_TERM_BOT, column[side][1], top_y)
-    label(OUTPUT[side], "Metal3", sum(column[side]) / 2, (bottom + top_y) / 2)
+    box("Metal3", column[side][0], Y_RUN_BOT, column[side][1], top_y)
+    # the output pin on the plate's middle, where the drains' current spreads least
+    pin = db.DPoint(x, (bottom + top_y) / 2)
+    label(OUTPUT[side], "Metal3", pin.x, pin.y)
     tap(left, bottom - 1.7, right, bottom - 0.92)
     label("vss", "Metal2", x, (Y_BUS_TOP + Y_BUS_BOT) / 2)
 
@@ -390,21 +419,26 @@ for side in (-1, 1):
     strips = int(DEVICES["driver"][3]["ng"]) / 2
     per_strip = [len(list(d_contacts.interacting(db.Region(strip.to_itype(layout.dbu))).each())) for strip in d_strips]
     height, width = top_y - bottom, right - left
-    ohms[f"{OUTPUT[side]} sources to vss"] = (
-        CUT["ContIntActiv"] / min(per_strip[0::2]) / strips
-        + bar(height / 3 + Y_DRIVER - Y_BUS_TOP, STRAP, "Metal1", "Metal2") / strips
-        + bar(width / 2 / 3, Y_BUS_TOP - Y_BUS_BOT, "Metal1", "Metal2") / 2)
-    ohms[f"{OUTPUT[side]} drain to pin"] = (
-        CUT["ContIntActiv"] / sum(per_strip[1::2])
-        + sum(CUT[via] / count for via, count in drain_cuts.items())
-        + bar(width / 3 + abs(sum(column[side]) / 2 - outer), height, "Metal3"))
+    ohms[f"{OUTPUT[side]} sources to vss pin"] = [
+        cuts("ContIntActiv", min(per_strip[0::2]), strips),
+        bar(height / 3 + Y_DRIVER - Y_BUS_TOP, STRAP, "Metal1", "Metal2", share=strips),
+        bar(width / 2 / 3, Y_BUS_TOP - Y_BUS_BOT, "Metal1", "Metal2", share=2)]
+    # the plate gathers the drains from each side of the pin
+    ohms[f"{OUTPUT[side]} drain to pin"] = [
+        cuts("ContIntActiv", sum(per_strip[1::2])),
+        *(cuts(via, count) for via, count in drain_cuts.items()),
+        bar(width / 2 / 3, height, "Metal3", share=2)]
+    # the termination's current up the column from the far head's field, then across the plate
+    ohms[f"{OUTPUT[side]} drain column to pin"] = [
+        bar(pin.y - (Y_RUN_BOT + Y_TERM_TOP) / 2, OUT_W, "Metal3"),
+        bar(abs(sum(column[side]) / 2 - pin.x), height, "Metal3")]
 
 # vss bus under both drivers, metal1 to metal5 between the drain columns, joined to both spines
 # above the bias resistors' heads
 X_BUS = X_BIAS - 1.0
 vias("Metal1", "Metal2", -X_BUS, Y_BUS_BOT, X_BUS, Y_BUS_TOP)
 vias("Metal2", "Metal5", column[-1][0] + 0.4, Y_BUS_BOT, column[1][0] - 0.4, Y_BUS_TOP)
-ohms["vss pin to vss pin"] = bar(2 * X_CAP, Y_BUS_TOP - Y_BUS_BOT, *METALS[:5])
+ohms["vss pin to vss pin"] = [bar(2 * X_CAP, Y_BUS_TOP - Y_BUS_BOT, *METALS[:5])]
 for side in (-1, 1):
     for metal in ("Metal1", "Metal2"):
         box(metal, side * X_BUS, Y_BUS_TOP - 1.5, side * X_SPINE, Y_BUS_TOP)
@@ -426,11 +460,15 @@ for side in (-1, 1):
     outer = t_heads[-1].transformed(trans).moved(shift)
     # vdd: both inner heads joined across the centre in metal1 and metal2, the pin on metal1
     vias("Metal1", "Metal2", inner.left if side < 0 else 0, inner.bottom, 0 if side < 0 else inner.right, inner.top)
-    ohms[f"{OUTPUT[side]} rsil to vdd"] = bar(max(abs(inner.left), abs(inner.right)), inner.height(), "Metal1", "Metal2")
-    # far head up to the drain column in metal3
-    x_far = outer.left - 0.4 if side < 0 else outer.right + 0.4
-    vias("Metal1", "Metal3", x_far, outer.bottom, outer.right if side < 0 else outer.left, outer.top)
-    box("Metal3", x_far, outer.bottom, column[side][0], outer.top)
+    ohms[f"{OUTPUT[side]} vdd pin to rsil head"] = [
+        bar(max(abs(inner.left), abs(inner.right)), inner.height(), "Metal1", "Metal2")]
+    # far head: metal1 to metal3 with via1 and via2 all along, over the body's out end (12 of its
+    # 28 um) to the drain column's metal3
+    x_far = outer.left - HEAD_OUT if side < 0 else outer.right + HEAD_OUT
+    field = vias("Metal1", "Metal3", x_far, Y_RUN_BOT, column[side][0], outer.top)
+    ohms[f"{OUTPUT[side]} rsil head to drain column"] = [
+        ladder(abs(sum(column[side]) / 2 - outer.center().x), outer.top - Y_RUN_BOT, "Metal1", "Metal3",
+               ("Via1", "Via2"), min(field.values()) / abs(column[side][0] - x_far))]
 
     # gate bias: gp/gn on top from the plate, vbd at the bottom
     shift = db.DVector(side * X_BIAS - b_heads[0].center().x, Y_CAP_TOP - 0.4 - b_heads[-1].top)
@@ -453,12 +491,20 @@ for y in (Y_TAP_LOW, Y_TAP_HIGH):
     tap(-X_SPINE + 0.8, y, X_SPINE - 0.8, y + 0.78)
     box("Metal1", -X_SPINE, y + 0.09, X_SPINE, y + 0.69)
 
-print("wiring resistance at typical, 27 C (sg13g2_typ.itf sheet, via and contact resistances):")
-for path, ohm in ohms.items():
-    print(f"  {path}: {ohm:.3f} ohm")
-for path, ohm in ohms.items():
-    if ohm > LIMIT:
-        sys.exit(f"core.py: {path} is {ohm:.3f} ohm, more than {LIMIT} ohm")
+# the 2.2 mA a side in order: vdd, termination, drain plate, driver, vss
+ORDER = ["vdd pin to rsil head", "rsil head to drain column", "drain column to pin", "drain to pin", "sources to vss pin"]
+paths = [f"{OUTPUT[side]} {name}" for side in (-1, 1) for name in ORDER] + ["vss pin to vss pin"]
+print("wiring resistance (ohm) at 27 C: typical, sg13g2_typ.itf; high end, the Max column of SG13G2 Process")
+print("Specification Rev. 1.2, 2.13 and 2.14 (sheet, via and contact resistances)")
+print(f"  {'':40} {'typical':>8} {'high end':>8}")
+worst = []
+for path in paths:
+    values = {name: sum(term(v) for term in ohms[path]) for name, v in VALUES.items()}
+    print(f"  {path:40} {values['typical']:8.3f} {values['high end']:8.3f}")
+    worst += [(path, name, ohm) for name, ohm in values.items() if ohm > LIMIT]
+if worst:
+    sys.exit("".join(f"core.py: {path} is {ohm:.3f} ohm at {name} values, more than {LIMIT} ohm\n"
+                     for path, name, ohm in worst).rstrip())
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
