@@ -104,3 +104,36 @@ plots: plots-setup spectrum tuning layout-png
 
 plots-setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
+
+# outside CI, at tt: what the dummies SC and SD cancel. The core bench on the extracted core with an
+# uncancelled coupling skew from bp into a, 0 to 1 fF; then the schematic with the dummies and without
+# them, the latter in a scratch copy of ip/ benches/ signoff/ whose gate_quad.sp lacks the lines xsc
+# and xsd, so the product carries no such switch. signoff sim reads no lock (signoff run and signoff
+# lock compare ../shared/lock), so the copy runs inside build/. Each log sits beside its run folder;
+# benches/cancellation.py prints the table, slope and budget and draws doc/cancellation.png
+CANCEL := build/cancellation
+CANCEL_SKEW := 0,0.01f,0.03f,0.1f,0.3f,1f
+
+cancellation: rtl build/layout/core.gds plots-setup
+	@mkdir -p $(CANCEL)
+	signoff sim signoff/core.toml core --corner tt --samples 0 --at skew=$(CANCEL_SKEW) -j 2 \
+	  --out $(CANCEL)/extracted > $(CANCEL)/extracted.log 2>&1; status=$$?; \
+	  cat $(CANCEL)/extracted.log; exit $$status
+	signoff sim signoff/core.toml core --corner tt --samples 0 --schematic -j 1 \
+	  --out $(CANCEL)/schematic > $(CANCEL)/schematic.log 2>&1; status=$$?; \
+	  cat $(CANCEL)/schematic.log; exit $$status
+	rm -rf $(CANCEL)/nodummy-tree
+	mkdir -p $(CANCEL)/nodummy-tree
+	cp -r ip benches signoff $(CANCEL)/nodummy-tree/
+	@quad=$(CANCEL)/nodummy-tree/ip/gate_quad.sp; dummies='^[xX][sS][cCdD][[:space:]]'; \
+	  found=$$(grep -c "$$dummies" $$quad); before=$$(wc -l < $$quad); sed -i "/$$dummies/d" $$quad; \
+	  removed=$$(( before - $$(wc -l < $$quad) )); \
+	  if [ "$$found" -ne 2 ] || [ "$$removed" -ne 2 ]; then \
+	    echo "cancellation: $$removed lines removed from $$quad, not the two lines xsc and xsd"; exit 1; \
+	  fi; \
+	  if grep -q '^+' $$quad; then echo "cancellation: $$quad has continued lines; one-line devices only"; exit 1; fi; \
+	  echo "$$quad: xsc and xsd removed"
+	cd $(CANCEL)/nodummy-tree && signoff sim signoff/core.toml core --corner tt --samples 0 --schematic -j 1 \
+	  --out ../schematic-nodummy > ../schematic-nodummy.log 2>&1; status=$$?; \
+	  cat ../schematic-nodummy.log; exit $$status
+	$(PYTHON) benches/cancellation.py $(CANCEL)
