@@ -3,8 +3,9 @@ the core bench on the extracted core with an uncancelled coupling skew from bp i
 the schematic with SC and SD (schematic/) and without them (schematic-nodummy/).
 
 Prints each run's leak_dbc, leak_floor_dbc and amp_mv; the slope of leak_dbc in dB per decade of
-skew over the points well above the zero-skew level; the leakage that 1 fF costs and the coupling
-that reaches the -30 dBc row; what the dummies buy on the schematic. Draws doc/cancellation.png.
+skew over the points well above the zero-skew level (the floor); the leakage that 1 fF costs and the
+coupling that reaches the -30 dBc row; what the dummies buy on the schematic. Draws
+doc/cancellation.png.
 
 Every figure is read and checked before anything is printed; a missing or garbled one stops it
 with its file's name, and no plot is written.
@@ -111,7 +112,7 @@ def load(base):
 
 
 def analyse(sweep):
-    """Slope over the points ABOVE_FLOOR_DB over the zero-skew level; the fitted level at 1 fF."""
+    """The line through the points ABOVE_FLOOR_DB over the zero-skew level, in dB against log10(skew / 1 fF)."""
     floor = sweep[0.0]["leak_dbc"]
     used = [(skew, one["leak_dbc"]) for skew, one in sweep.items() if skew > 0 and one["leak_dbc"] >= floor + ABOVE_FLOOR_DB]
     if len(used) < 2:
@@ -119,13 +120,17 @@ def analyse(sweep):
     x = np.log10([skew for skew, _ in used])
     y = np.array([leak for _, leak in used])
     slope, at_1ff = np.polyfit(x, y, 1)
-    spread = float(np.max(np.abs(y - (slope * x + at_1ff))))
-    # leakage amplitude goes as the coupling: 20 dB a decade, so the level at 1 fF is the budget
-    one_ff = np.polyval(np.polyfit(x, y - 20.0 * x, 0), 0.0)
-    return {"floor": floor, "used": used, "slope": slope, "at_1ff": at_1ff, "spread": spread,
-            "one_ff": float(one_ff),
-            "limit_ff": 10 ** ((LEAK_LIMIT_DBC - one_ff) / 20),
-            "floor_ff": 10 ** ((floor - one_ff) / 20)}
+    if slope <= 0:
+        raise CancelError(f"leak_dbc falls as the skew grows ({slope:.2f} dB a decade)")
+    return {"floor": floor, "used": used, "slope": float(slope), "at_1ff": float(at_1ff),
+            "spread": float(np.max(np.abs(y - (slope * x + at_1ff)))),
+            "limit_ff": 10 ** ((LEAK_LIMIT_DBC - at_1ff) / slope),
+            "floor_ff": 10 ** ((floor - at_1ff) / slope)}
+
+
+def skew_for(fit, leak):
+    """The skew (fF) at which the fitted line reads leak."""
+    return 10 ** ((leak - fit["at_1ff"]) / fit["slope"])
 
 
 def report(sweep, schematic, nodummy, fit):
@@ -136,18 +141,19 @@ def report(sweep, schematic, nodummy, fit):
         print(f"{case:<20} {skew:>9g} {one['leak_dbc']:>9.2f} {one['leak_floor_dbc']:>14.2f} {one['amp_mv']:>8.2f}")
     print()
     points = ", ".join(f"{skew:g}" for skew, _ in fit["used"])
-    print(f"zero-skew level (extracted): {fit['floor']:.2f} dBc")
+    print(f"zero-skew level (extracted): {fit['floor']:.2f} dBc; the measure's floor there "
+          f"{sweep[0.0]['leak_floor_dbc']:.2f} dBc")
     print(f"slope: {fit['slope']:.2f} dB per decade of skew, fitted on {points} fF "
           f"(>= {ABOVE_FLOOR_DB:g} dB over the zero-skew level; largest residual {fit['spread']:.2f} dB)")
-    print(f"budget: 1 fF of uncancelled coupling into a costs {fit['one_ff']:.2f} dBc "
-          f"(20 dB a decade through the fitted points; free fit {fit['at_1ff']:.2f} dBc at 1 fF)")
-    print(f"  the -30 dBc row is met up to {fit['limit_ff']:.2f} fF; "
-          f"the zero-skew residue equals {fit['floor_ff'] * 1e3:.2f} aF of coupling")
-    bought = schematic["leak_dbc"] - nodummy["leak_dbc"]
-    print(f"dummies (schematic): {schematic['leak_dbc']:.2f} dBc with SC and SD, {nodummy['leak_dbc']:.2f} dBc without: "
-          f"{-bought:.2f} dB bought")
-    print(f"  without them the leakage stands as {10 ** ((nodummy['leak_dbc'] - fit['one_ff']) / 20):.3f} fF of skew "
-          f"would on the extracted core")
+    print(f"budget: 1 fF of uncancelled coupling from bp into a costs {fit['at_1ff']:.2f} dBc "
+          f"({LEAK_LIMIT_DBC - fit['at_1ff']:.2f} dB under the -30 dBc row at 1 fF); "
+          f"the row is reached at {fit['limit_ff']:.2f} fF")
+    print(f"  the zero-skew level stands as {fit['floor_ff'] * 1e3:.2f} aF of coupling, at most")
+    bought = nodummy["leak_dbc"] - schematic["leak_dbc"]
+    print(f"dummies (schematic): {schematic['leak_dbc']:.2f} dBc with SC and SD, {nodummy['leak_dbc']:.2f} dBc "
+          f"without: {bought:.2f} dB bought, at {20 * np.log10(nodummy['amp_mv'] / schematic['amp_mv']):.2f} dB "
+          f"of pulse amplitude ({schematic['amp_mv']:.2f} against {nodummy['amp_mv']:.2f} mV)")
+    print(f"  without them the schematic reads as the extracted core with {skew_for(fit, nodummy['leak_dbc']):.3f} fF of skew")
 
 
 def draw(plt, sweep, nodummy, fit):
@@ -158,22 +164,21 @@ def draw(plt, sweep, nodummy, fit):
     for skew, leak in zip(skews, leaks):
         axis.annotate(f"{leak:.1f}", (skew, leak), textcoords="offset points", xytext=(6, -9), fontsize=6)
     line = np.array([skews[0] / 2, skews[-1] * 4])
-    axis.semilogx(line, fit["one_ff"] + 20 * np.log10(line), "-", color="C0", lw=0.7, alpha=0.6,
-                  label=f"20 dB/decade: {fit['one_ff']:.1f} dBc at 1 fF (fit {fit['slope']:.1f} dB/decade)")
+    axis.semilogx(line, fit["at_1ff"] + fit["slope"] * np.log10(line), "-", color="C0", lw=0.7, alpha=0.6,
+                  label=f"fit: {fit['slope']:.1f} dB/decade, {fit['at_1ff']:.1f} dBc at 1 fF")
     axis.axhline(LEAK_LIMIT_DBC, color="C3", lw=1.0, label="limit, -30 dBc")
     axis.fill_between(line, LEAK_LIMIT_DBC, 0, color="C3", alpha=0.08)
-    axis.axhline(fit["floor"], color="0.4", ls="--", lw=0.9, label=f"extracted, no skew: {fit['floor']:.1f} dBc")
-    measure_floor = max(one["leak_floor_dbc"] for one in sweep.values())
-    axis.axhline(measure_floor, color="0.6", ls=":", lw=0.9, label=f"measure's floor (leak_floor_dbc): {measure_floor:.1f} dBc")
     axis.axhline(nodummy["leak_dbc"], color="C1", ls="-.", lw=1.0,
                  label=f"schematic without SC, SD: {nodummy['leak_dbc']:.1f} dBc")
+    axis.axhline(fit["floor"], color="0.4", ls="--", lw=0.9,
+                 label=f"floor: extracted, no skew, {fit['floor']:.1f} dBc")
     axis.set_xlim(*line)
-    axis.set_ylim(min(measure_floor, fit["floor"]) - 8, LEAK_LIMIT_DBC + 5)
+    axis.set_ylim(fit["floor"] - 8, LEAK_LIMIT_DBC + 5)
     axis.set_xlabel("uncancelled coupling bp to a, skew (fF)", fontsize=8)
     axis.set_ylabel("leakage (dBc)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=6, loc="lower right", framealpha=0.9)
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(0.0, 0.9), framealpha=0.9)
     axis.set_title("gated-off carrier against uncancelled coupling, tt (make cancellation)", fontsize=9)
     fig.tight_layout()
     return fig
