@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: setup rtl layout layout-png flow sim test measure-test mutations signoff pending crossings vco-mismatch clean spectrum tuning plots \
-  plots-setup profile
+  plots-setup profile cancellation model-floor
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -149,3 +149,10 @@ cancellation: rtl build/layout/core.gds plots-setup
 	  --out ../schematic-nodummy > ../schematic-nodummy.log 2>&1; status=$$?; \
 	  cat ../schematic-nodummy.log; exit $$status
 	$(PYTHON) benches/cancellation.py $(CANCEL)
+
+# outside CI: the model bench at the four corners with the nominal comparison as well, both sides at the
+# simulator's floor (agree_floor_db, under no row), which CI's CPU budget does not hold
+model-floor: rtl build/layout/core.gds
+	@mkdir -p build
+	MODEL_NOMINAL=1 signoff sim signoff/tyrgate.toml model --corner tt,slow_hot,slow_cold,fast_cold --samples 0 -j 4 \
+	  --out build/model-floor > build/model-floor.log 2>&1; status=$$?; cat build/model-floor.log; exit $$status

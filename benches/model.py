@@ -3,6 +3,7 @@ measured like the transistors', and the transistor record of the same corner."""
 
 import cmath
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -15,6 +16,13 @@ import measure  # noqa: E402
 import tx  # noqa: E402
 from runner import HELD_OFF_CORE, LOAD, ROOT, RUN, VDD, transient  # noqa: E402
 
+# the agreement row's skew: the balanced quad's carrier lies under the simulator's floor, so the row reads
+# the leakage with this coupling from bp to a added outside the IP, in the core run and the record alike
+SKEW_F = 0.03e-15
+# the nominal comparison, both sides at the simulator's floor, under no row: a second core run and a
+# second transistor record a corner, about 22 CPU-minutes over four corners, which CI's budget does not
+# hold; `make model-floor` sets this
+NOMINAL = os.environ.get("MODEL_NOMINAL") == "1"
 # each pulse's trim code and q: both signs, flips and runs; codes 5 and 10 twice, for the trim choice
 CODES = [0, 5, 10, 15, 10, 5]
 POLS = [1, 1, 0, 0, 1, 0]
@@ -39,6 +47,8 @@ CORE_FIRST_SLOT = 1
 # each clock edge in them
 IDLE_SLOTS = 2
 FEED_NS = (-0.3, 0.5)
+# the steady carrier in the idle slots, read on the periods outside this span about every clock edge
+FEED_CLEAR_NS = (-0.5, 1.0)
 # the model's feedthrough at each clock edge: a triangle this wide each side of its peak
 FEED_EDGE_S = 25e-12
 # the reading per volt of that triangle: kicks spread over the tank's phase on a synthetic record
@@ -152,10 +162,11 @@ def carrier(frequency, amplitude, common):
             "xwbuf vss bp bn wires_vco_buf\nxwbias vss vbt vbb vbd vsw wires_bias\n")
 
 
-def core_run(band, tank):
+def core_run(band, tank, skew, name):
     """The core and its real neighbours (buffers, bias, pulse_gen, pol_drv, their wires, the supply and the
     loads) driven by a carrier source at the tank's frequency, amplitude and common mode; one code and one
-    sign a pulse. Also the differential output resistance at ZOUT_HZ, from an ac run at the operating point."""
+    sign a pulse; skew (F) from bp to a outside the core. Also the differential output resistance at
+    ZOUT_HZ, from an ac run at the operating point."""
     frequency, amplitude, common = tank
     first = CORE_FIRST_SLOT
     body = tx.common() + tx.clock() + tx.band_pins(band) + carrier(frequency, amplitude, common) + LOAD
@@ -168,14 +179,14 @@ def core_run(band, tank):
              "xcore vdd vss bp bn gate goff q qb vsw vbd outp outn core\n"
              "xwpulse gate goff pend vss wires_pulse_gen\nxwpol q qb vss wires_pol_drv\n"
              "izout outp outn dc 0 ac 1\n")
-    body += tx.trim_pins(first, CODES)
+    body += tx.trim_pins(first, CODES) + tx.skew_cap("bp", "xcore.a", skew)
     lets = {"tank": "v(tp)-v(tn)", "out": "v(outp)-v(outn)", "gate": "v(gate)", "clk": "v(clk)", "pend": "v(pend)",
             "ab": "v(xcore.a)-v(xcore.b)", "q": "v(q)"}
     saves = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "v(gate)", "v(clk)", "v(pend)", "v(xcore.a)", "v(xcore.b)", "v(q)"]
     after = [f"ac lin 1 {ZOUT_HZ:g} {ZOUT_HZ:g}", "let zout = mag(v(outp)-v(outn))", "echo zout_ohm = $&zout"]
     stop = tx.clock_edge(first + len(CODES) + IDLE_SLOTS) * 1e9 + 0.8
-    time, columns = transient("model", "core", body, stop, saves, lets, after=after)
-    log = (RUN / "core.log").read_text(errors="replace")
+    time, columns = transient("model", name, body, stop, saves, lets, after=after)
+    log = (RUN / f"{name}.log").read_text(errors="replace")
     found = re.findall(r"^zout_ohm = ([-+0-9.eE]+)", log, re.M)
     if not found:
         raise measure.MeasureError("the core run's ac analysis gave no output resistance")
@@ -267,16 +278,24 @@ def tank_phase(time, tank, at):
     return 2 * math.pi * (at - before) / (after - before)
 
 
-def feedthrough(time, tank, out, edges):
-    """The clock's feedthrough: the largest carrier phasor of out around each of the edges (V)."""
+def feedthrough(time, tank, out, edges, others=()):
+    """The clock's feedthrough: the largest carrier phasor of out around each of the edges (V), less the
+    steady carrier, the median phasor of the periods clear of these and the other edges. A leakage that
+    does not come from the clock (an uncancelled coupling into a) would otherwise read as feedthrough."""
     begin, end, values, _ = measure.phasors(time, tank, out)
     mid = (begin + end) / 2
+    clear = np.ones(len(mid), dtype=bool)
+    for edge in [*edges, *others]:
+        clear &= (mid < edge + FEED_CLEAR_NS[0] * 1e-9) | (mid > edge + FEED_CLEAR_NS[1] * 1e-9)
+    if not clear.any():
+        raise measure.MeasureError("no tank period clear of the quiet clock edges")
+    steady = complex(np.median(values[clear].real), np.median(values[clear].imag))
     readings = []
     for edge in edges:
         near = (mid >= edge + FEED_NS[0] * 1e-9) & (mid <= edge + FEED_NS[1] * 1e-9)
         if not near.any():
             raise measure.MeasureError("no tank period around a quiet clock edge")
-        readings.append(np.abs(values[near]).max())
+        readings.append(np.abs(values[near] - steady).max())
     return np.array(readings)
 
 
@@ -303,9 +322,9 @@ def coupling(zout_ohm):
     return resistance / LOAD_OHM, COUPLING_F * (resistance + LOAD_OHM)
 
 
-def block_parameters(band, tank):
+def block_parameters(band, tank, skew, name):
     """The core run's figures: gate, trim, quad, commutator and driver, the steady residue, the restore."""
-    first, time, columns, zout = core_run(band, tank)
+    first, time, columns, zout = core_run(band, tank, skew, name)
     keep = time >= tx.clock_edge(first) - 1e-9
     time = time[keep]
     tank_wave, out, gate, ab, q = (columns[name][keep] for name in ("tank", "out", "gate", "ab", "q"))
@@ -371,8 +390,8 @@ def block_parameters(band, tank):
     clock_falls = measure.crossings(time[quiet], clock[quiet], VDD / 2, False)
     clock_rises = measure.crossings(time[quiet], clock[quiet], VDD / 2, True)
     per_volt = kick_reading(frequency, FEED_EDGE_S)
-    fed_fall = float(feedthrough(time[quiet], tank_wave[quiet], out[quiet], clock_falls).max()) / per_volt
-    fed_rise = float(feedthrough(time[quiet], tank_wave[quiet], out[quiet], clock_rises).max()) / per_volt
+    fed_fall = float(feedthrough(time[quiet], tank_wave[quiet], out[quiet], clock_falls, clock_rises).max()) / per_volt
+    fed_rise = float(feedthrough(time[quiet], tank_wave[quiet], out[quiet], clock_rises, clock_falls).max()) / per_volt
 
     # timing, from the clock's 50% rise, and the width line over the codes
     clock = measure.crossings(time, columns["clk"][keep], VDD / 2)
@@ -434,8 +453,9 @@ def settings(band, trim):
             f"localparam real CLOCK_DELAY_S = {tx.CLOCK_DELAY_NS * 1e-9:.6e};"]
 
 
-def model_record(parameters, band, trim):
-    """The tx record's stimulus on the model, measured as the transistors' record is."""
+def model_record(parameters, band, trim, name):
+    """The tx record's stimulus on the model, measured as the transistors' record is; its columns are kept
+    as NAME.txt."""
     timing = tx.record_timing()
     lines = settings(band, trim) + [
         "localparam logic [15:0] WORD = 16'b" + "".join(str(bit) for bit in reversed(tx.WORD)) + ";",
@@ -446,22 +466,25 @@ def model_record(parameters, band, trim):
         f"localparam real STOP_S = {timing['stop']:.6e};",
         f"localparam real SAMPLE_S = {SAMPLE_S:.6e};"]
     run_model("model_record_tb", lines, parameters)
-    time, columns = measure.load_wrdata(RUN / "model_record.txt", ["tank", "out", "gate", "q", "ab"])
+    (RUN / "model_record.txt").replace(RUN / f"{name}.txt")
+    time, columns = measure.load_wrdata(RUN / f"{name}.txt", ["tank", "out", "gate", "q", "ab"])
     keep = time >= timing["start"]
     return measure.figures(time[keep], columns["tank"][keep], columns["out"][keep], columns["gate"][keep],
                            columns["q"][keep], columns["ab"][keep], VDD, tx.SLOT_NS, timing["first"], tx.WORD, tx.SIGN_DEG)
 
 
-def parameters_at_corner():
-    """Band, trim and the model's parameters from the block runs at this corner."""
+def parameters_at_corner(skews):
+    """Band, and the trim and the model's parameters for each skew, from the block runs at this corner."""
     tx.link_controller()
     (RUN / "model.log").unlink(missing_ok=True)
     if not LOAD.startswith(f"cop outp op_load {COUPLING_F * 1e12:g}p\nrop op_load 0 {LOAD_OHM:g}\n"):
         raise measure.MeasureError("the benches' output load is no longer the coupling the model reads")
-    band, parameters, tank = tuning(VDD)
-    trim, core = block_parameters(band, tank)
-    parameters.update(core)
-    return band, trim, parameters
+    band, tuned, tank = tuning(VDD)
+    found = {}
+    for skew, name in skews.items():
+        trim, core = block_parameters(band, tank, skew, name)
+        found[skew] = (trim, {**tuned, **core})
+    return band, found
 
 
 def print_parameters(parameters):
@@ -473,21 +496,33 @@ def print_parameters(parameters):
         print(f"{stem.lower()}{'_' + label if label else ''} = {value * scale:.6g}")
 
 
-FIGURES = ("leak_dbc", "leak_window_dbc", "baseband_rise_mv", "baseband_fall_mv", "baseband_rise_ratio",
+FIGURES = ("leak_dbc", "leak_floor_dbc", "leak_window_dbc", "baseband_rise_mv", "baseband_fall_mv", "baseband_rise_ratio",
            "baseband_fall_ratio", "amp_lo_mv", "amp_hi_mv", "width_lo_ns", "width_hi_ns", "phase_deg", "imbal_db", "bits_ok")
 
 
 def main():
-    band, trim, parameters = parameters_at_corner()
-    model = model_record(parameters, band, trim)
-    transistors = tx.record(band, trim)
+    band, found = parameters_at_corner({SKEW_F: "core", 0.0: "core_nominal"} if NOMINAL else {SKEW_F: "core"})
+    trim, parameters = found[SKEW_F]
+    model = model_record(parameters, band, trim, "model_record")
+    transistors = tx.record(band, trim, SKEW_F, "record")
     for name in FIGURES:
         print(f"{name} = {float(model[name]):.6g}")
     for name in FIGURES[:-1]:
         print(f"transistor_{name} = {float(transistors[name]):.6g}")
     print(f"agree_db = {abs(model['leak_dbc'] - transistors['leak_dbc']):.6g}")
+
+    print(f"skew_ff = {SKEW_F * 1e15:.6g}")
     print(f"band = {band}")
     print(f"trim = {trim}")
+    if NOMINAL:
+        nominal_trim, nominal_parameters = found[0.0]
+        model_nominal = model_record(nominal_parameters, band, nominal_trim, "model_record_nominal")
+        transistors_nominal = tx.record(band, nominal_trim, 0.0, "record_nominal")
+        for name in ("leak_dbc", "leak_floor_dbc"):
+            print(f"nominal_{name} = {float(model_nominal[name]):.6g}")
+            print(f"transistor_nominal_{name} = {float(transistors_nominal[name]):.6g}")
+        print(f"agree_floor_db = {abs(model_nominal['leak_dbc'] - transistors_nominal['leak_dbc']):.6g}")
+        print(f"nominal_trim = {nominal_trim}")
     print_parameters(parameters)
 
 

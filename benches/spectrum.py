@@ -54,7 +54,8 @@ def bandwidth(frequency, density):
 
 
 def main():
-    band, trim, parameters = model.parameters_at_corner()
+    band, found = model.parameters_at_corner({0.0: "core"})
+    trim, parameters = found[0.0]
     parameters["STEP_S"] = STEP_S
     stop = START_S + model.tx.SLOT_NS * 1e-9 * (16 * WORDS + 8)
     lines = model.settings(band, trim) + [

@@ -54,7 +54,9 @@ vvss vss 0 0
 .csparam half = {vdd/2}
 .options method=gear reltol=1e-4 rshunt=1e10 klu
 * the last pulse, code 15, rises 135.7 ns in and runs to 1.75 ns at slow_cold; the clock falls at 139.5 ns
-.tran 2p 139.3n
+* no carrier runs here, so the step is left to the truncation error up to 10 ps: widths within 0.2% and
+* trim_inl_lsb within 0.001 of a 2 ps step (tt)
+.tran 2p 139.3n 0 10p
 
 .control
 set num_threads=1

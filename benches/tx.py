@@ -21,7 +21,8 @@ TRIM_REPEATS = 2
 # a code moves after the last pulse has ended and before the clock falls, so the chain's whole rise
 # runs on it (moved 3 ns before the edge, bit 3 was switched in partway through n3's rise)
 TRIM_LEAD_NS = 5.5
-SETTLE_NS = 12.0
+# the band search's and trim run's lead: the tank grows from its seed to 90% in 3.1 to 4.4 ns at the corners
+SETTLE_NS = 8.0
 # the tank noise seeds start-up; once the oscillation has grown out of it, it only costs time points
 NOISE_NS = 4.0
 SETTLED_SHARE = 0.9
@@ -189,17 +190,23 @@ def trim_search(band):
 
 def record_timing():
     """The record's times (s): reset's release, load's edges, the first pulse's and the record's ends."""
-    # load is taken at the first falling clock edge after the tank has settled
-    load_slot = math.ceil((SETTLE_NS - CLOCK_DELAY_NS - SLOT_NS / 2) / SLOT_NS)
-    load_fall = clock_edge(load_slot) + SLOT_NS / 2 * 1e-9
-    first_slot = load_slot + LOAD_TO_FIRST_SLOTS
+    # load is taken at the first falling clock edge, after reset and while the tank starts; the controller's
+    # latency of 2.5 slots leaves the tank 21 ns to settle before the first pulse
+    load_fall = clock_edge(0) + SLOT_NS / 2 * 1e-9
+    first_slot = LOAD_TO_FIRST_SLOTS
     return {"reset": 4e-9, "load_rise": load_fall - SLOT_NS / 2 * 1e-9, "load_fall": load_fall + SLOT_NS / 2 * 1e-9,
-            "taken": load_fall, "first_slot": first_slot, "first": clock_edge(first_slot),
+            "first_slot": first_slot, "first": clock_edge(first_slot),
             "start": clock_edge(first_slot - 1), "stop": clock_edge(first_slot + len(WORD) + 1) + 0.05e-9}
 
 
-def record(band, trim):
-    """The 16-pulse record: reset, tank settles, one word loaded, one idle slot either side."""
+def skew_cap(bp, a, farads):
+    """An uncancelled coupling from bp into a, added by the bench outside the IP; none when zero."""
+    return f"cskew {bp} {a} {farads:.4e}\n" if farads else ""
+
+
+def record(band, trim, skew=0.0, name="record"):
+    """The 16-pulse record: reset, one word loaded as the tank starts, one idle slot either side. skew (F) adds
+    a coupling from bp to a outside the IP, as the model's agreement row reads the leakage on one."""
     timing = record_timing()
     first_slot = timing["first_slot"]
     stop_ns = timing["stop"] * 1e9
@@ -212,17 +219,17 @@ def record(band, trim):
     body += ".model ctrl_core d_cosim simulation=\"ivlng\" sim_args=[\"./ctrl.vvp\"] delay=50p\n"
     data = " ".join(f"data{bit}" for bit in range(15, -1, -1))
     body += (f"xdut vdd vss ibias vtune band1 band0 trim3 trim2 trim1 trim0 clk rst_n load {data} ready outp outn tyrgate\n"
-             + tank_noise("xdut.tp", "xdut.tn", NOISE_NS))
+             + tank_noise("xdut.tp", "xdut.tn", NOISE_NS) + skew_cap("xdut.bp", "xdut.xcore.a", skew))
     vectors = ["v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(xdut.gate)", "v(xdut.q)",
                "v(xdut.xcore.a)", "v(xdut.xcore.b)", "v(xdut.pol)", "v(xdut.pend)", "v(clk)", "i(vsup)", "i(iib)"]
     lets = {"tank": "v(xdut.tp)-v(xdut.tn)", "out": "v(outp)-v(outn)", "gate": "v(xdut.gate)", "q": "v(xdut.q)",
             "ab": "v(xdut.xcore.a)-v(xdut.xcore.b)", "pol": "v(xdut.pol)", "pend": "v(xdut.pend)", "supply": "-i(vsup)"}
-    time, columns = simulate("record", body, stop_ns, vectors, lets, RECORD_STEP)
-    # the tank must have grown out of its start-up seed by the time the word is loaded
-    settled = measure.settled_share(time, columns["tank"], timing["taken"], clock_edge(first_slot))
+    time, columns = simulate(name, body, stop_ns, vectors, lets, RECORD_STEP)
+    # the tank must have grown out of its start-up seed by the slot the figures start in
+    start = timing["start"]
+    settled = measure.settled_share(time, columns["tank"], start, clock_edge(first_slot))
     if settled < SETTLED_SHARE:
-        raise measure.MeasureError(f"the tank held only {settled:.2f} of its amplitude when the word was loaded")
-    start = clock_edge(first_slot - 1)
+        raise measure.MeasureError(f"the tank held only {settled:.2f} of its amplitude in the slot before the first pulse")
     keep = time >= start
     result = measure.figures(time[keep], columns["tank"][keep], columns["out"][keep], columns["gate"][keep],
                              columns["q"][keep], columns["ab"][keep], VDD, SLOT_NS, clock_edge(first_slot), WORD, SIGN_DEG)

@@ -130,6 +130,19 @@ def test_clock_feedthrough_known_answer():
     assert float(readings.max()) / per_volt < 0.4e-6 * 1.5
 
 
+def test_clock_feedthrough_over_a_steady_carrier():
+    # the same kicks on a steady 10 uV carrier, 25 times their reading, still read as 0.4 uV; the carrier
+    # alone reads as no feedthrough
+    time = np.arange(0.0, 90e-9, 1e-12)
+    edges = 4.37e-9 * (np.arange(20) + 0.5)
+    tank = np.sin(2 * np.pi * CARRIER_HZ * time)
+    steady = 10e-6 * np.sin(2 * np.pi * CARRIER_HZ * time + 1.1)
+    per_volt = model.kick_reading(CARRIER_HZ, model.FEED_EDGE_S)
+    readings = model.feedthrough(time, tank, steady + 0.4e-6 * model.kick(time, edges, model.FEED_EDGE_S), edges)
+    assert float(np.median(readings)) / per_volt == pytest.approx(0.4e-6, rel=0.15)
+    assert float(model.feedthrough(time, tank, steady, edges).max()) / per_volt < 0.02e-6
+
+
 def test_baseband_gain_known_answer():
     # an output that passes 0.65 of a held sample's baseband through the model's own chain
     step = 1e-12
