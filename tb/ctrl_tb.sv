@@ -4,7 +4,8 @@
 module ctrl_tb;
 
     localparam real SLOT_PS = 1.0e12 / 120.0e6;
-    localparam real STEP_PS = 2.0;
+    // 32 samples a carrier period, enough to read each pulse's sign
+    localparam real STEP_PS = 4.0;
     localparam integer SEED = 20261224;
     localparam integer WORDS = 75;
     localparam integer RESETS = 3;

@@ -126,6 +126,12 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The core's leakage reads the removal's own floor.** Fed from the bias, the buffer and pulse_gen's and pol_drv's stages, the core reads core.leak_dbc -108.7 to -115.8 dBc over the four corners, and leak_floor_dbc (what the removal reads from the output's baseband alone) lies within 0.4 dB of it at each corner (`signoff sim signoff/core.toml core --samples 0`, 2026-12-23, extracted core). Cause: a one-period centred mean leaves T^2/24 of a decay's second derivative, whose slope the period phasor reads; removing the mean a second time read -123.7 and -123.1 dBc with 10 and 100 pF at tt (one phase offset, the deck's first cut, its record read in numpy outside the repository). The figure is 79 dB inside its row and moves 0.22 dB between 10 and 100 pF over the three offsets, so the definition stands; a limit near -110 dBc would need the second pass.
 
+**The core bench's window took in the next pulse's onset.** core.sp timed each gate's rise at half height and started its window at the fall plus 1 ns, while measure.py times the rise at 10% of vdd and starts at the first tank rise after the fall plus 1 ns; the window's last period therefore reached the next pulse's carrier from its 10% point, and a two-pulse known-answer deck of core.sp's own measurement (tests/cases/core_measure.sp) read a decay case at -78.6 dBc against -80.1 (the plan's review document, fourth round, U3). Fix: core.sp now uses measure.py's definitions; on the extracted core at tt leak_residue_dbc moved from -112.51 to -128.15 dBc and leak_dbc from -112.17 to -114.53, amp_mv by 0.01% (`signoff sim signoff/core.toml core --corner tt --samples 0`, 2026-12-23).
+
+**The digital benches ran at the RF step.** benches/pulse_gen.sp took 361 s of CPU at tt and benches/trim.sp 91 s, about a seventh of a clean-clone CI run with their faults and corners, though neither carries a carrier: `.tran 2p` with no largest step sets that step to the print step, 2 ps, and pulse_gen.sp also ran without klu and with the bridges' trtol of 1 (`signoff sim`, 2026-12-23). Fix: klu and xtrtol = 7 in pulse_gen.sp, and a largest step of 5 ps there and 10 ps in trim.sp, where the truncation error sets the step on the edges. Against the 2 ps decks at tt: widths and delays within 0.3%, trim_inl_lsb 0.184 against 0.185, the gate's 10-90% edges 1.2% and 1.7% slower at 5 ps (3.6% at 10 ps); pulse_gen took 2.5 minutes at 5 ps and 1.7 at 10 ps on a loaded machine, the trim deck under one.
+
+**A longer record step, a higher gear order and trapezoidal integration each failed the record's tolerances.** Retried on the carrier measure with 0.03 fF from bp to a, where leak_dbc is resolved (Design review, U6): 2.5 ps held every figure at tt but moved width_lo_ns 1.25% at fast_cold; 3 ps lost 1.1 to 1.2% of amplitude at both corners; `maxord` 3 or 4 gave the same figures as gear's second order, so ngspice stays at order 2; trapezoidal integration at 3 ps held the row figures but moved baseband_rise_mv from 7.27 to 1.98 mV and leak_window_dbc 0.77 dB; reltol 2e-4 left the Newton iterations at 3.0 a point. Cause: the record's cost is device evaluation, 89% of its CPU, at three Newton iterations a time point whatever reltol, and its pulses' widths and amplitudes are extremes over 16 carrier phases, which the integrator's phase and damping errors move. The record keeps 2 ps; the cut came from its lead (Design review, U6).
+
 ## Core layout
 
 **Driver outputs open in the first extraction.** The first `signoff extract signoff/core.toml core` (2026-12-22) found outp and outn open from the driver's drains and the termination. The metal2 riser from the termination's far end met the drain bar only at a corner, and the port label sat 0.07 um off the metal. The riser now overlaps the drain bar and carries the label.
@@ -137,6 +143,8 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 **The driver's current returned through thin metal1 bars.** Each driver side's 2.2 mA left through one 0.5 um metal1 bar about 22.6 um long to a side spine, and vss was pinned on the left spine only, so outp's sources saw 5.2 ohm and outn's 11.8 ohm (the plan's review document, third round, T1). In the schematic core those resistances cut amp_mv from 20.582 to 16.802 at tt, -1.76 dB, and unbalanced the leakage of the two flip states by 3.3 dB (core bench, scratch copy, 2026-12-23). Cause: no path was sized for its current, and the extraction holds capacitance only, so no bench saw it. Fix: each source strip is strapped in metal1 and metal2 into a 3 um vss bus under both drivers, pinned under each, the drains rise to a metal3 plate, and layout/core.py computes each high-current path's wiring resistance from its shapes and stops above 0.5 ohm (0.252 ohm a side now with the diffusion contacts, which a review found left out of the first count; Core layout in the README). The straps add about 29 fF from each output to vss, -0.09 dB on the extracted core.
 
 **The two faults' layout builds removed each other's file.** In a clean-clone run of .ci/run (2026-12-23) both of core.toml's planted faults failed to build, so neither counted as caught: the kit's PCell library writes a preprocessed module to a fixed name in the temporary folder and deletes it while it loads, and the two faults' builds ran at once and deleted each other's (FileNotFoundError on via_stack_code_pre.py). Fix: layout/core.py loads the library with a temporary folder of its own; three builds at once then ran clean.
+
+**The terminations' far heads were left out of the path budget.** Each termination's far head reached the drain's metal3 column through 9 via1 and 9 via2 cuts and a 4 um metal3 run, 2.25 ohm at typical and 4.73 ohm at the kit's high-end values in the 2.2 mA path, and no printed line counted it; drain to pin read 0.519 ohm at high end (the plan's review document, fourth round, U4). Cause: only the paths drawn for current were printed, at typical values alone. Fix: a via field of 308 via1 and 308 via2 cuts from the head to a 6 um metal3 column, drain strips 0.23 um longer (25 cuts each) and the output pin on the middle of the drain plate; layout/core.py prints every segment of the path at typical and high-end values (the Max column of the kit's SG13G2 Process Specification, sections 2.13 and 2.14) and stops above 0.5 ohm at either. Metal4 over the drain plate was tried on paper and dropped: through 20-ohm via3 cuts it cost more than the 3.3 um of metal3 it bypassed.
 
 ## Model
 
@@ -150,4 +158,6 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **A band stepped inside a tuning run left the tank 10% high.** A first tuning run per vtune stepped the band every 3 ns, as tx's band search does, and read band 2 at vtune 0.6 V at 438.9 mV where a run started in band 2 from the operating point reads 403.2 mV; the frequencies agreed within 0.5 MHz (scratch runs of benches/model.py's tuning runs at tt, 2026-12-23, schematic VCO). Cause: the banks' plates are biased through about 31 kohm and were still moving 2 ns after the step. Fix: each band and vtune runs 7 ns from its own operating point.
 
-**The core run's clock feedthrough does not predict the record's, so model_agreement is missed.** Under the baseband-free carrier measure the transistors' leak_dbc is the carrier read around the clock's fall in the gated-off windows, not the turn-off tail: around their 16 clock falls the transistor records read 0.010 to 0.182 uV at tt, 0.003 to 0.024 uV at slow_hot, 0.016 to 0.091 uV at slow_cold and 0.007 to 0.322 uV at fast_cold, while the two quiet clock falls of the model bench's core run, on an ideal carrier source, read 0.218 and 0.233, 0.076 and 0.080, 0.010 and 0.017, and 0.033 and 0.049 uV (model bench, run folders model-new-tt and model-new-corners, 2026-12-23, extracted core). The model carries the core run's figure, so agree_db is about 3 dB at tt and 4 to 14 dB elsewhere. The old core run with the VCO read 0.008 to 0.121 uV at tt, near the record; hanging the ideal source from vdd, as the coil's centre tap hangs the tank, and moving the trim pins' changes away from the clock's fall each changed the core run's figure by less than 1.5 dB. These are 0.2 to 0.3 uV at most, under ngspice's vntol of 1 uV and far under reltol times the outputs' 1.1 V. Open: the coupling path is not found, and the row reads a figure at the simulator's floor. The three recorded attempts: the old held-sample model with the off residue read over each window's last ns (agree_db 38.96 dB at tt); the leakage terms from the core run on a carrier source (3.00, 4.51, 4.04 and 13.59 dB); the same with the source hung from vdd and the trim pins moved away from the clock's fall (each core-run figure within 1.5 dB of the second attempt's). On the merged design the clean-clone CI run of 7de50db read 6.18, 1.58, 4.20 and 9.41 dB, with the transistors' tx.leak_dbc moving 3.2 dB between reltol 1e-4 and 1e-5 at tt (doc/design_review.rst, R9 at the carrier measure's level), so model_agreement stands on signoff/pending.
+**The core run's clock feedthrough does not predict the record's, so model_agreement is missed.** Under the baseband-free carrier measure the transistors' leak_dbc is the carrier read around the clock's fall in the gated-off windows, not the turn-off tail: around their 16 clock falls the transistor records read 0.010 to 0.182 uV at tt, 0.003 to 0.024 uV at slow_hot, 0.016 to 0.091 uV at slow_cold and 0.007 to 0.322 uV at fast_cold, while the two quiet clock falls of the model bench's core run, on an ideal carrier source, read 0.218 and 0.233, 0.076 and 0.080, 0.010 and 0.017, and 0.033 and 0.049 uV (model bench, run folders model-new-tt and model-new-corners, 2026-12-23, extracted core). The model carries the core run's figure, so agree_db is about 3 dB at tt and 4 to 14 dB elsewhere. The old core run with the VCO read 0.008 to 0.121 uV at tt, near the record; hanging the ideal source from vdd, as the coil's centre tap hangs the tank, and moving the trim pins' changes away from the clock's fall each changed the core run's figure by less than 1.5 dB. These are 0.2 to 0.3 uV at most, under ngspice's vntol of 1 uV and far under reltol times the outputs' 1.1 V. Open: the coupling path is not found, and the row reads a figure at the simulator's floor. The three recorded attempts: the old held-sample model with the off residue read over each window's last ns (agree_db 38.96 dB at tt); the leakage terms from the core run on a carrier source (3.00, 4.51, 4.04 and 13.59 dB); the same with the source hung from vdd and the trim pins moved away from the clock's fall (each core-run figure within 1.5 dB of the second attempt's). On the merged design the clean-clone CI run of 7de50db read 6.18, 1.58, 4.20 and 9.41 dB, with the transistors' tx.leak_dbc moving 3.2 dB between reltol 1e-4 and 1e-5 at tt (doc/design_review.rst, R9 at the carrier measure's level), so model_agreement stood on signoff/pending. Closed by reading the row on a stated skew (below).
+
+**On the skew, the model read the steady carrier as clock feedthrough.** With 0.03 fF from bp to a in the core run and in the record, the model bench at tt read model.leak_dbc -64.49 dBc against the transistors' -70.94 dBc, agree_db 6.45 dB (`signoff sim signoff/tyrgate.toml model --corner tt --samples 0`, 2026-12-23, extracted core). The model's carrier in the window sat at the transistors' 10.0 uV but doubled to 20.7 uV at each clock fall. Cause: the clock's feedthrough was read as the largest carrier phasor around each quiet clock edge of the core run's idle slots, and there the skew's steady carrier, 10 uV, read as a kick of 36 uV. Fix: the feedthrough is read over the steady carrier, the median phasor of the idle slots' periods clear of every clock edge (benches/model.py, with a known answer on a 10 uV carrier in tests/test_model.py); the same parameters with the feedthrough so read gave -70.7 dBc in the model's record, and the bench then read agree_db 0.23, 0.08, 0.08 and 0.32 dB at tt, slow_hot, slow_cold and fast_cold.
