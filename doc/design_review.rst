@@ -36,6 +36,9 @@ fix the project carries, the test or run that must show it fixed, and that run's
   end, fast baseband steps, gated carriers with slow edges); the trim bench at three crossings;
   the driver's contact count from the drawn layout. It did not run a whole-IP record, the
   model bench, mismatch samples or the core bench with real sources, which was not built yet.
+- U1 to U6: the fourth round (the plan's review document, fourth round), on the repairs as they
+  landed, by one reviewer who read them and tried the measure's tests by mutation. U1 and U2
+  wait for the spectrum's work and stand on signoff/pending; U3 to U6 are taken up here.
 
 Figures name their run. "Schematic" means every block from its netlist; "extracted core"
 means the quad, commutator and driver from the drawn core's Magic extraction, the rest from
@@ -44,7 +47,9 @@ samples are named. "CI run" is the clean-clone .ci/run of commit 8794caa (2026-1
 "CI run 2" is the clean-clone .ci/run of commit 7b10a1f (2026-12-23), after the VCO's resizing, with
 the model, the controller's benches, the flow and the trim row. "CI run 3" is the clean-clone .ci/run
 of commit 7de50db (2026-12-23), after the carrier measure, the core's vss bus, the core bench's real
-sources, the model's tuning fit and the trim's re-centring.
+sources, the model's tuning fit and the trim's re-centring. "CI run 4" is the clean-clone .ci/run of
+commit 50fa5df (2026-12-23), after the records' cost cut, the model's agreement on the skew, the
+measure's new tests and the layout's path budget.
 The runs named `make crossings, 2026-12-23`, `make vco-mismatch` and the band-end tables were made on
 8794caa's design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md);
 `make crossings` was run again on 0ef688a's design ("crossings run 2", below and in R12 and F1),
@@ -479,8 +484,8 @@ the other two were not.
        and fit, `signoff sim`, 2026-12-23, schematic VCO): +0.48 to +0.94% at vtune 0.2 V,
        -0.05 to +0.16% at 1.0 V over the four bands (band 10: 7.161 against 7.119 GHz, 7.677
        against 7.679 GHz); the tank amplitude +2.3 to +2.7% and -1.4 to -2.9%. agree_db 6.18, 1.58, 4.20 and 9.41 dB at tt, slow_hot, slow_cold, fast_cold (CI
-       run 3): missed, because both leakages now sit at the simulator's floor (T4, G1); on
-       signoff/pending with three recorded attempts (doc/failures.md, Model).
+       run 3): missed, because both leakages then sat at the simulator's floor (T4, G1). Read on
+       the skew since (U5): 0.23, 0.08, 0.08 and 0.32 dB (CI run 4), met.
    * - T4
      - A one-period phasor read the slope of the output coupling's recovery as carrier: the
        core bench read -55.04 dBc with 10 pF and -81.43 dBc with 100 pF, and 16 mismatch
@@ -545,7 +550,7 @@ the other two were not.
        5, 10 and 20 pF of output coupling. model.agree_db compares two such floors.
      - serious
      - leak_dbc is quoted with leak_floor_dbc beside it, as an upper bound where the two lie
-       within a few dB; model_agreement stands on signoff/pending with its reason. A second
+       within a few dB; model_agreement is read on a stated skew (U5). A second
        pass of the running mean was tried on the tx record at tt: -110.5 against -111.0 dBc for
        one pass, so there the floor is the simulator's (R9 below), not the measure's.
      - the R9 check at the new level; leak_floor_dbc at the corners
@@ -601,6 +606,488 @@ the other two were not.
        row's figure stays tx.power_mw.
      - doc/datasheet.md
      - 12.14 mW at tt with the controller's estimate, under 14 mW. Holds.
+   * - U1
+     - BPSK sends the data as it comes, so a constant or periodic word puts lines at fc +- n x
+       120 MHz: 0xFFFF repeated on the model at tt gives about -43.6 to -40.6 dBm at 7.663 GHz
+       against -41.3 dBm/MHz, and -62.3 and -68.5 dBm at 1.183 and 1.577 GHz against -85.3 dBm
+       in 1 kHz in the GPS bands.
+     - serious
+     - Whiten the data with a scrambler restarted at each frame, long enough that the GPS-band
+       lines stay 6 dB under their limit. Not built yet.
+     - `make spectrum` with constant, alternating and random words
+     - Open, on signoff/pending (review-U1).
+   * - U2
+     - The sample that a and b hold at each turn-off puts content below 3.1 GHz, never checked:
+       random words on the model at tt, at the loads, peak at -76.85 dBm/MHz at 1.316 GHz against
+       -75.3; the model has no rise-edge term; the EU's generic limits are exceeded below 1.6 GHz
+       and in three other segments.
+     - serious
+     - A smaller turn-off sample in the circuit, the rise term in the model, every segment of
+       both masks at the loads. Not built yet.
+     - the spectrum's segment margins at tt, slow_hot and fast_cold and three carriers
+     - Open, on signoff/pending (review-U2).
+   * - U3
+     - Each of seven changes to measure.py passed all 29 of its tests (leak_dbc from the first
+       pulse, width_hi_ns as the least, leak_tail as the least, baseband_rise_mv doubled or read
+       before the rise, RESIDUE_SPAN_NS or PHASE_SPAN_NS doubled), and core.sp's own measurement
+       in nutmeg had no known answer.
+     - serious
+     - Unequal tone bursts, widths and baseband steps in both orders for every worst; a two-pulse
+       ngspice deck that runs core.sp's measurement lines, cut from core.sp at test time, on
+       behavioural sources with known answers; core.sp's window and rise on measure.py's
+       definitions (doc/failures.md, Benches and tools). Each change is a patch in
+       tests/faults/measure/, applied to a copy by tests/mutations.py.
+     - `make mutations`: every patch must fail a test
+     - 19 of 19 caught, the seven above and twelve in core.sp's measurement (`make mutations` on
+       408cec9, 2026-12-23; the list below). 87 tests pass (CI run 4).
+   * - U4
+     - Each termination's far head reached metal3 through 9 via1 and 9 via2 cuts and about 0.5
+       ohm of metal3, in the 2.2 mA path, and no printed line counted it; drain to pin was 0.52
+       ohm at the kit's high-end values.
+     - serious
+     - A via field of 308 via1 and 308 via2 cuts from the head to a 6 um metal3 column, drain
+       strips with 25 cuts each, the output pin on the drain plate; layout/core.py prints every
+       segment at typical and high-end values and stops above 0.5 ohm at either.
+     - layout/core.py's printout; DRC, LVS and the core's faults
+     - Largest segment 0.265 ohm typical (drain to pin) and 0.476 ohm high end (the same); the
+       far head 0.210 and 0.343 ohm (`make layout`, 2026-12-23, the table below). DRC, LVS and
+       both faults clean, core.leak_dbc -114.48 to -109.72 dBc (CI run 4).
+   * - U5
+     - The model's agreement compared two simulator floors: both leak_dbc figures at -100 to
+       -116 dBc, agree_db 6.18, 1.58, 4.20 and 9.41 dB, moving 3 dB with reltol.
+     - serious
+     - The row reads the agreement with 0.03 fF from bp to a added by the benches outside the
+       IP, in the model bench's transistor record and in the core run the model takes its
+       terms from; the clock feedthrough is read over the steady carrier (doc/failures.md,
+       Model). The nominal comparison is printed under no row by `make model-floor`.
+     - agree_db at the four corners; agree_floor_db beside it
+     - agree_db 0.23, 0.08, 0.08 and 0.32 dB at tt, slow_hot, slow_cold and fast_cold (CI run 4);
+       agree_floor_db below.
+   * - U6
+     - CI's cost sat at its ceiling: a clean-clone .ci/run of 333ffdb took 1843 s and 203
+       CPU-minutes on 8 cores, tx's twenty runs 60% of it, so the modes' bench (about 40
+       CPU-minutes) cannot fit under 200.
+     - serious
+     - Profiled (`make profile`); the band search's and trim run's lead cut to 8 ns, the
+       record's word taken at the first clock fall, the digital decks' step left to the
+       truncation error, the controller's bench at a 4 ps model step; a longer record step,
+       higher gear orders, trapezoidal integration and a looser reltol tried and rejected (the
+       study below).
+     - three clean-clone runs' CPU, at most 150 CPU-minutes
+     - CI run 4: 169.3 CPU-minutes, 25.2 minutes of wall time. Not met: ci-budget on
+       signoff/pending.
+
+U6: the records' cost
+---------------------
+
+Where one tx run and one model run spend their time (`make profile` on c6e01a7's design, tt,
+2026-12-23, extracted core, the two benches side by side with two more runs on the machine;
+ngspice's rusage for each transient, benches/profile.py). Every transient runs at its largest
+step, 2 ps, about 500 time points a ns in every part of the slot, 550 to 800 a ns while the tank's
+seed noise runs; 89% of the CPU is device evaluation (the matrix load), at three Newton iterations
+a time point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, transient
+     - ns
+     - Time points
+     - Points a ns: lead-in, gate on, the ns after the fall, the rest of the window
+     - CPU (s)
+   * - tx, band search
+     - 24.0
+     - 13,227
+     - 551 over the whole run
+     - 14.9
+   * - tx, trim run (codes 0 and 15, twice each)
+     - 43.5
+     - 23,002
+     - 803, 539, 560, 512
+     - 70.1
+   * - tx, record
+     - 167.7
+     - 85,341
+     - 548, 500, 500, 502
+     - 244.7
+   * - model, sixteen tuning runs
+     - 16 x 7.0
+     - 16 x 4,705
+     - 672 over each run
+     - 16 x 4.3 to 6.5
+   * - model, core run on the skew
+     - 76.8
+     - 38,591
+     - 510, 500, 500, 503
+     - about 95
+   * - model, transistor record on the skew
+     - 167.7
+     - 85,341
+     - as tx's record
+     - about 245
+
+Before the cut the record was 176.0 ns (89,532 points; a lead-in of 34.6 ns before the first
+gate), the trim run 51.8 ns (27,180) and the band search 28.0 ns (15,227), 352 s of CPU for one tx
+run at tt on a quiet machine (`signoff sim`, 2026-12-23).
+
+The study: tx at tt and fast_cold with 0.03 fF from bp to a added outside the IP, where leak_dbc
+is resolved (scratch copies of benches/tx.py that read the setting from the environment, `signoff
+sim signoff/tyrgate.toml tx`, 2026-12-23, extracted core, four to eight runs on the machine at
+once). The step rows hold band and trim at the search's choice (band 10; trim 9 at tt, 13 at
+fast_cold) and compare the record alone with its 2 ps run; the lead rows run the whole bench.
+R9's tolerances: leak_dbc within 1 dB, amplitudes and widths within 1%, phase within 1 deg, band
+frequency within 0.2%. Points and CPU are the record's, then the trim run's and the band search's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - leak_dbc (dBc)
+     - amp_lo / amp_hi (mV)
+     - width_lo / width_hi (ns)
+     - phase (deg)
+     - band f (GHz)
+     - Time points
+     - CPU (s)
+     - Verdict
+   * - tt, today: 2 ps, 12 ns lead, word taken at the second clock fall
+     - -70.94
+     - 35.52 / 35.98
+     - 1.004 / 1.027
+     - 179.99
+     - 7.667
+     - 89,532; 27,180; 15,227
+     - 288; 102; 18
+     - reference
+   * - tt, 8 ns lead for the band search and trim run, word taken at the first clock fall
+     - -70.90 (+0.05)
+     - +0.01% / -0.03%
+     - +0.03% / 0.00%
+     - 0.00
+     - 0.00%
+     - 85,341; 23,002; 13,227
+     - 280; 83; 19
+     - kept
+   * - tt, record at 2.5 ps
+     - -70.88 (+0.06)
+     - -0.51% / -0.42%
+     - +0.01% / +0.10%
+     - +0.01
+     - (held)
+     - 71,955
+     - 222
+     - inside at tt, but see fast_cold
+   * - tt, record at 3 ps
+     - -70.93 (+0.01)
+     - -1.21% / -1.14%
+     - -0.25% / +0.23%
+     - +0.01
+     - (held)
+     - 60,862
+     - 206
+     - rejected, amplitude
+   * - tt, record at 3 ps, gear order up to 3
+     - the same as 3 ps
+     - -1.21% / -1.14%
+     - -0.25% / +0.23%
+     - +0.01
+     - (held)
+     - 60,862
+     - 205
+     - rejected: ngspice stays at order 2
+   * - tt, record at 4 ps, gear order up to 4
+     - -70.90 (+0.04)
+     - -2.62% / -2.60%
+     - -0.48% / +0.45%
+     - +0.01
+     - (held)
+     - 50,533
+     - 195
+     - rejected, amplitude
+   * - tt, record at 3 ps, trapezoidal
+     - -70.90 (+0.04)
+     - +0.30% / -0.09%
+     - +0.23% / -0.58%
+     - +0.01
+     - (held)
+     - 60,088
+     - 201
+     - rejected: baseband_rise_mv 7.27 to 1.98 mV, leak_window_dbc -0.77 dB
+   * - tt, record at 2 ps, reltol 2e-4
+     - -70.94 (0.00)
+     - 0.00% / 0.00%
+     - 0.00% / 0.00%
+     - 0.00
+     - (held)
+     - 89,531
+     - 267
+     - no gain: 3.0 iterations a point
+   * - fast_cold, today
+     - -71.70
+     - 38.34 / 38.85
+     - 0.961 / 1.006
+     - 179.99
+     - 7.772
+     - 89,534; 27,182; 15,224
+     - 300; 96; 18
+     - reference
+   * - fast_cold, 8 ns lead, word taken at the first clock fall
+     - -71.64 (+0.06)
+     - -0.03% / +0.01%
+     - +0.07% / 0.00%
+     - 0.00
+     - 0.00%
+     - 85,343; 23,004; 13,224
+     - 290; 90; 16
+     - kept
+   * - fast_cold, record at 2.5 ps
+     - -71.65 (+0.05)
+     - -0.39% / -0.43%
+     - +1.25% / -0.54%
+     - +0.01
+     - (held)
+     - 71,960
+     - 226
+     - rejected, width_lo
+   * - fast_cold, record at 3 ps
+     - -71.68 (+0.02)
+     - -1.11% / -1.09%
+     - -0.30% / +0.12%
+     - +0.02
+     - (held)
+     - 61,343
+     - 221
+     - rejected, amplitude
+
+Each pulse's width and peak move by about 20 ps and 0.5% from pulse to pulse with the carrier's
+phase at the gate's edges, and width_lo and amp_lo are the least of 16, so a step that shifts the
+simulated carrier's phase moves them more than the step's own error would. The record's CPU falls
+more slowly than its points (3 ps: 32% fewer points, 23% less CPU), as the Newton iterations a
+point rise from 3.0 to 3.3.
+
+Kept: the band search's and trim run's lead cut from 12 to 8 ns (the tank reaches 90% in 3.1 to
+4.4 ns at the corners), and the record's word taken at the first clock fall, while the tank starts,
+so the first pulse comes 8.3 ns sooner; the record's settling check now reads the tank over the
+slot before the first pulse. Together 8% fewer time points a tx run. The plain decks that carry no
+carrier were held at the RF step by `.tran 2p` without a largest step: benches/trim.sp (91 s at
+tt, run at four corners and four more for its fault) now runs with a 10 ps largest step, and
+benches/pulse_gen.sp (361 s at tt), which no row reads and `signoff run` does not run, with klu,
+xtrtol = 7 and a 5 ps one (doc/failures.md, Benches and tools). The controller's bench runs the
+model at a 4 ps step, 32 samples a carrier period (48 s against about 100 s at tt, errors 0 and
+1116 slots checked as before, its planted slip still caught). Not tried: fewer tuning runs in the model bench (the fit
+of f and A over bands and vtune needs its sixteen points), and a kick in place of the seed noise
+(the vco bench keeps trrandom, doc/failures.md). The model bench now runs one core run and one
+transistor record on the skew; the nominal comparison, a second of each, runs under `make
+model-floor` outside CI (U5).
+
+U3: the measurement's planted faults
+-------------------------------------
+
+Each patch of tests/faults/measure/ (its first line says it is a deliberate test bug) applied to a
+copy of benches/ and tests/, and the whole suite run there (`make mutations` on 408cec9,
+2026-12-23). The unchanged copy passed its 87 tests. Against the tests before this round the seven
+measure.py patches (a to g) each survived.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Planted fault
+     - Result
+     - First test that failed
+   * - a
+     - measure.py: leak_dbc from the first pulse
+     - caught
+     - test_tone_bursts_read_the_worst_pulse_in_both_orders[1]
+   * - b
+     - measure.py: width_hi_ns as the least
+     - caught
+     - test_widths_in_both_orders[0]
+   * - c
+     - measure.py: leak_tail_dbc as the least
+     - caught
+     - test_tail_reads_the_worst_pulse_in_both_orders[0]
+   * - d
+     - measure.py: baseband_rise_mv doubled
+     - caught
+     - test_baseband_step_at_the_rise_in_both_orders[0]
+   * - e
+     - measure.py: baseband_rise_mv read in the 1 ns before the rise
+     - caught
+     - test_baseband_step_at_the_rise_in_both_orders[0]
+   * - f
+     - measure.py: RESIDUE_SPAN_NS doubled
+     - caught
+     - test_residue_reads_the_last_ns_in_both_orders[0]
+   * - g
+     - measure.py: PHASE_SPAN_NS doubled
+     - caught
+     - test_phase_reads_the_central_half_ns
+   * - h
+     - core.sp: leak_dbc from the first pulse
+     - caught
+     - test_tones_read_the_worst_pulse[1]
+   * - i
+     - core.sp: baseband_rise_mv doubled
+     - caught
+     - test_tones_baseband_at_each_edge[0]
+   * - j
+     - core.sp: leak_tail_dbc from the first pulse
+     - caught
+     - test_tones_read_the_worst_pulse[1]
+   * - k
+     - core.sp: baseband_rise_mv read in the 1 ns before the rise
+     - caught
+     - test_tones_baseband_at_each_edge[0]
+   * - l
+     - core.sp: residue span doubled
+     - caught
+     - test_tones_read_the_worst_pulse[0]
+   * - m
+     - core.sp: phase span doubled
+     - caught
+     - test_phase_over_the_central_span
+   * - n
+     - core.sp: leak_floor_dbc from the first pulse
+     - caught
+     - test_decay_reads_its_known_residue_and_floor[1]
+   * - o
+     - core.sp: amp_mv from the first pulse
+     - caught
+     - test_tones_read_the_least_and_largest_pulse[1]
+   * - p
+     - core.sp: leak_dbc over the first phase offset only
+     - caught
+     - test_tones_read_the_worst_pulse[0]
+   * - q
+     - core.sp: the rise timed at half height
+     - caught
+     - test_tones_baseband_at_each_edge[0]
+   * - r
+     - core.sp: the window from fall + 1 ns, not the tank's next rise
+     - caught
+     - test_decay_reads_its_known_residue_and_floor[0]
+   * - s
+     - core.sp: the window read at quarter-period steps
+     - caught
+     - test_growing_tone_reads_at_the_last_whole_period
+
+core.sp's measurement now takes measure.py's definitions of the window (from the tank's first
+rising zero crossing at least 1 ns after the gate's 50% fall, in whole periods) and of the rise
+(the gate's 10% point). Three differences stay, as the core bench's carrier is an ideal source at a
+known fc and its demodulation runs on that phase rather than on the tank's crossings: its pulse
+peak and edge baseband are the largest over quarter-period positions, so they read at or above
+measure.py's tank-aligned periods; its phase is the plain phasor over four periods from 0.25 ns
+after the rise; its gate_width_ns is the gate's own 10% to 50% span, not the envelope's
+half-amplitude width. The figures at tt before and after the change: leak_dbc -112.17 and -114.53,
+leak_residue_dbc -112.51 and -128.15, baseband_rise_mv 9.17 and 11.77 (now read from the 10%
+point), amp_mv 31.370 and 31.374 dBc and mV (`signoff sim signoff/core.toml core --corner tt
+--samples 0`, 2026-12-23, extracted core before the far-head via fields).
+
+U4: every segment of the 2.2 mA path
+-------------------------------------
+
+layout/core.py's printout (`make layout` on 408cec9, 2026-12-23), each side; typical values from
+the kit's typical interconnect technology file, high-end values from the Max column of the
+SG13G2 Process Specification, sections 2.13 and 2.14, both at 27 C. "Before" is the previous
+drawing, its unprinted segments computed from its geometry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Before, typical / high end (ohm)
+     - Now, typical / high end (ohm)
+   * - vdd pin to the termination's head
+     - 0.020 / 0.024
+     - 0.020 / 0.024
+   * - the termination's far head to the drain column
+     - 2.247 / 4.734 (9 via1, 9 via2, 4 um of metal3), not printed
+     - 0.210 / 0.343 (308 via1, 308 via2)
+   * - drain column to the output pin
+     - 0.486 / 0.569 (2 um of metal3), not printed
+     - 0.222 / 0.260 (6 um of metal3)
+   * - drain to the output pin
+     - 0.296 / 0.519
+     - 0.265 / 0.476
+   * - sources to the vss pin
+     - 0.252 / 0.313
+     - 0.252 / 0.313
+   * - one vss pin to the other
+     - 0.178 / 0.210
+     - 0.178 / 0.210
+
+The limit applies to each segment; in series from the vdd pin to the output pin they add to 0.452
+ohm at typical and 0.627 at high end, beside the termination's 50 ohm. Drain to pin has the least
+margin at high end: the contacts and the one-cut-wide drain strips alone take 0.472 ohm. The
+extraction after the change: a and b see 0.877 fF of bp and of bn each, as before, and mp, mn and
+the driver's gates none; each output's capacitance to vss rose from 46.7 to 52.8 fF, about -0.02
+dB of amplitude. core.leak_dbc before and after at tt, slow_hot, slow_cold and fast_cold: -112.17,
+-108.67, -108.94, -115.83 and -112.13, -108.61, -108.89, -115.80 dBc; amp_mv 31.37, 25.27, 25.15,
+29.78 and 31.29, 25.20, 25.09, 29.72 mV (`signoff run signoff/core.toml` on each drawing, core.sp's
+measurement before U3's change).
+
+U5: the model's agreement on the skew
+-------------------------------------
+
+0.03 fF from bp to a, added by the benches outside the IP, in the model bench's core run and in its
+transistor record (CI run 4, extracted core), and the nominal comparison with no skew (`make
+model-floor` on 408cec9, 2026-12-23). All in dBc except agree_db and agree_floor_db (dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - model leak_dbc, skew
+     - -70.67
+     - -69.42
+     - -69.70
+     - -71.23
+   * - transistors' leak_dbc, skew
+     - -70.90
+     - -69.50
+     - -69.78
+     - -71.55
+   * - agree_db (the row, at most 3)
+     - 0.23
+     - 0.08
+     - 0.08
+     - 0.32
+   * - transistors' leak_floor_dbc, skew
+     - -114.36
+     - -112.91
+     - -109.58
+     - -106.95
+   * - model leak_dbc, nominal
+     - -104.69
+     - -112.41
+     - -106.88
+     - -111.22
+   * - transistors' leak_dbc, nominal
+     - -109.32
+     - -113.48
+     - -108.99
+     - -99.32
+   * - transistors' leak_floor_dbc, nominal
+     - -114.31
+     - -113.07
+     - -109.70
+     - -108.01
+   * - agree_floor_db (under no row)
+     - 4.63
+     - 1.07
+     - 2.11
+     - 11.90
+
+On the skew the transistors' leakage stands 38 to 45 dB over their measure's floor. The first run on
+the skew read 6.45 dB at tt: the model's clock feedthrough had taken the skew's steady carrier in
+the core run's idle slots for a kick at each clock edge (doc/failures.md, Model). The model bench
+takes its trim from the core run's codes, 14 at fast_cold where tx's search chose 13 in the same CI
+run; the nominal records at fast_cold read -99.32 dBc at code 14 and -99.72 at code 13.
 
 T4 and G1: leakage at the corners, old and new
 ----------------------------------------------

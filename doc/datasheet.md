@@ -24,7 +24,10 @@ Each figure below names its run from this table. "Extracted core" means the quad
 
 | run | command | design, date | level |
 |---|---|---|---|
-| CI run | the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 7de50db, 2026-12-23 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
+| CI run | CI run 4, the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 50fa5df, 2026-12-23 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
+| cancellation | `make cancellation`: the core bench at tt with 0 to 1 fF from bp to a, and the schematic core with and without the dummies | commit 408cec9, 2026-12-23 | extracted core; schematic |
+| model floor | `make model-floor`: the model bench at the four corners with the nominal comparison as well | commit 408cec9, 2026-12-23 | model against extracted core |
+| layout | `make layout`: layout/core.py's printed wiring resistances | commit 408cec9, 2026-12-23 | drawn layout |
 | spectrum | `make spectrum`, the spectrum bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit 7b10a1f's design, 2026-12-23 | model |
 | tuning | `make tuning`, the tuning bench of benches/spectrum.toml at tt, slow_hot and fast_cold | commit 7b10a1f's design, 2026-12-23 | schematic |
 
@@ -45,7 +48,7 @@ The digital pins swing from vss to vdd. In simulation the controller reads its i
 | load | input | digital | taken at clk's fall | word strobe of the load and ready handshake |
 | data15 to data0 | input | digital | taken at clk's fall with load | the word, data0 sent first |
 | ready | output | digital | vss or vdd | high while the controller's hold register is empty |
-| outp, outn | output | RF, differential | 24.4 to 39.9 mV differential peak into 50 ohm a side | pulse output, each pin a drain with 50 ohm to vdd, to be AC-coupled (10 pF in the benches) |
+| outp, outn | output | RF, differential | 24.1 to 40.1 mV differential peak into 50 ohm a side | pulse output, each pin a drain with 50 ohm to vdd, to be AC-coupled (10 pF in the benches) |
 
 The vdd current is the CI run's tx.power_mw divided by vdd. It includes the 50 uA that the bench's ibias source draws from the same supply, and leaves out the controller, which runs as logic in the simulation (see Controller interface and timing).
 
@@ -85,30 +88,47 @@ The figures hold over the four corners, with vtune at vdd / 2 and band and trim 
 
 | parameter | figure | min | typ | max | unit | limit | level | run |
 |---|---|---|---|---|---|---|---|---|
-| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -115.18 (slow_hot) | -111.09 | -100.23 (fast_cold) | dBc | at most -30 | extracted core | CI run |
-| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -87.53 | | dBc | at most -25, stretch -40 | extracted core | CI run |
-| the measure's floor for the record's baseband | tx.leak_floor_dbc | -114.89 (slow_hot) | -114.17 | -109.75 (fast_cold) | dBc | | extracted core | CI run |
-| the interval read by the plain one-period phasor | tx.leak_window_dbc | -58.73 (fast_cold) | -56.10 | -55.61 (slow_cold) | dBc | at most -30, the project's row | extracted core | CI run |
-| baseband step after the gate's fall, largest period mean within 1 ns | tx.baseband_fall_mv | 6.46 (slow_hot) | 15.26 | 16.85 (fast_cold) | mV | | extracted core | CI run |
-| the same after the gate's rise | tx.baseband_rise_mv | 4.51 (slow_hot) | 7.27 | 7.27 (tt) | mV | | extracted core | CI run |
-| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 24.17 (slow_hot) | 35.52 to 35.98 | 38.85 (fast_cold) | mV | 15 to 60 | extracted core | CI run |
-| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.961 (fast_cold) | 1.004 to 1.027 | 1.041 (slow_hot) | ns | 0.8 to 1.2 | extracted core | CI run |
+| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -113.48 (slow_hot) | -109.32 | -99.72 (fast_cold) | dBc | at most -30 | extracted core | CI run |
+| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -87.74 | | dBc | at most -25, stretch -40 | extracted core | CI run |
+| the measure's floor for the record's baseband | tx.leak_floor_dbc | -114.31 (tt) | -114.31 | -108.18 (fast_cold) | dBc | | extracted core | CI run |
+| the interval read by the plain one-period phasor | tx.leak_window_dbc | -58.89 (fast_cold) | -56.22 | -55.62 (slow_cold) | dBc | at most -30, the project's row | extracted core | CI run |
+| baseband step after the gate's fall, largest period mean within 1 ns | tx.baseband_fall_mv | 4.72 (slow_hot) | 15.98 | 16.99 (fast_cold) | mV | | extracted core | CI run |
+| the same after the gate's rise | tx.baseband_rise_mv | 4.85 (slow_hot) | 7.42 | 7.42 (tt) | mV | | extracted core | CI run |
+| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 24.10 (slow_hot) | 35.43 to 35.88 | 38.77 (fast_cold) | mV | 15 to 60 | extracted core | CI run |
+| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.953 (slow_hot) | 1.004 to 1.027 | 1.027 (tt) | ns | 0.8 to 1.2 | extracted core | CI run |
 | carrier phase of the 1-pulses less that of the 0-pulses | tx.phase_deg | 179.99 | 179.99 | 179.99 | deg | 170 to 190 | extracted core | CI run |
-| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.006 (slow_hot) | 0.019 | 0.020 (slow_cold) | dB | at most 1, stretch | extracted core | CI run |
+| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.006 (slow_hot) | 0.020 | 0.020 (tt) | dB | at most 1, stretch | extracted core | CI run |
 | pulses present and carrying their own bit | tx.bits_ok | 16 | 16 | 16 | of 16 | 16 | extracted core | CI run |
-| power of the IP's analog blocks over the record | tx.power_mw | 8.53 (slow_cold) | 11.35 | 12.49 (fast_cold) | mW | at most 14 at tt | extracted core | CI run |
+| power of the IP's analog blocks over the record | tx.power_mw | 8.53 (slow_cold) | 11.35 | 12.50 (fast_cold) | mW | at most 14 at tt | extracted core | CI run |
 | the same with the controller, its power the flow's estimate at the fast corner and default activity | tx.power_mw + flow.power_uw | | 12.14 | | mW | | extracted core and OpenROAD flow | CI run |
 | carrier in the chosen band | tx.f_band_ghz | 7.545 (slow_cold) | 7.667 | 7.772 (fast_cold) | GHz | | extracted core | CI run |
-| carrier of the drawn core alone, fed from the bias, buffer and driving stages | core.leak_dbc | -115.83 (fast_cold) | -112.17 | -108.67 (slow_hot) | dBc | at most -30 | extracted core | CI run |
-| the same, the plain reading | core.leak_window_dbc | -58.80 (fast_cold) | -56.53 | -54.62 (slow_hot) | dBc | at most -30, the project's row | extracted core | CI run |
+| carrier of the drawn core alone, fed from the bias, buffer and driving stages | core.leak_dbc | -117.52 (fast_cold) | -114.48 | -109.72 (slow_hot) | dBc | at most -30 | extracted core | CI run |
+| the same, the plain reading | core.leak_window_dbc | -59.27 (fast_cold) | -56.80 | -54.74 (slow_hot) | dBc | at most -30, the project's row | extracted core | CI run |
+
+In the 16 mismatch samples at tt amp_lo_mv runs from 31.44 to 39.52 mV (-1.0 to +0.9 dB about the nominal 35.43), the widths from 0.966 to 1.034 ns, leak_window_dbc from -56.88 to -55.90 dBc, with trim codes 8 and 9 and bits_ok 16 in each (CI run). amp_lo_mv keeps 4.1 dB over 15 mV at slow_hot and amp_hi_mv 3.8 dB under 60 mV at fast_cold at the band the bench picks; over the band's ends and the five crossings of the specification's ranges the amplitude stayed at least 2.1 dB inside 15 to 60 mV on the designs named there (Design review, R12).
 
 ### Leakage
 
-The leakage is the carrier that the output still carries in the gated-off interval, from 1.0 ns after the gate falls until the next gate rises, against the pulse's peak. Each tank period's output phasor is taken after the output's running mean over one period, centred on each point, has been removed, so a baseband step or decay under the carrier reads as no carrier. The window's last period ends half a period before the next rise, as its running mean looks that far.
+The leakage is the carrier that the output still carries in the gated-off interval, from 1.0 ns after the gate falls until the next gate rises, against the pulse's peak. Each tank period's output phasor is taken after the output's running mean over one period, centred on each point, has been removed, so a baseband step or decay under the carrier reads as no carrier. The window starts at the tank's first rising zero crossing at least 1.0 ns after the gate's 50% fall and ends half a period before the next gate's 10% point, as its running mean looks that far.
 
-At nominal the carrier left is below what the simulation resolves. tx.leak_dbc lies within 3 dB of the measure's own floor for the record's baseband at tt, slow_hot and slow_cold and 10 dB over it at fast_cold, and at tt it moved 3.2 dB when reltol was divided by 10 (Design review, R9 at the carrier measure's level), at about 0.1 uV of carrier on a 36 mV pulse. The figures are therefore upper bounds. Under mismatch the quad's cancellation becomes visible: the 16 fixed-seed samples at tt read -103.97 to -87.53 dBc, the worst about 9 dB over its floor.
+At nominal the carrier left is below what the simulation resolves. tx.leak_dbc lies within 1 dB of the measure's own floor for the record's baseband at slow_hot and slow_cold, 5.0 dB over it at tt and 8.5 dB over it at fast_cold, and at tt it moved 3.2 dB when reltol was divided by 10 (Design review, R9 at the carrier measure's level), at about 0.1 uV of carrier on a 36 mV pulse. The figures are therefore upper bounds. Under mismatch the quad's cancellation becomes visible: the 16 fixed-seed samples at tt read -103.75 to -87.74 dBc (CI run).
 
-The output also carries a baseband transient at each gate edge, content below 1 GHz: after the fall the largest period mean within 1 ns is 6.5 to 16.9 mV over the corners (0.27 to 0.43 of the pulse peak), after the rise 4.5 to 7.3 mV (0.17 to 0.23). The model takes the step at the fall as the sample of the carrier that a and b hold when the switches open, restored through their resistors and passed by the driver, and its baseband_fall_mv follows the transistors' within 1.9 dB at the four corners (CI run). The transient recovers through the load's AC coupling. The bench loads each output with 10 pF in series with 50 ohm to ground, so the recovery's time constant is near 1 ns. The plain one-period phasor, which reads the slope of that recovery as carrier, gives -58.7 to -55.6 dBc (leak_window_dbc); with 100 pF of coupling the same reading on the core bench falls from -56.5 to -82.8 dBc while the carrier reading moves 0.22 dB (Design review, T4). A load with a different coupling therefore sees the same carrier and a different baseband recovery.
+The cancellation's budget is shown by adding an uncancelled coupling from bp into a outside the core, on the core bench at tt (cancellation run). Above the floor the carrier rises 19.9 dB a decade of coupling: 1 fF reads -40.6 dBc, 10.6 dB under the row, which is reached at 3.4 fF. Without the dummies SC and SD the schematic core reads -70.9 dBc, against -118.9 dBc with them, so the dummies buy about 48 dB for 0.39 dB of pulse amplitude; one switch left uncancelled stands where 0.03 fF of skew puts the extracted core. The drawn core's extracted coupling from bp and bn is 0.877 fF into a and into b each, matched on each net, and none into mp, mn or the driver's gates (Design review, R14), so the layout's residue is at most the equivalent of 0.2 aF.
+
+| core bench at tt | skew bp to a (fF) | core.leak_dbc | core.leak_floor_dbc | core.amp_mv |
+|---|---|---|---|---|
+| extracted core | 0 | -114.48 | -114.20 | 31.30 |
+| extracted core | 0.01 | -80.50 | -114.21 | 31.30 |
+| extracted core | 0.03 | -71.01 | -114.24 | 31.30 |
+| extracted core | 0.1 | -60.56 | -114.33 | 31.29 |
+| extracted core | 0.3 | -51.04 | -114.60 | 31.29 |
+| extracted core | 1 | -40.65 | -111.30 | 31.28 |
+| schematic core, with SC and SD | 0 | -118.88 | -118.62 | 37.19 |
+| schematic core, without SC and SD | 0 | -70.92 | -119.28 | 38.92 |
+
+![cancellation](cancellation.png)
+
+The output also carries a baseband transient at each gate edge, content below 1 GHz: after the fall the largest period mean within 1 ns is 4.7 to 17.0 mV over the corners (0.19 to 0.44 of the pulse peak), after the rise 4.9 to 7.4 mV (0.16 to 0.23; CI run). The model takes the step at the fall as the sample of the carrier that a and b hold when the switches open, restored through their resistors and passed by the driver. The transient recovers through the load's AC coupling. The bench loads each output with 10 pF in series with 50 ohm to ground, so the recovery's time constant is near 1 ns. The plain one-period phasor, which reads the slope of that recovery as carrier, gives -58.9 to -55.6 dBc (leak_window_dbc); with 100 pF of coupling the same reading on the core bench falls from -56.5 to -82.8 dBc while the carrier reading moves 0.22 dB (Design review, T4). A load with a different coupling therefore sees the same carrier and a different baseband recovery.
 
 ### VCO
 
@@ -138,22 +158,42 @@ The spectrum run drives the model with 160 seeded random words back to back at 1
 
 ### Model
 
-The real-number model (model/tyrgate_model.sv) takes its parameters at each corner from short transistor runs of the blocks that are not the record it is compared with (sixteen tuning runs and one core run on a carrier source), and runs the tx bench's record, measured the same way. Its plain window reading lies within 2.5 dB of the transistors', its baseband step at the fall within 1.9 dB and its pulse amplitude within 0.4 dB. Its carrier leakage cannot be checked against theirs, as both lie at the simulator's floor, so model.agree_db misses its 3 dB and stands on the project's pending list.
+The real-number model (model/tyrgate_model.sv) has tyrgate's pins (vdd, vss, ibias, vtune and outp, outn as reals) and the controller's RTL inside it, and runs in Icarus on a fixed time step (2 ps for the records, 4 ps in the controller's testbench). Its equations follow the signal path:
+
+| stage | equation | parameters |
+|---|---|---|
+| VCO | phase' = 2 pi f, f = F_b / sqrt(1 + X_b t), tank = A sin(phase), A = A_b + B_b t, t = tanh((vtune - vdd/2 - c) / w), b the band code | F_BAND0_HZ to F_BAND3_HZ, TUNE_BAND0 to 3, TANK_BAND0_V to 3, TANK_TUNE0_V to 3, VAR_CENTRE_V, VAR_WIDTH_V |
+| pulse_gen | gate rises GATE_DELAY_S after clk's rise when fire is latched, with linear edges; width GATE_WIDTH_S + TRIM_STEP_S (trim - TRIM_REF) from its 10% rise to its 50% fall; pend PEND_FROM_FALL_S after the chain's fall in every cycle, q = pol Q_DELAY_S later | GATE_*, TRIM_*, PEND_FROM_FALL_S, Q_DELAY_S |
+| quad | on = A G_on sin(phase + phi_on); a - b = s m + (1 - e) A G_off sin(phase + phi_off), e(t) the switches' envelope, which starts at the gate's 10% point at the earliest | ENV_*, ON_*, OFF_* |
+| commutator and turn-off | m = e s on + (1 - e) h; h = (1 - k) s on from the pulse's middle to SAMPLE_DELAY_S after the gate's 50% fall, then h' = -h / tau_r; s = +1 while q is high, and q's move swaps a and b under a held m | SAMPLE_DELAY_S, INJECTION (k), RESTORE_TAU_S (tau_r) |
+| driver | d = one pole at f_p of -G (e s on + beta (1 - e) h + s (1 - e) off), beta its gain to the held baseband over its gain to the carrier | DRIVER_GAIN, DRIVER_POLE_HZ, BASEBAND_GAIN (beta) |
+| output coupling | out = d + rho y + residue, tau_o y' = d - y; rho = R / 50 ohm, tau_o = 10 pF (R + 50 ohm), R the driver's output resistance a side; residue A G_d sin(phase + phi_d), which does not follow q | OUT_RATIO, OUT_TAU_S, DIRECT_* |
+| clock feedthrough | out += a triangle 2 FEED_EDGE_S wide from each clk fall and rise, peak FEED_FALL_V and FEED_RISE_V; outp = out / 2, outn = -out / 2 | FEED_FALL_V, FEED_RISE_V, FEED_EDGE_S |
+
+benches/model.py takes every parameter at the corner from transistor runs that are not the record it is compared with. Sixteen tuning runs, 7 ns each from the operating point, hold vtune at 0.1 V, 0.3 V, vdd/2 and vdd - 0.1 V in each band with the core held off, and give f and A, fitted over all sixteen with c and w shared by the bands; the band nearest 7.7 GHz at vdd/2 is chosen as tx's band search chooses it. One core run drives the core and its real neighbours (the buffers, bias, pulse_gen, pol_drv, their wire loads, the supply network and the output loads) from an ideal carrier source at the tank's frequency, amplitude and common mode, with six pulses of trim codes 0, 5, 10, 15, 10, 5 and both signs, then two idle slots. From it come the trim, the gate's timing and width line, pend and q, the quad's and the driver's gains at the pulse centre, the restore's time constant and the share held at turn-off (from a - b after each fall), the output coupling (from the driver's output resistance in an ac run), the driver's gain to the held baseband, the steady residue 2.0 to 0.75 ns before each next rise, split by the sign q holds, and the clock's feedthrough around the idle slots' clock edges, read over the steady carrier there. No term is fitted to the output in the windows that the leakage reads.
+
+The balanced quad's carrier lies under the simulator's floor, so the agreement row reads the leakage with 0.03 fF from bp to a, added by the bench outside the IP in the core run the model takes its terms from and in the transistor record it is compared with. The skew's carrier then reaches the model only through the core run's steady residue, and the model's record reads it within 0.33 dB of the transistors' at every corner (CI run). The nominal comparison, with no skew, compares two readings at the floor and is printed under no row by `make model-floor` (model floor run), as its second core run and second record a corner do not fit CI's budget.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | unit | limit |
 |---|---|---|---|---|---|---|
-| model.leak_dbc | -104.92 | -112.50 | -106.94 | -111.15 | dBc | |
-| transistors' tx.leak_dbc in the same bench | -111.09 | -114.08 | -111.14 | -101.74 | dBc | |
-| model.agree_db | 6.18 | 1.58 | 4.20 | 9.41 | dB | at most 3, missed |
-| model.leak_window_dbc | -58.60 | -56.39 | -57.09 | -59.05 | dBc | |
-| transistors' tx.leak_window_dbc | -56.10 | -56.57 | -55.61 | -58.96 | dBc | |
-| model.baseband_fall_mv | 15.96 | 6.04 | 9.03 | 18.44 | mV | |
-| transistors' tx.baseband_fall_mv | 15.26 | 4.85 | 9.21 | 17.47 | mV | |
-| model.amp_lo_mv | 34.72 | 23.93 | 25.63 | 36.95 | mV | |
-| restore at a and b, restore_tau_ns | 0.108 | 0.124 | 0.120 | 0.096 | ns | |
+| model.leak_dbc, with the skew | -70.67 | -69.42 | -69.70 | -71.23 | dBc | |
+| the transistors' leak_dbc in the same bench, with the skew | -70.90 | -69.50 | -69.78 | -71.55 | dBc | |
+| model.agree_db | 0.23 | 0.08 | 0.08 | 0.32 | dB | at most 3 |
+| the model's leak_floor_dbc and the transistors', with the skew | -116.16, -114.36 | -112.08, -112.91 | -112.44, -109.58 | -117.39, -106.95 | dBc | |
+| model.nominal_leak_dbc, no skew (model floor run) | -104.69 | -112.41 | -106.88 | -111.22 | dBc | |
+| the transistors' nominal leak_dbc (model floor run) | -109.32 | -113.48 | -108.99 | -99.32 | dBc | |
+| model.agree_floor_db (model floor run) | 4.63 | 1.07 | 2.11 | 11.90 | dB | under no row |
+| model.leak_window_dbc | -57.09 | -55.29 | -55.78 | -58.62 | dBc | |
+| transistors' tx.leak_window_dbc in the same bench | -55.06 | -56.72 | -54.50 | -57.26 | dBc | |
+| model.baseband_fall_mv | 15.81 | 6.31 | 9.00 | 18.37 | mV | |
+| transistors' baseband_fall_mv in the same bench | 15.99 | 4.72 | 9.17 | 17.56 | mV | |
+| model.baseband_rise_mv | 7.00 | 7.69 | 5.20 | 8.28 | mV | |
+| transistors' baseband_rise_mv in the same bench | 7.42 | 4.85 | 5.86 | 6.42 | mV | |
+| model.amp_lo_mv | 34.63 | 23.86 | 25.57 | 36.88 | mV | |
+| restore at a and b, restore_tau_ns | 0.109 | 0.124 | 0.120 | 0.097 | ns | |
 | output coupling, out_tau_ns | 0.99 | 1.14 | 1.01 | 0.89 | ns | |
 
-Against the transistors' tuning at tt the model's frequency is 0.48 to 0.94% high at vtune 0.2 V and within -0.05 to +0.16% at 1.0 V over the four bands (a scratch bench of the model bench's tuning runs and fit, 2026-12-23, schematic VCO). The model warns when vtune leaves 0.1 V to vdd - 0.1 V or vdd moves more than 1% from the vdd it was fitted at.
+The model's baseband step at the fall lies within 0.4 dB of the transistors' at tt, slow_cold and fast_cold and 2.5 dB over it at slow_hot, and the model has no term of its own for the step at the rise (Design review, U2). Against the transistors' tuning at tt the model's frequency is 0.48 to 0.94% high at vtune 0.2 V and within -0.05 to +0.16% at 1.0 V over the four bands (a scratch bench of the model bench's tuning runs and fit, 2026-12-23, schematic VCO). The model warns when vtune leaves 0.1 V to vdd - 0.1 V or vdd moves more than 1% from the vdd it was fitted at.
 
 ### Not measured
 
@@ -182,16 +222,16 @@ band[1:0] switches two capacitor banks across the tank, band0 about 39 fF and ba
 
 The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V, each from a run that starts at the operating point, so the varactor bias is settled. The tail currents are the design values of the VCO's netlist. The band ends agree with the vco bench's f_lo and f_hi in the CI run.
 
-trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.577, 0.836, 0.865 and 0.424 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.19, 0.19, 0.26 and 0.10 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between them; in the CI run it still read codes 0, 5, 10 and 15, and the two searches chose the same codes at tt, slow_cold and fast_cold (tx, `signoff sim`, 2026-12-23); at slow_hot the present search chose code 3, with envelopes of 0.953 to 0.968 ns (clean-clone CI run of 1cc00bf).
+trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.578, 0.837, 0.866 and 0.425 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.18, 0.19, 0.26 and 0.11 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between them.
 
 | corner | trim code chosen | shortest and longest envelope (ns) |
 |---|---|---|
 | tt | 9 | 1.004, 1.027 |
-| slow_hot | 4 | 1.038, 1.041 |
-| slow_cold | 3 | 0.969, 1.009 |
+| slow_hot | 3 | 0.953, 0.971 |
+| slow_cold | 3 | 0.968, 1.009 |
 | fast_cold | 13 | 0.961, 1.006 |
 
-The codes and widths are from the CI run, none clamped (trim_clamped 0). At the five crossings of the specification's ranges tx chose codes 7, 8, 11, 7 and 7 (Design review, T7).
+The codes and widths are from the CI run, none clamped (trim_clamped 0); at slow_hot the line through codes 0 and 15 puts 1.0 ns between codes 3 and 4, and a search that read codes 0, 5, 10 and 15 chose 4 there (1.038 and 1.041 ns, the clean-clone CI run of 7de50db). At the five crossings of the specification's ranges tx chose codes 7, 8, 11, 7 and 7 (Design review, T7).
 
 ## Controller interface and timing
 
@@ -213,9 +253,9 @@ Every register of the controller moves on clk's falling edge, away from pend, wh
 | pol, to the polarity driver | settled 0.6 ns after clk's rise, held until 2.5 ns after it | the flow's constraints |
 | clk's rise to the gate's 10% point | 0.174 (fast_cold), 0.250 (tt), 0.389 ns (slow_hot, slow_cold) | tx records at the four corners, on the design before the VCO's resizing, which leaves pulse_gen as it was |
 | clk's rise to pend | 1.20 to 1.21 (fast_cold), 1.27 to 1.28 (tt), 1.40 to 1.46 ns (slow) | the same records |
-| pol's last change to pend, at the chosen code | 5.26 to 5.54 ns | tx.pol_setup_ns, CI run |
-| the same at trim codes 0 and 15 | at least 4.78 ns (fast_cold, code 0) | tx.pol_setup_code0_ns and code15_ns, CI run |
-| pend to pol's next change | 2.77 (slow_cold) to 3.07 ns (fast_cold) | tx.pol_hold_ns, CI run |
+| pol's last change to pend, at the chosen code | 5.27 to 5.53 ns | tx.pol_setup_ns, CI run |
+| the same at trim codes 0 and 15 | at least 4.69 ns (fast_cold, code 0) | tx.pol_setup_code0_ns and code15_ns, CI run |
+| pend to pol's next change | 2.79 (slow_cold) to 3.05 ns (fast_cold) | tx.pol_hold_ns, CI run |
 
 clk's rise is taken at the bench's clock source, which drives clk through 50 ohm, at its 50% point. The two delays from the records are read off the record's gate and pend against that source's edges.
 
@@ -223,11 +263,13 @@ clk's rise is taken at the bench's clock source, which drives clk through 50 ohm
 
 rst_n low clears the controller at once, with the hold register empty, ready high, and pol and fire low. It also holds the fire latch's output low and sets the polarity driver's q low, so no pulse is sent during reset. rst_n is released like a data input, 0.2 to 2.0 ns after clk's rise.
 
-After a supply ramp the tank reaches 90% of its settled swing in 3.08 to 4.42 ns (vco bench, CI run). The buffer's and driver's bias settle later, 16.0 ns and 31.1 ns after the ramp at tt (bias bench at tt, 2026-12-23, Design review, E3), and the varactor bias and the VCO group's current later still: 60 ns after the ramp the frequency at slow MOS with fast passives still read 1.8% under its settled value (Design review, F4). The tx bench starts from the operating point, releases rst_n at 4 ns and loads its word at 13.5 ns, so it does not show how soon after power-up the first word may be loaded. That time is not measured.
+After a supply ramp the tank reaches 90% of its settled swing in 3.08 to 4.42 ns (vco bench, CI run). The buffer's and driver's bias settle later, 16.0 ns and 31.1 ns after the ramp at tt (bias bench at tt, 2026-12-23, Design review, E3), and the varactor bias and the VCO group's current later still: 60 ns after the ramp the frequency at slow MOS with fast passives still read 1.8% under its settled value (Design review, F4). The tx bench starts from the operating point, releases rst_n at 4 ns and has its word taken at clk's first fall, 5.2 ns, while the tank is still starting; the first pulse comes at 26 ns. It does not show how soon after a supply ramp the first word may be loaded. That time is not measured.
 
 ### Verification
 
 A self-checking testbench drives the controller inside the real-number model with 75 seeded random words, back to back and with idle gaps, loads while busy and three resets in mid-word, and checks every slot's ready, pulse and sign, the sign demodulated from the model's output. It compared 1116 pulses with no error (ctrl.errors 0, ctrl.checked 1116, CI run). The reset test, on the controller alone from unknown registers, found no unknown or floating output through reset, idle, a word run out and a reset in mid-word (ctrl.unknowns 0, CI run).
+
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught in the CI run: the dummies' gates drawn on gate instead of goff, by LVS; the commutator's a input taken from bp, by leakage_core at -4.26 to -3.46 dBc; a load taken while ready is low, by ctrl_bench with 22 errors; bit 3's trim capacitor drawn at bit 2's size, by trim_linearity at 1.28 to 1.91 LSB. The measurement code (benches/measure.py and core.sp's nutmeg lines) has known-answer tests with unequal values in both orders wherever it picks a worst, and 19 planted faults of its own in tests/faults/measure/, every one caught by a test (`make mutations`; Design review, U3).
 
 ### Implementation
 
@@ -246,15 +288,32 @@ The controller goes through the kit's stock OpenROAD flow on the sg13g2 standard
 
 The power figure assumes the flow's default switching activity, not the controller's own, at the fast corner. In the transistor benches the controller runs as logic through d_cosim and draws no supply current, so tx.power_mw does not hold it; with this estimate the whole IP takes 12.14 mW at tt (Transmitter, above).
 
+## Core layout
+
+The drawn core holds gate_quad, bpsk_mod and driver in one layout, 70.4 by 82.1 um (5779 um2), drawn by layout/core.py from the kit's PCells and mirrored about its vertical centre line. The four quad switches lie in one row (SA SC | SD SB) with bp and bn above them and a and b below; the commutator forms a second row (S1 S3 | S4 S2) with mp and mn below it; the coupling capacitors, the driver pair, the rsil terminations and the rppd bias resistors follow underneath, with a vss bus under the drivers. a sees bp and bn only through SA and SC, translated copies of one drawing, and b likewise through SD and SB; the bp and bn tracks lie more than 8 um, the extractor's coupling halo, from a, b, mp, mn and the driver's gates. Each device size is in one table at the top of layout/core.py, which stops with the line to edit when a netlist size differs.
+
+The extraction holds capacitance only, so layout/core.py computes the wiring resistance of each segment of the driver's 2.2 mA path from its own shapes, at the kit's typical values (its typical interconnect technology file) and at its high-end values (the Max column of the SG13G2 Process Specification, sections 2.13 and 2.14), both at 27 C, and stops if any exceeds 0.5 ohm at either (layout run). Metal is about a fifth more resistive at 85 C.
+
+| segment, each side | typical (ohm) | high end (ohm) |
+|---|---|---|
+| vdd pin to the termination's head | 0.020 | 0.024 |
+| the termination's far head to the drain's metal3 column (308 via1 and 308 via2 cuts) | 0.210 | 0.343 |
+| drain column to the output pin | 0.222 | 0.260 |
+| drain to the output pin | 0.265 | 0.476 |
+| sources to the vss pin | 0.252 | 0.313 |
+| one vss pin to the other | 0.178 | 0.210 |
+
+The benches do not see these resistances. Six of them at their earlier values in the schematic core cost 0.04 dB of amp_mv at tt (Design review, T1); the straps and via fields add about 53 fF from each output to vss, which the extraction does see.
+
 ## Curves
 
 ![pulses](pulses.png)
 
-One pulse of each sign, pulses 2 (bit 1) and 3 (bit 0) of the tt record, each timed from the tank's first rising zero crossing after its gate's rise, with the gate (CI run, extracted core). The baseband step after each fall is visible after each pulse.
+One pulse of each sign, pulses 2 (bit 1) and 3 (bit 0) of the tt record, each timed from the tank's first rising zero crossing after its gate's rise, with the gate (the clean-clone CI run of 7de50db, before this round's changes to the record's lead, extracted core; not drawn again). The baseband step after each fall is visible after each pulse.
 
 ![leakage](leakage.png)
 
-tx.leak_dbc, the measure's floor tx.leak_floor_dbc and the plain reading tx.leak_window_dbc at the four corners against the -30 dBc limit (CI run, extracted core; drawn by doc/plots.py from the CI run's tx folders).
+tx.leak_dbc, the measure's floor tx.leak_floor_dbc and the plain reading tx.leak_window_dbc at the four corners against the -30 dBc limit (the clean-clone CI run of 7de50db, extracted core; drawn by doc/plots.py from that run's tx folders and not drawn again; the present figures are in the Transmitter table).
 
 ![spectrum](spectrum.png)
 
@@ -268,4 +327,4 @@ The VCO's frequency against vtune for each band code at tt, slow_hot and fast_co
 
 The drawn core, gate_quad, bpsk_mod and driver in one layout of 70.4 by 82.1 um, with the vss bus under the two driver halves (`make layout-png`, drawn layout).
 
-`make plots` draws these figures from the tx runs that `make test` leaves and from the runs of `make spectrum`, `make tuning` and `make layout-png`, which it makes first.
+doc/cancellation.png, in Leakage above, is drawn by `make cancellation`. `make plots` draws these figures from the tx runs that `make test` leaves and from the runs of `make spectrum`, `make tuning` and `make layout-png`, which it makes first.

@@ -128,7 +128,7 @@ Fix (benches/vco.py): each setting runs twice. An 11.5 ns run from the operating
 
 **The core bench's window took in the next pulse's onset.** core.sp timed each gate's rise at half height and started its window at the fall plus 1 ns, while measure.py times the rise at 10% of vdd and starts at the first tank rise after the fall plus 1 ns; the window's last period therefore reached the next pulse's carrier from its 10% point, and a two-pulse known-answer deck of core.sp's own measurement (tests/cases/core_measure.sp) read a decay case at -78.6 dBc against -80.1 (the plan's review document, fourth round, U3). Fix: core.sp now uses measure.py's definitions; on the extracted core at tt leak_residue_dbc moved from -112.51 to -128.15 dBc and leak_dbc from -112.17 to -114.53, amp_mv by 0.01% (`signoff sim signoff/core.toml core --corner tt --samples 0`, 2026-12-23).
 
-**The digital benches ran at the RF step.** benches/pulse_gen.sp took 361 s of CPU at tt and benches/trim.sp 91 s, about a seventh of a clean-clone CI run with their faults and corners, though neither carries a carrier: `.tran 2p` with no largest step sets that step to the print step, 2 ps, and pulse_gen.sp also ran without klu and with the bridges' trtol of 1 (`signoff sim`, 2026-12-23). Fix: klu and xtrtol = 7 in pulse_gen.sp, and a largest step of 5 ps there and 10 ps in trim.sp, where the truncation error sets the step on the edges. Against the 2 ps decks at tt: widths and delays within 0.3%, trim_inl_lsb 0.184 against 0.185, the gate's 10-90% edges 1.2% and 1.7% slower at 5 ps (3.6% at 10 ps); pulse_gen took 2.5 minutes at 5 ps and 1.7 at 10 ps on a loaded machine, the trim deck under one.
+**The digital benches ran at the RF step.** benches/trim.sp, which the trim_linearity row runs at the four corners and its planted fault at four more, took 91 s of CPU at tt, and benches/pulse_gen.sp, which no row reads and `signoff run` does not run, took 361 s at tt by hand, though neither carries a carrier: `.tran 2p` with no largest step sets that step to the print step, 2 ps, and pulse_gen.sp also ran without klu and with the bridges' trtol of 1 (`signoff sim`, 2026-12-23). Fix: klu and xtrtol = 7 in pulse_gen.sp, and a largest step of 5 ps there and 10 ps in trim.sp, where the truncation error sets the step on the edges. Against the 2 ps decks at tt: widths and delays within 0.3%, trim_inl_lsb 0.184 against 0.185, the gate's 10-90% edges 1.2% and 1.7% slower at 5 ps (3.6% at 10 ps); pulse_gen took 2.5 minutes at 5 ps and 1.7 at 10 ps on a loaded machine, the trim deck under one.
 
 **A longer record step, a higher gear order and trapezoidal integration each failed the record's tolerances.** Retried on the carrier measure with 0.03 fF from bp to a, where leak_dbc is resolved (Design review, U6): 2.5 ps held every figure at tt but moved width_lo_ns 1.25% at fast_cold; 3 ps lost 1.1 to 1.2% of amplitude at both corners; `maxord` 3 or 4 gave the same figures as gear's second order, so ngspice stays at order 2; trapezoidal integration at 3 ps held the row figures but moved baseband_rise_mv from 7.27 to 1.98 mV and leak_window_dbc 0.77 dB; reltol 2e-4 left the Newton iterations at 3.0 a point. Cause: the record's cost is device evaluation, 89% of its CPU, at three Newton iterations a time point whatever reltol, and its pulses' widths and amplitudes are extremes over 16 carrier phases, which the integrator's phase and damping errors move. The record keeps 2 ps; the cut came from its lead (Design review, U6).
 
