@@ -680,9 +680,9 @@ the other two were not.
 U6: the records' cost
 ---------------------
 
-Where one tx run and one model run spend their time (`make profile` on c6e01a7's design, tt,
-2026-12-23, extracted core, the two benches side by side with two more runs on the machine;
-ngspice's rusage for each transient, benches/profile.py). Every transient runs at its largest
+Where one tx run and one model run spend their time (`make profile` on d02d9ea, 2026-12-24,
+extracted core, the two benches side by side on an otherwise idle machine; ngspice's rusage for
+each transient, read by benches/profile.py). Every transient runs at its largest
 step, 2 ps, about 500 time points a ns in every part of the slot, 550 to 800 a ns while the tank's
 seed noise runs; 89% of the CPU is device evaluation (the matrix load), at three Newton iterations
 a time point.
@@ -699,32 +699,32 @@ a time point.
      - 24.0
      - 13,227
      - 551 over the whole run
-     - 14.9
+     - 13.2
    * - tx, trim run (codes 0 and 15, twice each)
      - 43.5
      - 23,002
      - 803, 539, 560, 512
-     - 70.1
+     - 58.8
    * - tx, record
      - 167.7
      - 85,341
      - 548, 500, 500, 502
-     - 244.7
+     - 225.4
    * - model, sixteen tuning runs
      - 16 x 7.0
-     - 16 x 4,705
+     - 75,287 in all
      - 672 over each run
-     - 16 x 4.3 to 6.5
+     - 74.6 in all
    * - model, core run on the skew
      - 76.8
      - 38,591
      - 510, 500, 500, 503
-     - about 95
+     - 84.9
    * - model, transistor record on the skew
      - 167.7
      - 85,341
      - as tx's record
-     - about 245
+     - 218.8
 
 Before the cut the record was 176.0 ns (89,532 points; a lead-in of 34.6 ns before the first
 gate), the trim run 51.8 ns (27,180) and the band search 28.0 ns (15,227), 352 s of CPU for one tx

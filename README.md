@@ -90,6 +90,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | run | CPU (user + system) | wall | machine |
 |---|---|---|---|
 | the whole .ci/run on a clean clone of 50fa5df (CI run 4), empty HOME (`/usr/bin/time -v`) | 10156 s (169.3 min) | 1512 s (25.2 min), passed | 8 cores |
+| the same on d02d9ea (CI run 5), with the controller's bench at a 4 ps model step and the same figures | 9256 s (154.3 min) | 1381 s (23.0 min), passed | 8 cores |
 | the same on 1cc00bf, before this round's cuts | 12044 s (200.7 min) | 1739 s (29.0 min), passed | 8 cores |
 | the same on 5520c20 | 13681 s (228 min) | 1966 s (32.8 min), passed | 8 cores |
 | the same on 7de50db | 11122 s (185 min) | 1575 s (26.3 min), passed | 8 cores |
