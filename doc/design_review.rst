@@ -674,8 +674,9 @@ the other two were not.
        higher gear orders, trapezoidal integration and a looser reltol tried and rejected (the
        study below).
      - three clean-clone runs' CPU, at most 150 CPU-minutes
-     - CI run 4: 169.3 CPU-minutes, 25.2 minutes of wall time. Not met: ci-budget on
-       signoff/pending.
+     - CI runs 4, 5 and 6 (50fa5df, d02d9ea, 9cda2b8): 169.3, 154.3 and 149.9 CPU-minutes,
+       25.2, 23.0 and 22.3 minutes of wall time; runs 5 and 6 carry the controller's 4 ps step.
+       Not held with margin: ci-budget on signoff/pending.
 
 U6: the records' cost
 ---------------------

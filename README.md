@@ -91,11 +91,12 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 |---|---|---|---|
 | the whole .ci/run on a clean clone of 50fa5df (CI run 4), empty HOME (`/usr/bin/time -v`) | 10156 s (169.3 min) | 1512 s (25.2 min), passed | 8 cores |
 | the same on d02d9ea (CI run 5), with the controller's bench at a 4 ps model step and the same figures | 9256 s (154.3 min) | 1381 s (23.0 min), passed | 8 cores |
+| the same on 9cda2b8 (CI run 6), the same code as CI run 5 with documents changed | 8992 s (149.9 min) | 1341 s (22.3 min), passed | 8 cores |
 | the same on 1cc00bf, before this round's cuts | 12044 s (200.7 min) | 1739 s (29.0 min), passed | 8 cores |
 | the same on 5520c20 | 13681 s (228 min) | 1966 s (32.8 min), passed | 8 cores |
 | the same on 7de50db | 11122 s (185 min) | 1575 s (26.3 min), passed | 8 cores |
 
-In CI run 4 the twenty tx runs (four corners and sixteen samples at tt) spent 6245 s in ngspice's transient analysis, 312 s a run, the model bench 1694 s (424 s a corner) and the vco bench 749 s; the rest is the core bench at four corners with its fault, the trim, bias, controller and flow benches, DRC, LVS and the tests. CI's budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores; a machine of 2 cores takes about 85 minutes for 169 CPU-minutes, within the 120 allowed. The aim of 150 CPU-minutes, which would leave room for the modes' bench, is not reached and stands on signoff/pending as ci-budget; the study of what was cut and what was tried is doc/design_review.rst, U6.
+In CI run 4 the twenty tx runs (four corners and sixteen samples at tt) spent 6245 s in ngspice's transient analysis, 312 s a run, the model bench 1694 s (424 s a corner) and the vco bench 749 s; the rest is the core bench at four corners with its fault, the trim, bias, controller and flow benches, DRC, LVS and the tests. CI's budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores; a machine of 2 cores takes about 85 minutes for 169 CPU-minutes, within the 120 allowed. The aim of 150 CPU-minutes, which would leave room for the modes' bench, is not held: the two runs of the present code took 154.3 and 149.9 CPU-minutes, and a run moves by several percent with the machine, so it stands on signoff/pending as ci-budget; the study of what was cut and what was tried is doc/design_review.rst, U6.
 
 ## Layout of the project
 
