@@ -122,10 +122,9 @@ def analyse(sweep):
     slope, at_1ff = np.polyfit(x, y, 1)
     if slope <= 0:
         raise CancelError(f"leak_dbc falls as the skew grows ({slope:.2f} dB a decade)")
-    return {"floor": floor, "used": used, "slope": float(slope), "at_1ff": float(at_1ff),
-            "spread": float(np.max(np.abs(y - (slope * x + at_1ff)))),
-            "limit_ff": 10 ** ((LEAK_LIMIT_DBC - at_1ff) / slope),
-            "floor_ff": 10 ** ((floor - at_1ff) / slope)}
+    fit = {"floor": floor, "used": used, "slope": float(slope), "at_1ff": float(at_1ff),
+           "spread": float(np.max(np.abs(y - (slope * x + at_1ff))))}
+    return fit | {"limit_ff": skew_for(fit, LEAK_LIMIT_DBC), "floor_ff": skew_for(fit, floor)}
 
 
 def skew_for(fit, leak):

@@ -65,8 +65,8 @@ vvss vss 0 0
 .csparam half = {vdd/2}
 .csparam tenth = {vdd/10}
 .options method=gear reltol=1e-4 rshunt=1e10 klu
-* no carrier runs here, so the step is left to the truncation error up to 5 ps: 2.4 times cheaper than
-* a 2 ps step, widths and delays within 0.3% of it, the gate's edges 1.7% slower (tt)
+* no carrier runs here, so the step is left to the truncation error up to 5 ps: with klu and xtrtol, 2.4
+* times cheaper than the 2 ps deck without them, widths and delays within 0.3%, the gate's edges 1.7% slower (tt)
 .tran 2p 191n 0 5p
 
 .control

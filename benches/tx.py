@@ -233,9 +233,8 @@ def record(band, trim, skew=0.0, name="record"):
     keep = time >= start
     result = measure.figures(time[keep], columns["tank"][keep], columns["out"][keep], columns["gate"][keep],
                              columns["q"][keep], columns["ab"][keep], VDD, SLOT_NS, clock_edge(first_slot), WORD, SIGN_DEG)
-    window = time >= clock_edge(first_slot - 1)
     result["tank_settled_share"] = settled
-    result["power_mw"] = 1e3 * VDD * np.trapezoid(columns["supply"][window], time[window]) / (time[-1] - time[window][0])
+    result["power_mw"] = 1e3 * VDD * np.trapezoid(columns["supply"][keep], time[keep]) / (time[-1] - time[keep][0])
     result["pol_setup_ns"], result["pol_hold_ns"] = pol_margins(time, columns["pol"], columns["pend"])
     return result
 
