@@ -4,7 +4,8 @@ bias + coil + vco + vco_buf, loaded by the core held off into its 50 ohm loads, 
 Each band code and vtune end runs twice: 11.5 ns from the operating point (the supply at vdd, the
 oscillation grown from the seeded noise) for the settled frequency, amplitude, swing and power, read
 from 7.5 ns on, since after a supply ramp the varactor gates take about 100 ns to reach their bias
-(doc/failures.md); and 11.5 ns from a 1 ns supply ramp for start-up, to 90% of the first run's amplitude.
+(doc/failures.md); and 11.5 ns from a 1 ns ramp of the supply, with ibias rising beside it from zero,
+for start-up, to 90% of the first run's amplitude.
 The largest device voltages are taken over both. A last ramp run repeats the lowest-frequency
 setting with the noise at x0.1, so start-up is shown to follow the growth time constant and not the
 noise seed [R3]. The switch level vsw settles over ~5 x 48 ns, far beyond these runs, so a separate
@@ -46,10 +47,12 @@ DEVICE_PAIRS = {
 def deck(band, vtune, noise_scale, ramp):
     """One setting, its supply ramped from zero in RAMP_NS or held at vdd from the operating point on."""
     supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
+    # ibias comes from a reference on the same supply, so it rises with it
+    reference = f"pwl(0 0 {RAMP_NS}n 50u)" if ramp else "50u"
     return (includes(LEVELS)
             + f".param noise_scale={noise_scale}\n"
             f"vsup sup 0 {supply}\nlsup sup sup_l 1n\nrsup sup_l vdd 0.5\nvss vss 0 0\n"
-            "iib sup ibias_src 50u\nrib ibias_src ibias 1\nrleak sup ibias 1meg\n"
+            f"iib sup ibias_src {reference}\nrib ibias_src ibias 1\nrleak sup ibias 1meg\n"
             f"vvt vt_drive 0 {vtune}\nrvt vt_drive vtune 10k\ncvt vtune 0 10p\n"
             f"vb1 b1_drive 0 {{{band >> 1}*vdd}}\nrb1 b1_drive band1 1k\n"
             f"vb0 b0_drive 0 {{{band & 1}*vdd}}\nrb0 b0_drive band0 1k\n"
@@ -65,7 +68,7 @@ def deck(band, vtune, noise_scale, ramp):
 def level_deck():
     return (includes(LEVELS)
             + f"vramp sup 0 pwl(0 0 {RAMP_NS}n {{vdd}})\nlsup sup sup_l 1n\nrsup sup_l vdd 0.5\nvss vss 0 0\n"
-            "iib sup ibias_src 50u\nrib ibias_src ibias 1\nrleak sup ibias 1meg\n"
+            f"iib sup ibias_src pwl(0 0 {RAMP_NS}n 50u)\nrib ibias_src ibias 1\nrleak sup ibias 1meg\n"
             "rtp tp vdd 1\nrtn tn vdd 1\n"
             "xbias vdd vss ibias vbt vbb vbd vsw bias\nxbuf vdd vss tp tn bp bn vbb vsw vco_buf\n"
             "xwbuf vss bp bn wires_vco_buf\nxwbias vss vbt vbb vbd vsw wires_bias\n"
