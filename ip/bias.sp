@@ -1,18 +1,34 @@
 .subckt bias vdd vss iref vbt vbb vbd vsw
-* bias: 50 uA from the ibias pin (iref) into the vco tail's reference (vbt); the buffer (vbb), the
-* driver (vbd) and the switch level (vsw) come from bias_chain. rppd is about 260 ohm/sq, cap_cmim
-* 1.5 fF/um2.
+* bias: 50 uA from the ibias pin (iref), copied x4 into the vco tail's reference (vbt); the buffer
+* (vbb), the driver (vbd) and the switch level (vsw) come from bias_chain. rppd is about 260 ohm/sq,
+* cap_cmim 1.5 fF/um2.
 
-* tail reference: four separate 1u/1u units at 12.5 uA, the tail's own unit, so the mirror ratio
-* holds over corners; at L = 1u the tail stays within ~1.1% (sigma) under mismatch, where one
-* 2u/0.26u diode gave ~5% [R13]
+* pin reference: four separate 1u/1u units at 12.5 uA
 xmr0 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmr1 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmr2 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmr3 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* one square (~290 ohm) and no capacitor: the tail's ~1.2 pF of gate filters vbt, and a slower
-* filter left vbt high for tens of ns after power-up, kicked by the tail's gate charge
-xrbt iref vbt vss rppd w=2u l=2u b=0
+
+* tail reference: 200 uA into 16 of the tail's own 1u/1u units, so the tail's ~1.5 pF of gate
+* charges from 200 uA, not from the pin's 50 uA
+xmk kp iref vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u
+* the chain's 2u/0.5u pmos unit, 1:4
+xpk kp kp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+xpo vr kp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 as=5.22p ad=4.64p ps=41.22u pd=36.64u
+xmv vr vr vss vss sg13_lv_nmos w=16u l=1u ng=16 as=2.61p ad=2.32p ps=23.22u pd=20.64u
+* one square (~290 ohm) and no capacitor: the tail's gate filters vbt, and a slower filter left
+* vbt high for tens of ns after power-up, kicked by the tail's gate charge
+xrbt vr vbt vss rppd w=2u l=2u b=0
+
+* power-up kick: a fast supply ramp lifts kg through xckg, and xkn pulls kp down for ~4 ns
+* (40 kohm x 0.1 pF), so xpo charges the tail's gate before iref has risen and holds it a little
+* over its level while the tank grows. xrks (~3.9 kohm) sets xkn's current, which would otherwise
+* follow vdd and the MOS corner and double the tank's swing at fast_cold. kg rests at vss, so xkn
+* is off in operation and supply ripple does not reach kp through it.
+xkn kp kg ks vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+xrks ks vss vss rppd w=1u l=15u b=0
+xckg vdd kg cap_cmim w=8.2u l=8.2u
+xrkg kg vss vss rppd w=0.5u l=76u b=0
 
 * chain bias; its reference loop closes here, at the mirror gate that benches/bias.sp breaks
 xchain vdd vss iref vpg vpg vbb vbd vsw bias_chain
