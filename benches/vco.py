@@ -2,7 +2,8 @@
 
 bias + coil + vco + vco_buf, loaded by the core held off into its 50 ohm loads, with the seeded tank noise estimate.
 Each band code and vtune end runs twice: 11.5 ns from the operating point (the supply at vdd, the
-oscillation grown from the seeded noise) for the settled frequency, amplitude, swing and power, read
+oscillation started by a 0.1 ns current pulse across the tank) for the settled frequency, amplitude,
+swing and power, read
 from 7.5 ns on, since after a supply ramp the varactor gates take about 100 ns to reach their bias
 (doc/failures.md); and 11.5 ns from a 1 ns ramp of the supply, with ibias rising beside it from zero,
 for start-up, to 90% of the first run's amplitude.
@@ -62,7 +63,10 @@ def deck(band, vtune, noise_scale, ramp):
             "xwbias vss vbt vbb vbd vsw wires_bias\n"
             + HELD_OFF_CORE
             # the start-up seed: trrandom repeats the same sequence in every run
-            + "itank tp tn dc 0 trrandom(2 {tank_noise_step} 0 {tank_noise_rms*noise_scale} 0)\n")
+            + "itank tp tn dc 0 trrandom(2 {tank_noise_step} 0 {tank_noise_rms*noise_scale} 0)\n"
+            # a settled run's tank is started ~50 mV apart, since from the noise alone band 00 at
+            # vtune's foot was still growing at SETTLED_FROM_NS at slow_hot under mismatch
+            + ("" if ramp else "ikick tp tn pwl(0 0 10p 1m 90p 1m 100p 0)\n"))
 
 
 def level_deck():

@@ -39,6 +39,12 @@ fix the project carries, the test or run that must show it fixed, and that run's
 - U1 to U6: the fourth round (the plan's review document, fourth round), on the repairs as they
   landed, by one reviewer who read them and tried the measure's tests by mutation. U1 and U2
   wait for the spectrum's work and stand on signoff/pending; U3 to U6 are taken up here.
+- W1: the VCO's start-up with ibias rising beside the supply ramp. W2 to W4: a review of its fix
+  by one fresh reviewer who read the specification, the plan, a one-page note of the change and the
+  changed netlists, and ran its own decks of the VCO group (schematic, 2026-12-24): start-up after
+  ramps of 1 to 20 ns and after supply dips, device voltages in the kick, the operating point over
+  the supply, AC from the supply to vbt, a 40-sample DC mismatch run at tt. It did not run the bias
+  bench, mismatch at the slow corners or in transient, or the tail's noise.
 
 Figures name their run. "Schematic" means every block from its netlist; "extracted core"
 means the quad, commutator and driver from the drawn core's Magic extraction, the rest from
@@ -677,6 +683,34 @@ the other two were not.
      - CI runs 4, 5 and 6 (50fa5df, d02d9ea, 9cda2b8): 169.3, 154.3 and 149.9 CPU-minutes,
        25.2, 23.0 and 22.3 minutes of wall time; runs 5 and 6 carry the controller's 4 ps step.
        Not held with margin: ci-budget on signoff/pending.
+   * - W1
+     - With ibias ramped, the tail's 1.5 pF gate charged from 50 uA: start-up 15.4 to
+       19.8 ns at slow_hot.
+     - serious
+     - ibias copied x4 into the tail's reference; 4 ns power-up kick.
+     - vco startup_ns
+     - 3.19 to 7.06 ns (CI run 7).
+   * - W2
+     - A 20 ns supply dip to 0.5 to 0.8 V at slow_hot (band 00, vtune 0.1 V) kills the tank;
+       it restarts in 10.7 to 12.0 ns, as the kick answers the size of vdd's rise.
+     - major
+     - None yet: a kick set by vr's level is taken up with the burst power-down's wake.
+     - the reviewer's dip runs
+     - Open, review-W2 on signoff/pending.
+   * - W3
+     - The copy's drains follow vdd: tail current 5.1% per 100 mV at tt (2.2% before), 5.3%
+       low at slow_hot, 7.5% high at fast_cold; swing at slow_hot -0.75 dB.
+     - minor
+     - None: a 1u pmos lost 8% at slow_hot to headroom, and 1.08 V leaves no room to cascode.
+     - tx amp_lo_mv at slow_hot
+     - 22.41 mV, 3.5 dB over 15 mV (tx, signoff sim, 4dfe8e0).
+   * - W4
+     - Tail current mismatch 1.83% (one sigma, 40 samples at tt) against 1.20% before.
+     - minor
+     - None: no row reads the tail current under mismatch.
+     - `make vco-mismatch`
+     - 16 samples a corner (the runs of `make vco-mismatch`, 2026-12-24): start-up 6.77 to
+       8.55 ns at slow_hot, 3.05 to 3.72 ns at fast_cold; device voltage at most 1.445 V.
 
 U6: the records' cost
 ---------------------

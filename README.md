@@ -16,7 +16,7 @@ The technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitter
  rst_n, load, data[15:0] ─► ctrl (SystemVerilog, clk's falling edge) ── pol ──┘   ▲ rst_n
 ```
 
-bias: the VCO tail's reference from ibias; the buffer and driver from G + F - T (a constant-gm cell, a copy of ibias, less a replica of the switches' gate drive); vsw about 0.2 V. coil: 1 nH, Q 12 at 8 GHz, centre tap fed from vdd through 120 ohm.
+bias: the VCO tail's reference, ibias copied x4 with a kick after a fast supply ramp; the buffer and driver from G + F - T (a constant-gm cell, a copy of ibias, less a replica of the switches' gate drive); vsw about 0.2 V. coil: 1 nH, Q 12 at 8 GHz, centre tap fed from vdd through 120 ohm.
 
 ## Results
 

@@ -16,7 +16,7 @@ The VCO has no frequency loop of its own. The chip sets its band code and tuning
  rst_n, load, data[15:0] ─► ctrl (SystemVerilog, clk's falling edge) ── pol ──┘   ▲ rst_n
 ```
 
-The bias block copies ibias into the VCO tail's reference and makes the buffer and driver bias from a constant-gm cell, a copy of ibias and a replica of the switches' gate drive. It also sets vsw, the switches' source level of about 0.2 V. The coil is 1 nH with a Q of 12 at 8 GHz, its centre tap fed from vdd through 120 ohm. The pulse generator raises the gate on clk's rise when fire is latched, and its delay chain, trimmed by trim[3:0], sets the width. The polarity driver takes pol at pend, after each gate has fallen, and drives the commutator's q and qb. The quad, commutator and driver form one drawn layout, the core.
+The bias block copies ibias four times over into the VCO tail's reference, with a kick after a fast supply ramp that charges the tail's gate before ibias has come up, and makes the buffer and driver bias from a constant-gm cell, a copy of ibias and a replica of the switches' gate drive. It also sets vsw, the switches' source level of about 0.2 V. The coil is 1 nH with a Q of 12 at 8 GHz, its centre tap fed from vdd through 120 ohm. The pulse generator raises the gate on clk's rise when fire is latched, and its delay chain, trimmed by trim[3:0], sets the width. The polarity driver takes pol at pend, after each gate has fallen, and drives the commutator's q and qb. The quad, commutator and driver form one drawn layout, the core.
 
 ## Sources of the figures
 
@@ -222,7 +222,7 @@ band[1:0] switches two capacitor banks across the tank, band0 about 39 fF and ba
 
 The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V, each from a run that starts at the operating point, so the varactor bias is settled. The tail currents are the design values of the VCO's netlist. The band ends agree with the vco bench's f_lo and f_hi in the CI run.
 
-trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.578, 0.837, 0.866 and 0.425 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.18, 0.19, 0.26 and 0.11 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between them.
+trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.578, 0.837, 0.866 and 0.425 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.18, 0.19, 0.26 and 0.11 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between them. The code is chosen at the supply and temperature of use. A code chosen at 1.32 V and held while the supply falls to 1.08 V gives pulses longer than 1.2 ns at slow MOS and 0 C.
 
 | corner | trim code chosen | shortest and longest envelope (ns) |
 |---|---|---|

@@ -41,6 +41,19 @@ Shrinking the step alone pushed f_lo towards 7.2 GHz at fast_cold; a wider varac
 
 **Tail gate kicked high at power-up.** With tail units of L = 2u (reference four 1.6u/2u, 0.6% per sigma), vbt rose from 0.484 V at the operating point to 0.567 V just after the 1 ns supply ramp and still averaged 0.518 V from 16 to 20 ns, so at fast_cold the vco group drew 4.19 mA in band 11, against 3.32 mA with the old tail, while the bench read its settled figures (vco at fast_cold, 2026-12-22). Cause: as the tail's drain rises from 0 V into saturation its several pF of gate give up channel charge to vbt, and the reference (about 1 kohm) needed well over 10 ns to remove it through xrbt's 1 kohm and xcbt's 0.94 pF. Fix: L = 1u units (a quarter of the gate), xcbt removed and xrbt cut to one square. vbt now averages within 0.3 mV of its dc value from 16 ns on (fast_cold, band 11, vtune high). The kick still raises the current in the first nanoseconds and so shortens start-up: with vbt held at its dc value, start-up at slow_hot in band 00 at vtune's low end takes 5.63 ns against the bench's 3.83 ns (the old design: 10.24 ns against 9.85 ns).
 
+**Start-up rested on a reference that was already running.** With ibias rising from zero beside the 1 ns supply ramp, as from a reference on the same supply, no setting of the vco bench reached 90% of its settled swing within its 11.5 ns runs at any corner (10.3 to 10.4 ns read at the runs' end at slow_hot and fast_cold, against 10 ns; vco, `signoff sim`, 2026-12-24, schematic), and 21 ns scratch runs at slow_hot read 15.92 ns in band 00 at vtune's top, 19.81 ns at its foot and 15.38 ns in band 11 at its foot. The bench's ramp runs had fed ibias from an ideal source that already carried 50 uA at the operating point, so vbt started at its level and even rose over it during the ramp (the kick of the entry above). Cause: the tail's 110 units of 1u/1u, about 1.5 pF of gate, were charged only by the pin's 50 uA through the four reference diodes; at slow_hot vbt read 0.27, 0.38 and 0.54 V at 2, 4 and 10 ns against 0.59 V settled. The tank then grows from noise with an e-folding time of 0.55 to 1 ns at slow_hot, so even with vbt held at its settled level from the start by an ideal source, band 11 at vtune's foot took 5.65 ns there, and the bias has about 2 ns to come up. Attempts, scratch decks of the vco group at slow_hot with a fixed noise seed, and the vco bench for the last two (2026-12-24, schematic):
+
+| tail reference | start-up at slow_hot | note |
+|---|---|---|
+| pin diodes into vbt (before) | 15.38 ns, band 11 at 0.1 V; 19.81 ns, band 00 at 0.1 V | |
+| a x4 copy: nmos 4 x 1u/1u, pmos 2u/0.5u 1:4, 16 tail units at vr | 10.24 ns, band 11 at 0.1 V | tail current 5% low at slow_hot |
+| a x8 copy with 1u/0.25u pmos (400 uA) | 9.02 ns, the same | |
+| x4 copy with 2u/0.25u pmos and 0.29 pF from kp to vss | 5.03 ns, the same | vbt followed vdd at 120 MHz with 0.45 V/V, against 0.034 before |
+| x4 copy and a 2 ns kick, xkn 2u/0.5u | 9.19 ns, band 00 at 0.1 V (vco bench) | swing 47% over settled at fast_cold in the kick |
+| x4 copy and a 4 ns kick, xkn 4u/0.5u over 3.9 kohm (kept) | 7.06 ns, the same | |
+
+A pmos of L = 1u in the copy, which would follow vdd less, lost 8% of the tail current at slow_hot to headroom (operating point), and 1.08 V leaves no room to cascode xmk. Fix: the x4 copy and the degenerated 4 ns kick (ip/bias.sp); kg rests at vss, so the kick is off in operation. The vco bench now reads 4.54, 7.06, 6.16 and 3.19 ns at tt, slow_hot, slow_cold and fast_cold, and the largest device voltage 1.441 V at fast_cold (vco, `signoff sim`, 2026-12-24, schematic). The copy's drains follow vdd, so against the old circuit the tail current is 1.1% higher at tt, 5.2% lower at slow_hot and 7.6% higher at fast_cold (band 11, operating point), and the IP draws about 250 uA more.
+
 **The wider pair pulled the bands down.** Doubling the pair's width added about 90 fF across the tank and moved f_hi at slow_hot from 8.48 to 7.57 GHz (vco, 2026-12-22). xcfix was cut from 10.7u to 7.65u square, which puts the band's ends 1.9% and 2.0% inside 7.2 and 8.2 GHz at the worst crossings. The review's two further cases (E1: slow MOS with fast passives and fast MOS with slow passives, both at 1.08 V and 0 C) put them 2.2% and 1.6% inside (vco, `make crossings`, 2026-12-23).
 
 **xm0's feed ran 9% low at the slow corners.** xm0 still serves the pmos mirror's xmn1, so a 1:1 copy of the new reference turned round by a pmos pair feeds it. With pmos of 8u/1u the copy's drain sat at 0.30 V against the reference's 0.59 V at slow_hot, and xm0 got 45.3 uA (operating point). Pmos of 20u/1u give 48.0 uA at slow_hot, 47.6 at slow_cold, 51.0 at tt and 54.2 at fast_cold; vsw moves with it (0.171, 0.155, 0.190 and 0.214 V in the vco bench). Since the chain bias merged, its F leg mirrors the tail reference's own units directly and xm0 is gone.
@@ -96,6 +109,8 @@ Shrinking the step alone pushed f_lo towards 7.2 GHz at fast_cold; a wider varac
 **The record took twice the time points of its step.** A 184 ns tx record took 162,000 time points at a 2 ps largest step, while the trim runs of the same blocks ran at the step. Two causes, found by counting points per ns in scratch copies of the record (tt, 2026-12-22): trrandom, the tank noise, put a breakpoint every 10 ps for the whole record; and any XSPICE device (here the controller's bridges) makes ngspice cut trtol from 7 to 1, which let the truncation error hold the step at 0.9 to 2.5 ps (at a 4 ps largest step), with 15% of the steps rejected. The noise now stops once start-up is under way (a seeded waveform, benches/runner.py), and every deck sets xtrtol = 7, ngspice's own override, so the record runs at the step like the all-analog runs. The record took 89,500 points after both (tx at tt, schematic core). A gate-level copy of the controller in XSPICE primitives was tried first in place of d_cosim and gave no gain, because the cause was the XSPICE device itself.
 
 **A longer step moved the figures.** With the record's largest step at 3 ps, leak_schematic_dbc moved from -57.9 to -64.8 dBc and width_lo_ns from 0.96 to 1.00 ns; at 4 ps amp_lo_mv fell 2.7% (tx at tt, `signoff sim`, 2026-12-22). The record, band search and trim runs keep 2 ps.
+
+**Settled runs read a tank still growing under mismatch.** After the tail's reference became a x4 copy, 2 of the 16 mismatch samples at slow_hot stopped the vco bench with the frequency moving 0.13% within the settled window, and a third read no start-up, since some setting's median swing stayed under 0.2 V (`make vco-mismatch`, 2026-12-24, schematic). Cause: the settled runs grew the tank from the seeded noise alone, and in band 00 at vtune's foot at slow_hot, with the tail 5% lower than before, sample 1's swing was 163 mV at 7.5 ns, where the window starts, and 221 mV at 11 ns. Fix: a settled run starts the tank with a 0.1 ns, 1 mA current pulse across it (benches/vco.py); the nominal run at slow_hot then drifts 65 ppm in the window, against 230 ppm, and all 16 samples run through, with 6.77 to 8.55 ns of start-up (the runs of `make vco-mismatch` at slow_hot, 2026-12-24, schematic).
 
 **One noise realization started the VCO late.** A first seeded waveform in place of trrandom in the vco bench started band 00 at vtune = 0.1 V in 8.0 ns at tt, against 5.5 ns with trrandom and 5.4 to 6.0 ns with three other seeds of the same waveform (scratch copies of that run, 2026-12-22). The growth constant was the same; the early seed of that realization was about a hundred times weaker. The vco bench keeps trrandom, which repeats one sequence in every run; only tx, whose figures do not depend on when the tank started, uses the waveform that stops.
 
