@@ -55,8 +55,11 @@ the model, the controller's benches, the flow and the trim row. "CI run 3" is th
 of commit 7de50db (2026-12-23), after the carrier measure, the core's vss bus, the core bench's real
 sources, the model's tuning fit and the trim's re-centring. "CI run 4" is the clean-clone .ci/run of
 commit 50fa5df (2026-12-23), after the records' cost cut, the model's agreement on the skew, the
-measure's new tests and the layout's path budget.
-The runs named `make crossings, 2026-12-23`, `make vco-mismatch` and the band-end tables were made on
+measure's new tests and the layout's path budget. "CI run 7" and "CI run 8" are two clean-clone .ci/run
+runs of commit 08054a9 (2026-12-24), after the VCO tail's reference was copied x4 with a power-up
+kick (W1); CI run 8 ran on a slower machine, and the figures read from CI run 7 (tx and vco at the
+four corners, the bias rows, the model's agreement) came out the same in it.
+The runs named `make crossings, 2026-12-23`, `make vco-mismatch` of 2026-12-23 and the band-end tables were made on
 8794caa's design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md);
 `make crossings` was run again on 0ef688a's design ("crossings run 2", below and in R12 and F1),
 the other two were not.
@@ -397,8 +400,8 @@ the other two were not.
      - The bias bench prints each output's start-up (startup_vbb_ns, startup_vbd_ns) with the
        tail connected; tx loads its word after the tank has settled and reads every pulse.
      - bias bench at every corner
-     - startup_vbb_ns 16.0 ns and startup_vbd_ns 31.1 ns at tt (`signoff sim` bias, tt,
-       2026-12-23); the crossings below. Holds as printed figures.
+     - startup_vbb_ns 10.7 ns and startup_vbd_ns 27.4 ns at tt, 8.4 to 14.0 ns and 22.4 to
+       35.2 ns over the four corners (CI run 8); the crossings below. Holds as printed figures.
    * - E4
      - Documents lag the netlists: the plan's bias, coil and VCO rows and its power budget;
        doc/failures.md's xm0 entry and vsw review note; comments in vco.sp, vco_buf.sp and
@@ -491,7 +494,7 @@ the other two were not.
        -0.05 to +0.16% at 1.0 V over the four bands (band 10: 7.161 against 7.119 GHz, 7.677
        against 7.679 GHz); the tank amplitude +2.3 to +2.7% and -1.4 to -2.9%. agree_db 6.18, 1.58, 4.20 and 9.41 dB at tt, slow_hot, slow_cold, fast_cold (CI
        run 3): missed, because both leakages then sat at the simulator's floor (T4, G1). Read on
-       the skew since (U5): 0.23, 0.08, 0.08 and 0.32 dB (CI run 4), met.
+       the skew since (U5): 0.23, 0.04, 0.26 and 0.39 dB (CI run 8), met.
    * - T4
      - A one-period phasor read the slope of the output coupling's recovery as carrier: the
        core bench read -55.04 dBc with 10 pF and -81.43 dBc with 100 pF, and 16 mismatch
@@ -645,7 +648,7 @@ the other two were not.
        tests/faults/measure/, applied to a copy by tests/mutations.py.
      - `make mutations`: every patch must fail a test
      - 19 of 19 caught, the seven above and twelve in core.sp's measurement (`make mutations` on
-       408cec9, 2026-12-23; the list below). 87 tests pass (CI run 4).
+       408cec9, 2026-12-23; the list below). 87 tests pass (CI run 8).
    * - U4
      - Each termination's far head reached metal3 through 9 via1 and 9 via2 cuts and about 0.5
        ohm of metal3, in the 2.2 mA path, and no printed line counted it; drain to pin was 0.52
@@ -657,7 +660,7 @@ the other two were not.
      - layout/core.py's printout; DRC, LVS and the core's faults
      - Largest segment 0.265 ohm typical (drain to pin) and 0.476 ohm high end (the same); the
        far head 0.210 and 0.343 ohm (`make layout`, 2026-12-23, the table below). DRC, LVS and
-       both faults clean, core.leak_dbc -114.48 to -109.72 dBc (CI run 4).
+       both faults clean, core.leak_dbc -114.48 to -109.72 dBc (CI run 8).
    * - U5
      - The model's agreement compared two simulator floors: both leak_dbc figures at -100 to
        -116 dBc, agree_db 6.18, 1.58, 4.20 and 9.41 dB, moving 3 dB with reltol.
@@ -667,7 +670,7 @@ the other two were not.
        terms from; the clock feedthrough is read over the steady carrier (doc/failures.md,
        Model). The nominal comparison is printed under no row by `make model-floor`.
      - agree_db at the four corners; agree_floor_db beside it
-     - agree_db 0.23, 0.08, 0.08 and 0.32 dB at tt, slow_hot, slow_cold and fast_cold (CI run 4);
+     - agree_db 0.23, 0.04, 0.26 and 0.39 dB at tt, slow_hot, slow_cold and fast_cold (CI run 8);
        agree_floor_db below.
    * - U6
      - CI's cost sat at its ceiling: a clean-clone .ci/run of 333ffdb took 1843 s and 203
@@ -682,14 +685,17 @@ the other two were not.
      - three clean-clone runs' CPU, at most 150 CPU-minutes
      - CI runs 4, 5 and 6 (50fa5df, d02d9ea, 9cda2b8): 169.3, 154.3 and 149.9 CPU-minutes,
        25.2, 23.0 and 22.3 minutes of wall time; runs 5 and 6 carry the controller's 4 ps step.
-       Not held with margin: ci-budget on signoff/pending.
+       CI run 7 (08054a9, after W1's fix): 189.7 CPU-minutes, 28.4 minutes; CI run 8, the same
+       commit on a slower machine: 428.5 CPU-minutes, 64.5 minutes. tx at tt before and after
+       W1's fix, side by side: 798 and 814 s (`signoff sim`, 2026-12-24). Not held: ci-budget
+       on signoff/pending.
    * - W1
      - With ibias ramped, the tail's 1.5 pF gate charged from 50 uA: start-up 15.4 to
        19.8 ns at slow_hot.
      - serious
      - ibias copied x4 into the tail's reference; 4 ns power-up kick.
      - vco startup_ns
-     - 3.19 to 7.06 ns (CI run 7).
+     - 3.19 to 7.06 ns (CI runs 7 and 8).
    * - W2
      - A 20 ns supply dip to 0.5 to 0.8 V at slow_hot (band 00, vtune 0.1 V) kills the tank;
        it restarts in 10.7 to 12.0 ns, as the kick answers the size of vdd's rise.
@@ -703,7 +709,7 @@ the other two were not.
      - minor
      - None: a 1u pmos lost 8% at slow_hot to headroom, and 1.08 V leaves no room to cascode.
      - tx amp_lo_mv at slow_hot
-     - 22.41 mV, 3.5 dB over 15 mV (tx, signoff sim, 4dfe8e0).
+     - 22.41 mV, 3.5 dB over 15 mV (tx, signoff sim, 4dfe8e0; CI run 8).
    * - W4
      - Tail current mismatch 1.83% (one sigma, 40 samples at tt) against 1.20% before.
      - minor

@@ -20,32 +20,32 @@ bias: the VCO tail's reference, ibias copied x4 with a kick after a fast supply 
 
 ## Results
 
-Every figure in this table comes from CI run 4, the clean-clone run of .ci/run on commit 50fa5df (2026-12-23, empty HOME, 8 cores): `make test`, that is the project's tests and `signoff run` on signoff/core.toml (SIGNOFF PASS) and on signoff/tyrgate.toml (SIGNOFF OPEN: all that fails is on signoff/pending, the five rows of the modes, which are not built yet). "Extracted core" means the quad, commutator and driver from the drawn layout's Magic extraction and every other block from its schematic; "schematic" means the VCO, its buffers and the bias from their netlists, loaded by the extracted core held off. Corners are the kit's models: tt (1.2 V, 27 C), slow_hot (slow MOS, 1.08 V, 85 C), slow_cold (slow MOS, 1.08 V, 0 C), fast_cold (fast MOS, 1.32 V, 0 C).
+Every figure in this table comes from CI run 8, the clean-clone run of .ci/run on commit 08054a9 (2026-12-24, empty HOME, 8 cores): `make test`, that is the project's tests and `signoff run` on signoff/core.toml (SIGNOFF PASS) and on signoff/tyrgate.toml (SIGNOFF OPEN: all that fails is on signoff/pending, the five rows of the modes, which are not built yet). "Extracted core" means the quad, commutator and driver from the drawn layout's Magic extraction and every other block from its schematic; "schematic" means the VCO, its buffers and the bias from their netlists, loaded by the extracted core held off. Corners are the kit's models: tt (1.2 V, 27 C), slow_hot (slow MOS, 1.08 V, 85 C), slow_cold (slow MOS, 1.08 V, 0 C), fast_cold (fast MOS, 1.32 V, 0 C).
 
 | row | figure | limit | tt | slow_hot | slow_cold | fast_cold | status | source |
 |---|---|---|---|---|---|---|---|---|
-| leakage | tx.leak_dbc | at most -30 dBc | -109.32 | -113.48 | -108.99 | -99.72 | met, at the simulator's floor | extracted core |
-| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc | -87.74 | | | | met | extracted core |
-| leakage_mismatch (stretch) | the same | at most -40 dBc | -87.74 | | | | met | extracted core |
-| leakage_window (the project's row) | tx.leak_window_dbc | at most -30 dBc | -56.22 | -57.47 | -55.62 | -58.89 | met | extracted core |
+| leakage | tx.leak_dbc | at most -30 dBc | -109.51 | -110.22 | -110.13 | -100.54 | met, at the simulator's floor | extracted core |
+| leakage_mismatch | tx.leak_dbc, worst of 16 samples at tt | at most -25 dBc | -86.48 | | | | met | extracted core |
+| leakage_mismatch (stretch) | the same | at most -40 dBc | -86.48 | | | | met | extracted core |
+| leakage_window (the project's row) | tx.leak_window_dbc | at most -30 dBc | -56.23 | -54.59 | -55.30 | -58.95 | met | extracted core |
 | leakage_core (core.toml) | core.leak_dbc | at most -30 dBc | -114.48 | -109.72 | -109.85 | -117.52 | met, at the measure's floor | extracted core with the bias, buffer and driving stages |
 | leakage_core_window (core.toml, the project's row) | core.leak_window_dbc | at most -30 dBc | -56.80 | -54.74 | -55.76 | -59.27 | met | the same |
-| vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.738 | 6.706 | 6.756 | 6.799 | met | schematic |
-| vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.527 | 8.499 | 8.471 | 8.556 | met | schematic |
-| vco_bands | vco.overlap_mhz | at least 0 MHz | 384.5 | 249.0 | 180.8 | 481.9 | met | schematic |
-| vco_startup | vco.startup_ns | at most 10 ns | 3.59 | 4.42 | 3.75 | 3.08 | met | schematic |
-| bias_startup | bias.startup_ns | at most 200 ns | 98.0 | 130.3 | 131.1 | 71.2 | met | schematic |
+| vco_low | vco.f_lo_ghz | at most 7.2 GHz | 6.738 | 6.698 | 6.745 | 6.804 | met | schematic |
+| vco_high | vco.f_hi_ghz | at least 8.2 GHz | 8.527 | 8.496 | 8.467 | 8.559 | met | schematic |
+| vco_bands | vco.overlap_mhz | at least 0 MHz | 384.4 | 252.8 | 189.7 | 474.4 | met | schematic |
+| vco_startup | vco.startup_ns, ibias rising beside the supply ramp | at most 10 ns | 4.54 | 7.06 | 6.16 | 3.19 | met | schematic |
+| bias_startup | bias.startup_ns | at most 200 ns | 94.6 | 126.9 | 127.4 | 67.2 | met | schematic |
 | bias_loop | bias.loop_gain_max_db | at most -3 dB | -6.09 | -5.84 | -5.88 | -6.27 | met | schematic |
-| width_short | tx.width_lo_ns | at least 0.8 ns | 1.004 | 0.953 | 0.968 | 0.961 | met | extracted core |
-| width_long | tx.width_hi_ns | at most 1.2 ns | 1.027 | 0.971 | 1.009 | 1.006 | met | extracted core |
+| width_short | tx.width_lo_ns | at least 0.8 ns | 1.005 | 0.953 | 0.971 | 0.959 | met | extracted core |
+| width_long | tx.width_hi_ns | at most 1.2 ns | 1.027 | 0.979 | 1.007 | 1.004 | met | extracted core |
 | phase | tx.phase_deg | 170 to 190 deg | 179.99 | 179.99 | 179.99 | 179.99 | met | extracted core |
-| amplitude_low | tx.amp_lo_mv | at least 15 mV | 35.43 | 24.10 | 25.27 | 38.25 | met | extracted core |
-| amplitude_high | tx.amp_hi_mv | at most 60 mV | 35.88 | 24.21 | 25.53 | 38.77 | met | extracted core |
-| power | tx.power_mw | at most 14 mW at tt | 11.35 | 10.02 | 8.53 | 12.50 | met (tt) | extracted core |
+| amplitude_low | tx.amp_lo_mv | at least 15 mV | 35.70 | 22.41 | 23.58 | 40.89 | met | extracted core |
+| amplitude_high | tx.amp_hi_mv | at most 60 mV | 36.19 | 22.59 | 23.79 | 41.52 | met | extracted core |
+| power | tx.power_mw | at most 14 mW at tt | 11.67 | 10.20 | 8.69 | 13.04 | met (tt) | extracted core |
 | function_typ | tx.bits_ok | 16 at tt | 16 | | | | met | extracted core |
 | function | tx.bits_ok | 16 at every corner | 16 | 16 | 16 | 16 | met | extracted core |
-| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.020 | 0.006 | 0.014 | 0.013 | met | extracted core |
-| model_agreement | model.agree_db, both with 0.03 fF from bp to a | at most 3 dB | 0.23 | 0.08 | 0.08 | 0.32 | met | model against extracted core |
+| imbalance (stretch) | tx.imbal_db | at most 1 dB | 0.016 | 0.009 | 0.011 | 0.010 | met | extracted core |
+| model_agreement | model.agree_db, both with 0.03 fF from bp to a | at most 3 dB | 0.23 | 0.04 | 0.26 | 0.39 | met | model against extracted core |
 | ctrl_bench | ctrl.errors | 0 | 0 | | | | met | RTL in Icarus, around the model |
 | ctrl_coverage | ctrl.checked | at least 1000 | 1116 | | | | met | RTL in Icarus, around the model |
 | ctrl_reset | ctrl.unknowns | 0 | 0 | | | | met | RTL in Icarus |
@@ -90,13 +90,15 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | run | CPU (user + system) | wall | machine |
 |---|---|---|---|
 | the whole .ci/run on a clean clone of 50fa5df (CI run 4), empty HOME (`/usr/bin/time -v`) | 10156 s (169.3 min) | 1512 s (25.2 min), passed | 8 cores |
+| the same on 08054a9 (CI run 7), after the VCO tail's reference was copied x4 with a power-up kick | 11380 s (189.7 min) | 1706 s (28.4 min), passed | 8 cores |
+| the same commit again (CI run 8), on a machine that spent 2.26 times CI run 7's CPU on the same work | 25712 s (428.5 min) | 3871 s (64.5 min), passed; over the budget on that machine | 8 cores, Xeon at 2.0 GHz |
 | the same on d02d9ea (CI run 5), with the controller's bench at a 4 ps model step and the same figures | 9256 s (154.3 min) | 1381 s (23.0 min), passed | 8 cores |
 | the same on 9cda2b8 (CI run 6), the same code as CI run 5 with documents changed | 8992 s (149.9 min) | 1341 s (22.3 min), passed | 8 cores |
 | the same on 1cc00bf, before this round's cuts | 12044 s (200.7 min) | 1739 s (29.0 min), passed | 8 cores |
 | the same on 5520c20 | 13681 s (228 min) | 1966 s (32.8 min), passed | 8 cores |
 | the same on 7de50db | 11122 s (185 min) | 1575 s (26.3 min), passed | 8 cores |
 
-In CI run 4 the twenty tx runs (four corners and sixteen samples at tt) spent 6245 s in ngspice's transient analysis, 312 s a run, the model bench 1694 s (424 s a corner) and the vco bench 749 s; the rest is the core bench at four corners with its fault, the trim, bias, controller and flow benches, DRC, LVS and the tests. CI's budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores; a machine of 2 cores takes about 85 minutes for 169 CPU-minutes, within the 120 allowed. The aim of 150 CPU-minutes, which would leave room for the modes' bench, is not held: the two runs of the present code took 154.3 and 149.9 CPU-minutes, and a run moves by several percent with the machine, so it stands on signoff/pending as ci-budget; the study of what was cut and what was tried is doc/design_review.rst, U6.
+In CI run 7 the twenty tx runs (four corners and sixteen samples at tt) spent 7002 s in ngspice's transient analysis, 350 s a run, the model bench 1991 s (498 s a corner) and the vco bench 848 s, against 6245, 1694 and 749 s in CI run 4; the rest is the core bench at four corners with its fault, the trim, bias, controller and flow benches, DRC, LVS and the tests. The code's share of that rise is small for tx: tx at tt on c3a64f7, before the bias change, and on 08054a9, run side by side on one machine, took 798 and 814 s of CPU (`signoff sim` tx, tt, 2026-12-24), the record's transient 635.7 and 638.0 s; the vco bench's new ramp and kick were not timed apart. A run's CPU moves with the machine: CI run 8 spent 2.26 times CI run 7's CPU on the same commit, and the landing check of 08054a9 reported its CI passed in 1407 s of wall time (its CPU not reported). CI's budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores; a machine of 2 cores takes about 95 minutes for CI run 7's 190 CPU-minutes. The aim of 150 CPU-minutes, which would leave room for the modes' bench, is not held: CI run 7 took 189.7 CPU-minutes, and a run moves by more than the modes' bench with the machine, so it stands on signoff/pending as ci-budget; the study of what was cut and what was tried is doc/design_review.rst, U6.
 
 ## Layout of the project
 

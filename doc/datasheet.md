@@ -1,6 +1,6 @@
 # tyrgate datasheet
 
-tyrgate is a BPSK impulse-radio UWB transmitter IP for the 6 to 10 GHz band, built on IHP SG13G2 from the kit's 1.2 V sg13_lv devices. It sends one pulse of about 1 ns for each bit of a 16-bit word at 120 Mpps, and carries the bit in the sign of the pulse's carrier. A free-running LC VCO, covering 7.2 to 8.2 GHz, is gated into pulses by a cross-quad of NMOS switches, in which two held-off dummy switches, fed from the opposite VCO phase, cancel the active pair's feedthrough. Between pulses the carrier stays more than 87 dB under the pulse at every corner and in every mismatch sample (CI run, below). A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller takes the words through a load and ready handshake and serialises them, LSB first, into pulse polarities.
+tyrgate is a BPSK impulse-radio UWB transmitter IP for the 6 to 10 GHz band, built on IHP SG13G2 from the kit's 1.2 V sg13_lv devices. It sends one pulse of about 1 ns for each bit of a 16-bit word at 120 Mpps, and carries the bit in the sign of the pulse's carrier. A free-running LC VCO, covering 7.2 to 8.2 GHz, is gated into pulses by a cross-quad of NMOS switches, in which two held-off dummy switches, fed from the opposite VCO phase, cancel the active pair's feedthrough. Between pulses the carrier stays more than 86 dB under the pulse at every corner and in every mismatch sample (CI run, below). A passive double-balanced commutator sets each pulse's sign, and a back-terminated common-source driver sends it into 50 ohm per side. A SystemVerilog controller takes the words through a load and ready handshake and serialises them, LSB first, into pulse polarities.
 
 The VCO has no frequency loop of its own. The chip sets its band code and tuning voltage, and the pulse width trim code. The gating technique follows Lo, Yui and Kiang, "OOK/BPSK-Modulated Impulse Transmitters Integrated With Leakage-Cancelling Circuit" (IEEE Transactions on Microwave Theory and Techniques, 2013), Sections II and III-B.
 
@@ -24,7 +24,7 @@ Each figure below names its run from this table. "Extracted core" means the quad
 
 | run | command | design, date | level |
 |---|---|---|---|
-| CI run | CI run 4, the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 50fa5df, 2026-12-23 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
+| CI run | CI run 8, the clean-clone .ci/run (`make test`, `signoff run` on both configurations), as given in the project's README, Results | commit 08054a9, 2026-12-24 | extracted core, the VCO, its buffers and the bias schematic; the model; the controller's RTL and its OpenROAD flow |
 | cancellation | `make cancellation`: the core bench at tt with 0 to 1 fF from bp to a, and the schematic core with and without the dummies | commit 408cec9, 2026-12-23 | extracted core; schematic |
 | model floor | `make model-floor`: the model bench at the four corners with the nominal comparison as well | commit 408cec9, 2026-12-23 | model against extracted core |
 | layout | `make layout`: layout/core.py's printed wiring resistances | commit 408cec9, 2026-12-23 | drawn layout |
@@ -37,7 +37,7 @@ The digital pins swing from vss to vdd. In simulation the controller reads its i
 
 | pin | direction | type | level or current | function |
 |---|---|---|---|---|
-| vdd | supply | power | 1.08 to 1.32 V, 1.2 V typical, drawing 7.9 to 9.5 mA over the corners and 9.5 mA at tt | supply of every block |
+| vdd | supply | power | 1.08 to 1.32 V, 1.2 V typical, drawing 8.0 to 9.9 mA at the four corners (9.7 mA at tt), and more at fast MOS, 1.32 V and 85 C | supply of every block |
 | vss | supply | ground | 0 V | ground and substrate |
 | ibias | input | analog current | 50 uA into the pin | bias reference, into the gates and drains of four nmos diodes to vss |
 | vtune | input | analog voltage | 0.1 V to vdd - 0.1 V | VCO tuning within a band, on the varactors' sources and drains, a capacitive load with no dc current beyond junction leakage |
@@ -48,7 +48,7 @@ The digital pins swing from vss to vdd. In simulation the controller reads its i
 | load | input | digital | taken at clk's fall | word strobe of the load and ready handshake |
 | data15 to data0 | input | digital | taken at clk's fall with load | the word, data0 sent first |
 | ready | output | digital | vss or vdd | high while the controller's hold register is empty |
-| outp, outn | output | RF, differential | 24.1 to 40.1 mV differential peak into 50 ohm a side | pulse output, each pin a drain with 50 ohm to vdd, to be AC-coupled (10 pF in the benches) |
+| outp, outn | output | RF, differential | 22.4 to 41.5 mV differential peak into 50 ohm a side | pulse output, each pin a drain with 50 ohm to vdd, to be AC-coupled (10 pF in the benches) |
 
 The vdd current is the CI run's tx.power_mw divided by vdd. It includes the 50 uA that the bench's ibias source draws from the same supply, and leaves out the controller, which runs as logic in the simulation (see Controller interface and timing).
 
@@ -61,9 +61,9 @@ The ratings rest on the kit's lv MOS models, whose safe operating limits are 1.6
 | rating | value | basis |
 |---|---|---|
 | voltage across any terminal pair of any MOS device | at most 1.6 V | the kit's lv MOS models |
-| largest device voltage seen in operation | 1.416 V at fast_cold, 1.265 V at tt | vco bench, CI run; on the design before the VCO's resizing, 1.425 to 1.436 V over 16 mismatch samples at fast_cold (`make vco-mismatch`, 2026-12-23, schematic) |
-| off bank plates of the VCO | 1.025 V at fast_cold | vco bench, CI run |
-| varactor gates of the VCO | 1.247 V at fast_cold | vco bench, CI run |
+| largest device voltage seen in operation | 1.441 V at fast_cold, 1.270 V at tt | vco bench, CI run; 1.437 to 1.445 V over 16 mismatch samples at fast_cold (`make vco-mismatch` on the present circuit, 2026-12-24, schematic) |
+| off bank plates of the VCO | 0.986 V at fast_cold | vco bench, CI run |
+| varactor gates of the VCO | 1.257 V at fast_cold | vco bench, CI run |
 | supply | 1.32 V, the top of the operating range | no run above it |
 | pin voltages | vss to vdd | no run drove a pin beyond the rails |
 | temperature | 0 to 85 C | no run outside it |
@@ -88,30 +88,30 @@ The figures hold over the four corners, with vtune at vdd / 2 and band and trim 
 
 | parameter | figure | min | typ | max | unit | limit | level | run |
 |---|---|---|---|---|---|---|---|---|
-| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -113.48 (slow_hot) | -109.32 | -99.72 (fast_cold) | dBc | at most -30 | extracted core | CI run |
-| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -87.74 | | dBc | at most -25, stretch -40 | extracted core | CI run |
-| the measure's floor for the record's baseband | tx.leak_floor_dbc | -114.31 (tt) | -114.31 | -108.18 (fast_cold) | dBc | | extracted core | CI run |
-| the interval read by the plain one-period phasor | tx.leak_window_dbc | -58.89 (fast_cold) | -56.22 | -55.62 (slow_cold) | dBc | at most -30, the project's row | extracted core | CI run |
-| baseband step after the gate's fall, largest period mean within 1 ns | tx.baseband_fall_mv | 4.72 (slow_hot) | 15.98 | 16.99 (fast_cold) | mV | | extracted core | CI run |
-| the same after the gate's rise | tx.baseband_rise_mv | 4.85 (slow_hot) | 7.42 | 7.42 (tt) | mV | | extracted core | CI run |
-| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 24.10 (slow_hot) | 35.43 to 35.88 | 38.77 (fast_cold) | mV | 15 to 60 | extracted core | CI run |
-| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.953 (slow_hot) | 1.004 to 1.027 | 1.027 (tt) | ns | 0.8 to 1.2 | extracted core | CI run |
+| carrier in the gated-off interval, against the pulse | tx.leak_dbc | -110.22 (slow_hot) | -109.51 | -100.54 (fast_cold) | dBc | at most -30 | extracted core | CI run |
+| the same, worst of 16 mismatch samples at tt | tx.leak_dbc | | -86.48 | | dBc | at most -25, stretch -40 | extracted core | CI run |
+| the measure's floor for the record's baseband | tx.leak_floor_dbc | -114.24 (tt) | -114.24 | -109.10 (fast_cold) | dBc | | extracted core | CI run |
+| the interval read by the plain one-period phasor | tx.leak_window_dbc | -58.95 (fast_cold) | -56.23 | -54.59 (slow_hot) | dBc | at most -30, the project's row | extracted core | CI run |
+| baseband step after the gate's fall, largest period mean within 1 ns | tx.baseband_fall_mv | 8.07 (slow_hot) | 16.49 | 20.55 (fast_cold) | mV | | extracted core | CI run |
+| the same after the gate's rise | tx.baseband_rise_mv | 3.21 (slow_hot) | 7.42 | 7.42 (tt) | mV | | extracted core | CI run |
+| pulse amplitude, differential peak into 50 ohm a side | tx.amp_lo_mv, tx.amp_hi_mv | 22.41 (slow_hot) | 35.70 to 36.19 | 41.52 (fast_cold) | mV | 15 to 60 | extracted core | CI run |
+| envelope width at half amplitude | tx.width_lo_ns, tx.width_hi_ns | 0.953 (slow_hot) | 1.005 to 1.027 | 1.027 (tt) | ns | 0.8 to 1.2 | extracted core | CI run |
 | carrier phase of the 1-pulses less that of the 0-pulses | tx.phase_deg | 179.99 | 179.99 | 179.99 | deg | 170 to 190 | extracted core | CI run |
-| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.006 (slow_hot) | 0.020 | 0.020 (tt) | dB | at most 1, stretch | extracted core | CI run |
+| amplitude of the 1-pulses against the 0-pulses | tx.imbal_db | 0.009 (slow_hot) | 0.016 | 0.016 (tt) | dB | at most 1, stretch | extracted core | CI run |
 | pulses present and carrying their own bit | tx.bits_ok | 16 | 16 | 16 | of 16 | 16 | extracted core | CI run |
-| power of the IP's analog blocks over the record | tx.power_mw | 8.53 (slow_cold) | 11.35 | 12.50 (fast_cold) | mW | at most 14 at tt | extracted core | CI run |
-| the same with the controller, its power the flow's estimate at the fast corner and default activity | tx.power_mw + flow.power_uw | | 12.14 | | mW | | extracted core and OpenROAD flow | CI run |
-| carrier in the chosen band | tx.f_band_ghz | 7.545 (slow_cold) | 7.667 | 7.772 (fast_cold) | GHz | | extracted core | CI run |
+| power of the IP's analog blocks over the record | tx.power_mw | 8.69 (slow_cold) | 11.67 | 13.04 (fast_cold) | mW | at most 14 at tt | extracted core | CI run |
+| the same with the controller, its power the flow's estimate at the fast corner and default activity | tx.power_mw + flow.power_uw | | 12.46 | | mW | | extracted core and OpenROAD flow | CI run |
+| carrier in the chosen band | tx.f_band_ghz | 7.538 (slow_cold) | 7.666 | 7.772 (fast_cold) | GHz | | extracted core | CI run |
 | carrier of the drawn core alone, fed from the bias, buffer and driving stages | core.leak_dbc | -117.52 (fast_cold) | -114.48 | -109.72 (slow_hot) | dBc | at most -30 | extracted core | CI run |
 | the same, the plain reading | core.leak_window_dbc | -59.27 (fast_cold) | -56.80 | -54.74 (slow_hot) | dBc | at most -30, the project's row | extracted core | CI run |
 
-In the 16 mismatch samples at tt amp_lo_mv runs from 31.44 to 39.52 mV (-1.0 to +0.9 dB about the nominal 35.43), the widths from 0.966 to 1.034 ns, leak_window_dbc from -56.88 to -55.90 dBc, with trim codes 8 and 9 and bits_ok 16 in each (CI run). amp_lo_mv keeps 4.1 dB over 15 mV at slow_hot and amp_hi_mv 3.8 dB under 60 mV at fast_cold at the band the bench picks; over the band's ends and the five crossings of the specification's ranges the amplitude stayed at least 2.1 dB inside 15 to 60 mV on the designs named there (Design review, R12).
+In the 16 mismatch samples at tt amp_lo_mv runs from 31.55 to 40.82 mV (-1.1 to +1.2 dB about the nominal 35.70), the widths from 0.954 to 1.037 ns, leak_window_dbc from -56.61 to -55.94 dBc, with trim codes 8 and 9 and bits_ok 16 in each (CI run). amp_lo_mv keeps 3.5 dB over 15 mV at slow_hot and amp_hi_mv 3.2 dB under 60 mV at fast_cold at the band the bench picks; over the band's ends and the five crossings of the specification's ranges the amplitude stayed at least 2.1 dB inside 15 to 60 mV on the designs named there (Design review, R12).
 
 ### Leakage
 
 The leakage is the carrier that the output still carries in the gated-off interval, from 1.0 ns after the gate falls until the next gate rises, against the pulse's peak. Each tank period's output phasor is taken after the output's running mean over one period, centred on each point, has been removed, so a baseband step or decay under the carrier reads as no carrier. The window starts at the tank's first rising zero crossing at least 1.0 ns after the gate's 50% fall and ends half a period before the next gate's 10% point, as its running mean looks that far.
 
-At nominal the carrier left is below what the simulation resolves. tx.leak_dbc lies within 1 dB of the measure's own floor for the record's baseband at slow_hot and slow_cold, 5.0 dB over it at tt and 8.5 dB over it at fast_cold, and at tt it moved 3.2 dB when reltol was divided by 10 (Design review, R9 at the carrier measure's level), at about 0.1 uV of carrier on a 36 mV pulse. The figures are therefore upper bounds. Under mismatch the quad's cancellation becomes visible: the 16 fixed-seed samples at tt read -103.75 to -87.74 dBc (CI run).
+At nominal the carrier left is below what the simulation resolves. tx.leak_dbc lies within 1 dB of the measure's own floor for the record's baseband at slow_hot and slow_cold, 4.7 dB over it at tt and 8.6 dB over it at fast_cold (CI run), and at tt it moved 3.2 dB when reltol was divided by 10 (Design review, R9 at the carrier measure's level), at about 0.1 uV of carrier on a 36 mV pulse. The figures are therefore upper bounds. Under mismatch the quad's cancellation becomes visible: the 16 fixed-seed samples at tt read -100.00 to -86.48 dBc (CI run).
 
 The cancellation's budget is shown by adding an uncancelled coupling from bp into a outside the core, on the core bench at tt (cancellation run). Above the floor the carrier rises 19.9 dB a decade of coupling: 1 fF reads -40.6 dBc, 10.6 dB under the row, which is reached at 3.4 fF. Without the dummies SC and SD the schematic core reads -70.9 dBc, against -118.9 dBc with them, so the dummies buy about 48 dB for 0.39 dB of pulse amplitude; one switch left uncancelled stands where 0.03 fF of skew puts the extracted core. The drawn core's extracted coupling from bp and bn is 0.877 fF into a and into b each, matched on each net, and none into mp, mn or the driver's gates (Design review, R14), so the layout's residue is at most the equivalent of 0.2 aF.
 
@@ -128,20 +128,20 @@ The cancellation's budget is shown by adding an uncancelled coupling from bp int
 
 ![cancellation](cancellation.png)
 
-The output also carries a baseband transient at each gate edge, content below 1 GHz: after the fall the largest period mean within 1 ns is 4.7 to 17.0 mV over the corners (0.19 to 0.44 of the pulse peak), after the rise 4.9 to 7.4 mV (0.16 to 0.23; CI run). The model takes the step at the fall as the sample of the carrier that a and b hold when the switches open, restored through their resistors and passed by the driver. The transient recovers through the load's AC coupling. The bench loads each output with 10 pF in series with 50 ohm to ground, so the recovery's time constant is near 1 ns. The plain one-period phasor, which reads the slope of that recovery as carrier, gives -58.9 to -55.6 dBc (leak_window_dbc); with 100 pF of coupling the same reading on the core bench falls from -56.5 to -82.8 dBc while the carrier reading moves 0.22 dB (Design review, T4). A load with a different coupling therefore sees the same carrier and a different baseband recovery.
+The output also carries a baseband transient at each gate edge, content below 1 GHz: after the fall the largest period mean within 1 ns is 8.1 to 20.5 mV over the corners (0.36 to 0.49 of the pulse peak), after the rise 3.2 to 7.4 mV (0.14 to 0.23; CI run). The model takes the step at the fall as the sample of the carrier that a and b hold when the switches open, restored through their resistors and passed by the driver. The transient recovers through the load's AC coupling. The bench loads each output with 10 pF in series with 50 ohm to ground, so the recovery's time constant is near 1 ns. The plain one-period phasor, which reads the slope of that recovery as carrier, gives -58.9 to -54.6 dBc (leak_window_dbc); with 100 pF of coupling the same reading on the core bench falls from -56.5 to -82.8 dBc while the carrier reading moves 0.22 dB (Design review, T4). A load with a different coupling therefore sees the same carrier and a different baseband recovery.
 
 ### VCO
 
 | parameter | figure | min | typ | max | unit | limit | level | run |
 |---|---|---|---|---|---|---|---|---|
-| lowest frequency over bands and vtune | vco.f_lo_ghz | 6.706 (slow_hot) | 6.738 | 6.799 (fast_cold) | GHz | at most 7.2 | schematic | CI run |
-| highest frequency over bands and vtune | vco.f_hi_ghz | 8.471 (slow_cold) | 8.527 | 8.556 (fast_cold) | GHz | at least 8.2 | schematic | CI run |
-| least overlap of adjacent bands | vco.overlap_mhz | 180.8 (slow_cold) | 384.5 | 481.9 (fast_cold) | MHz | at least 0 | schematic | CI run |
-| start-up from the supply ramp to 90% of the settled swing | vco.startup_ns | 3.08 (fast_cold) | 3.59 | 4.42 (slow_hot) | ns | at most 10 | schematic | CI run |
-| tank swing, differential, over bands and vtune | | | 263 to 431 | | mV | | schematic | CI run |
+| lowest frequency over bands and vtune | vco.f_lo_ghz | 6.698 (slow_hot) | 6.738 | 6.804 (fast_cold) | GHz | at most 7.2 | schematic | CI run |
+| highest frequency over bands and vtune | vco.f_hi_ghz | 8.467 (slow_cold) | 8.527 | 8.559 (fast_cold) | GHz | at least 8.2 | schematic | CI run |
+| least overlap of adjacent bands | vco.overlap_mhz | 189.7 (slow_cold) | 384.4 | 474.4 (fast_cold) | MHz | at least 0 | schematic | CI run |
+| start-up from the supply ramp to 90% of the settled swing, ibias rising beside the supply | vco.startup_ns | 3.19 (fast_cold) | 4.54 | 7.06 (slow_hot) | ns | at most 10 | schematic | CI run |
+| tank swing, differential, over bands and vtune | | | 266 to 434 | | mV | | schematic | CI run |
 | switch level vsw | vco.vsw_v | 0.160 (slow_cold) | 0.195 | 0.229 (fast_cold) | V | | schematic | CI run |
 
-The frequencies, swings and power come from runs that start at the operating point, with the varactor bias settled; start-up and the device voltages from runs that start with a 1 ns supply ramp. At the crossings that push the band's ends furthest the ends lie 1.4% inside 7.2 GHz (slow MOS with fast passives, 1.08 V, 0 C) and 1.3% inside 8.2 GHz (fast MOS with slow passives, 1.08 V, 0 C) (Design review, F1).
+The frequencies, swings and power come from runs that start at the operating point, with the varactor bias settled; start-up and the device voltages from runs that start with a 1 ns supply ramp from zero, with ibias rising from 0 to 50 uA over the same 1 ns. At the crossings that push the band's ends furthest the ends lie 1.4% inside 7.2 GHz (slow MOS with fast passives, 1.08 V, 0 C) and 1.3% inside 8.2 GHz (fast MOS with slow passives, 1.08 V, 0 C) (Design review, F1).
 
 ### Spectrum (model figures)
 
@@ -172,28 +172,28 @@ The real-number model (model/tyrgate_model.sv) has tyrgate's pins (vdd, vss, ibi
 
 benches/model.py takes every parameter at the corner from transistor runs that are not the record it is compared with. Sixteen tuning runs, 7 ns each from the operating point, hold vtune at 0.1 V, 0.3 V, vdd/2 and vdd - 0.1 V in each band with the core held off, and give f and A, fitted over all sixteen with c and w shared by the bands; the band nearest 7.7 GHz at vdd/2 is chosen as tx's band search chooses it. One core run drives the core and its real neighbours (the buffers, bias, pulse_gen, pol_drv, their wire loads, the supply network and the output loads) from an ideal carrier source at the tank's frequency, amplitude and common mode, with six pulses of trim codes 0, 5, 10, 15, 10, 5 and both signs, then two idle slots. From it come the trim, the gate's timing and width line, pend and q, the quad's and the driver's gains at the pulse centre, the restore's time constant and the share held at turn-off (from a - b after each fall), the output coupling (from the driver's output resistance in an ac run), the driver's gain to the held baseband, the steady residue 2.0 to 0.75 ns before each next rise, split by the sign q holds, and the clock's feedthrough around the idle slots' clock edges, read over the steady carrier there. No term is fitted to the output in the windows that the leakage reads.
 
-The balanced quad's carrier lies under the simulator's floor, so the agreement row reads the leakage with 0.03 fF from bp to a, added by the bench outside the IP in the core run the model takes its terms from and in the transistor record it is compared with. The skew's carrier then reaches the model only through the core run's steady residue, and the model's record reads it within 0.33 dB of the transistors' at every corner (CI run). The nominal comparison, with no skew, compares two readings at the floor and is printed under no row by `make model-floor` (model floor run), as its second core run and second record a corner do not fit CI's budget.
+The balanced quad's carrier lies under the simulator's floor, so the agreement row reads the leakage with 0.03 fF from bp to a, added by the bench outside the IP in the core run the model takes its terms from and in the transistor record it is compared with. The skew's carrier then reaches the model only through the core run's steady residue, and the model's record reads it within 0.39 dB of the transistors' at every corner (CI run). The nominal comparison, with no skew, compares two readings at the floor and is printed under no row by `make model-floor` (model floor run), as its second core run and second record a corner do not fit CI's budget.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | unit | limit |
 |---|---|---|---|---|---|---|
-| model.leak_dbc, with the skew | -70.67 | -69.42 | -69.70 | -71.23 | dBc | |
-| the transistors' leak_dbc in the same bench, with the skew | -70.90 | -69.50 | -69.78 | -71.55 | dBc | |
-| model.agree_db | 0.23 | 0.08 | 0.08 | 0.32 | dB | at most 3 |
-| the model's leak_floor_dbc and the transistors', with the skew | -116.16, -114.36 | -112.08, -112.91 | -112.44, -109.58 | -117.39, -106.95 | dBc | |
+| model.leak_dbc, with the skew | -70.67 | -69.43 | -69.55 | -71.21 | dBc | |
+| the transistors' leak_dbc in the same bench, with the skew | -70.90 | -69.48 | -69.81 | -71.60 | dBc | |
+| model.agree_db | 0.23 | 0.04 | 0.26 | 0.39 | dB | at most 3 |
+| the model's leak_floor_dbc and the transistors', with the skew | -116.16, -114.29 | -112.24, -111.85 | -113.06, -109.58 | -117.50, -106.56 | dBc | |
 | model.nominal_leak_dbc, no skew (model floor run) | -104.69 | -112.41 | -106.88 | -111.22 | dBc | |
 | the transistors' nominal leak_dbc (model floor run) | -109.32 | -113.48 | -108.99 | -99.32 | dBc | |
 | model.agree_floor_db (model floor run) | 4.63 | 1.07 | 2.11 | 11.90 | dB | under no row |
-| model.leak_window_dbc | -57.09 | -55.29 | -55.78 | -58.62 | dBc | |
-| transistors' tx.leak_window_dbc in the same bench | -55.06 | -56.72 | -54.50 | -57.26 | dBc | |
-| model.baseband_fall_mv | 15.81 | 6.31 | 9.00 | 18.37 | mV | |
-| transistors' baseband_fall_mv in the same bench | 15.99 | 4.72 | 9.17 | 17.56 | mV | |
-| model.baseband_rise_mv | 7.00 | 7.69 | 5.20 | 8.28 | mV | |
-| transistors' baseband_rise_mv in the same bench | 7.42 | 4.85 | 5.86 | 6.42 | mV | |
-| model.amp_lo_mv | 34.63 | 23.86 | 25.57 | 36.88 | mV | |
-| restore at a and b, restore_tau_ns | 0.109 | 0.124 | 0.120 | 0.097 | ns | |
+| model.leak_window_dbc | -57.04 | -56.74 | -56.42 | -57.56 | dBc | |
+| transistors' tx.leak_window_dbc in the same bench | -55.27 | -53.95 | -54.23 | -57.90 | dBc | |
+| model.baseband_fall_mv | 16.19 | 7.44 | 7.74 | 19.17 | mV | |
+| transistors' baseband_fall_mv in the same bench | 16.50 | 9.04 | 9.16 | 20.54 | mV | |
+| model.baseband_rise_mv | 7.03 | 6.72 | 5.29 | 8.45 | mV | |
+| transistors' baseband_rise_mv in the same bench | 7.42 | 3.21 | 5.57 | 6.78 | mV | |
+| model.amp_lo_mv | 34.76 | 22.17 | 23.68 | 39.30 | mV | |
+| restore at a and b, restore_tau_ns | 0.109 | 0.125 | 0.121 | 0.097 | ns | |
 | output coupling, out_tau_ns | 0.99 | 1.14 | 1.01 | 0.89 | ns | |
 
-The model's baseband step at the fall lies within 0.4 dB of the transistors' at tt, slow_cold and fast_cold and 2.5 dB over it at slow_hot, and the model has no term of its own for the step at the rise (Design review, U2). Against the transistors' tuning at tt the model's frequency is 0.48 to 0.94% high at vtune 0.2 V and within -0.05 to +0.16% at 1.0 V over the four bands (a scratch bench of the model bench's tuning runs and fit, 2026-12-23, schematic VCO). The model warns when vtune leaves 0.1 V to vdd - 0.1 V or vdd moves more than 1% from the vdd it was fitted at.
+The model's baseband step at the fall lies within 0.6 dB of the transistors' at tt and fast_cold and 1.5 to 1.7 dB under it at the slow corners (CI run), and the model has no term of its own for the step at the rise (Design review, U2). Against the transistors' tuning at tt the model's frequency is 0.48 to 0.94% high at vtune 0.2 V and within -0.05 to +0.16% at 1.0 V over the four bands (a scratch bench of the model bench's tuning runs and fit, 2026-12-23, schematic VCO). The model warns when vtune leaves 0.1 V to vdd - 0.1 V or vdd moves more than 1% from the vdd it was fitted at.
 
 ### Not measured
 
@@ -220,16 +220,16 @@ band[1:0] switches two capacitor banks across the tank, band0 about 39 fF and ba
 | 10 | 1.15 mA | 6.982 GHz | 7.675 GHz | 7.691 GHz | 6.981 to 7.578 GHz | 7.018 to 7.803 GHz |
 | 11 | 1.38 mA | 6.738 GHz | 7.352 GHz | 7.366 GHz | 6.706 to 7.230 GHz | 6.799 to 7.500 GHz |
 
-The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V, each from a run that starts at the operating point, so the varactor bias is settled. The tail currents are the design values of the VCO's netlist. The band ends agree with the vco bench's f_lo and f_hi in the CI run.
+The frequencies come from the tuning run (schematic), five vtune points a band from 0.1 V to vdd - 0.1 V, each from a run that starts at the operating point, so the varactor bias is settled. The tail currents are the design values of the VCO's netlist. The band ends agree with the vco bench's f_lo and f_hi in the CI run to within 0.12%.
 
 trim[3:0] switches four binary-weighted capacitors onto the pulse generator's delay chain, and each code lengthens the gate by 45 to 60 ps over the corners. Stepped through codes 0 to 15 one a pulse (trim bench, CI run), the gate width rises 52.3 ps a code at tt, 60.4 ps at slow_hot, 59.0 ps at slow_cold and 44.6 ps at fast_cold, from 0.578, 0.837, 0.866 and 0.425 ns at code 0, and no code lies further from the line through codes 0 and 15 than 0.18, 0.19, 0.26 and 0.11 of a code (trim.trim_inl_lsb, at most 0.5 by the project's row). The tx bench's trim search reads codes 0 and 15 on two pulses each and picks the code nearest a 1.0 ns envelope on the line between them. The code is chosen at the supply and temperature of use. A code chosen at 1.32 V and held while the supply falls to 1.08 V gives pulses longer than 1.2 ns at slow MOS and 0 C.
 
 | corner | trim code chosen | shortest and longest envelope (ns) |
 |---|---|---|
-| tt | 9 | 1.004, 1.027 |
-| slow_hot | 3 | 0.953, 0.971 |
-| slow_cold | 3 | 0.968, 1.009 |
-| fast_cold | 13 | 0.961, 1.006 |
+| tt | 9 | 1.005, 1.027 |
+| slow_hot | 3 | 0.953, 0.979 |
+| slow_cold | 3 | 0.971, 1.007 |
+| fast_cold | 13 | 0.959, 1.004 |
 
 The codes and widths are from the CI run, none clamped (trim_clamped 0); at slow_hot the line through codes 0 and 15 puts 1.0 ns between codes 3 and 4, and a search that read codes 0, 5, 10 and 15 chose 4 there (1.038 and 1.041 ns, the clean-clone CI run of 7de50db). At the five crossings of the specification's ranges tx chose codes 7, 8, 11, 7 and 7 (Design review, T7).
 
@@ -255,7 +255,7 @@ Every register of the controller moves on clk's falling edge, away from pend, wh
 | clk's rise to pend | 1.20 to 1.21 (fast_cold), 1.27 to 1.28 (tt), 1.40 to 1.46 ns (slow) | the same records |
 | pol's last change to pend, at the chosen code | 5.27 to 5.53 ns | tx.pol_setup_ns, CI run |
 | the same at trim codes 0 and 15 | at least 4.69 ns (fast_cold, code 0) | tx.pol_setup_code0_ns and code15_ns, CI run |
-| pend to pol's next change | 2.79 (slow_cold) to 3.05 ns (fast_cold) | tx.pol_hold_ns, CI run |
+| pend to pol's next change | 2.78 (slow_cold) to 3.05 ns (fast_cold) | tx.pol_hold_ns, CI run |
 
 clk's rise is taken at the bench's clock source, which drives clk through 50 ohm, at its 50% point. The two delays from the records are read off the record's gate and pend against that source's edges.
 
@@ -263,7 +263,7 @@ clk's rise is taken at the bench's clock source, which drives clk through 50 ohm
 
 rst_n low clears the controller at once, with the hold register empty, ready high, and pol and fire low. It also holds the fire latch's output low and sets the polarity driver's q low, so no pulse is sent during reset. rst_n is released like a data input, 0.2 to 2.0 ns after clk's rise.
 
-After a supply ramp the tank reaches 90% of its settled swing in 3.08 to 4.42 ns (vco bench, CI run). The buffer's and driver's bias settle later, 16.0 ns and 31.1 ns after the ramp at tt (bias bench at tt, 2026-12-23, Design review, E3), and the varactor bias and the VCO group's current later still: 60 ns after the ramp the frequency at slow MOS with fast passives still read 1.8% under its settled value (Design review, F4). The tx bench starts from the operating point, releases rst_n at 4 ns and has its word taken at clk's first fall, 5.2 ns, while the tank is still starting; the first pulse comes at 26 ns. It does not show how soon after a supply ramp the first word may be loaded. That time is not measured.
+After a 1 ns supply ramp from zero, with ibias rising beside it, the tank reaches 90% of its settled swing in 3.19 to 7.06 ns (vco bench, CI run). The bias block answers the size of vdd's rise, not the level of its reference, so a supply that dips and returns restarts the tank more slowly: after a 20 ns dip to 0.5 to 0.8 V at slow_hot (band 00, vtune 0.1 V, ibias falling and returning with vdd) the tank dies and takes 10.7 to 12.0 ns to restart (Design review, W2). The buffer's and driver's bias come within 1% of their settled levels later, 8.4 to 14.0 ns and 22.4 to 35.2 ns after the ramp over the four corners, and vsw 67.2 to 127.4 ns after it (bias bench, CI run), and the varactor bias and the VCO group's current later still: 60 ns after the ramp the frequency at slow MOS with fast passives still read 1.8% under its settled value (Design review, F4). The tx bench starts from the operating point, releases rst_n at 4 ns and has its word taken at clk's first fall, 5.2 ns, while the tank is still starting; the first pulse comes at 26 ns. It does not show how soon after a supply ramp the first word may be loaded. That time is not measured.
 
 ### Verification
 
@@ -286,7 +286,7 @@ The controller goes through the kit's stock OpenROAD flow on the sg13g2 standard
 | cell area | 3529 um2 |
 | power, report_power at the flow's default activity, fast corner | 793 uW |
 
-The power figure assumes the flow's default switching activity, not the controller's own, at the fast corner. In the transistor benches the controller runs as logic through d_cosim and draws no supply current, so tx.power_mw does not hold it; with this estimate the whole IP takes 12.14 mW at tt (Transmitter, above).
+The power figure assumes the flow's default switching activity, not the controller's own, at the fast corner. In the transistor benches the controller runs as logic through d_cosim and draws no supply current, so tx.power_mw does not hold it; with this estimate the whole IP takes 12.46 mW at tt (Transmitter, above).
 
 ## Core layout
 
