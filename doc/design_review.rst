@@ -58,9 +58,10 @@ commit 50fa5df (2026-12-23), after the records' cost cut, the model's agreement 
 measure's new tests and the layout's path budget. "CI run 7" and "CI run 8" are two clean-clone .ci/run
 runs of commit 08054a9 (2026-12-24), after the VCO tail's reference was copied x4 with a power-up
 kick (W1); CI run 8 ran on a slower machine, and the figures read from CI run 7 (tx and vco at the
-four corners, the bias rows, the model's agreement) came out the same in it.
-The runs named `make crossings, 2026-12-23`, `make vco-mismatch` of 2026-12-23 and the band-end tables were made on
-8794caa's design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md);
+four corners, the bias rows, the model's agreement) came out the same in it. "CI run 9" is the clean-clone .ci/run of 76ac0c7 on the slower machine,
+documents only on top of 08054a9, with every signoff figure equal to CI run 8's.
+The runs named `make crossings, 2026-12-23`, `make vco-mismatch` of 2026-12-23 and the band-end
+tables were made on 8794caa's design, before the VCO's resizing and the vco bench's settled runs (F1, doc/failures.md);
 `make crossings` was run again on 0ef688a's design ("crossings run 2", below and in R12 and F1),
 the other two were not.
 
@@ -687,8 +688,9 @@ the other two were not.
        25.2, 23.0 and 22.3 minutes of wall time; runs 5 and 6 carry the controller's 4 ps step.
        CI run 7 (08054a9, after W1's fix): 189.7 CPU-minutes, 28.4 minutes; CI run 8, the same
        commit on a slower machine: 428.5 CPU-minutes, 64.5 minutes. tx at tt before and after
-       W1's fix, side by side: 798 and 814 s (`signoff sim`, 2026-12-24). Not held: ci-budget
-       on signoff/pending.
+       W1's fix, side by side: 798 and 814 s (`signoff sim`, 2026-12-24). CI run 9 (76ac0c7,
+       documents only on top of 08054a9, the slower machine): 365.6 CPU-minutes, 55.9 minutes.
+       Not held: ci-budget on signoff/pending.
    * - W1
      - With ibias ramped, the tail's 1.5 pF gate charged from 50 uA: start-up 15.4 to
        19.8 ns at slow_hot.

@@ -92,6 +92,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | the whole .ci/run on a clean clone of 50fa5df (CI run 4), empty HOME (`/usr/bin/time -v`) | 10156 s (169.3 min) | 1512 s (25.2 min), passed | 8 cores |
 | the same on 08054a9 (CI run 7), after the VCO tail's reference was copied x4 with a power-up kick | 11380 s (189.7 min) | 1706 s (28.4 min), passed | 8 cores |
 | the same commit again (CI run 8), on a machine that spent 2.26 times CI run 7's CPU on the same work | 25712 s (428.5 min) | 3871 s (64.5 min), passed; over the budget on that machine | 8 cores, Xeon at 2.0 GHz |
+| the same on 76ac0c7 (CI run 9), documents only on top of 08054a9, on the machine of CI run 8, with its figures | 21938 s (365.6 min) | 3356 s (55.9 min), passed; over the budget on that machine | 8 cores, Xeon at 2.0 GHz |
 | the same on d02d9ea (CI run 5), with the controller's bench at a 4 ps model step and the same figures | 9256 s (154.3 min) | 1381 s (23.0 min), passed | 8 cores |
 | the same on 9cda2b8 (CI run 6), the same code as CI run 5 with documents changed | 8992 s (149.9 min) | 1341 s (22.3 min), passed | 8 cores |
 | the same on 1cc00bf, before this round's cuts | 12044 s (200.7 min) | 1739 s (29.0 min), passed | 8 cores |

@@ -263,7 +263,7 @@ clk's rise is taken at the bench's clock source, which drives clk through 50 ohm
 
 rst_n low clears the controller at once, with the hold register empty, ready high, and pol and fire low. It also holds the fire latch's output low and sets the polarity driver's q low, so no pulse is sent during reset. rst_n is released like a data input, 0.2 to 2.0 ns after clk's rise.
 
-After a 1 ns supply ramp from zero, with ibias rising beside it, the tank reaches 90% of its settled swing in 3.19 to 7.06 ns (vco bench, CI run). The bias block answers the size of vdd's rise, not the level of its reference, so a supply that dips and returns restarts the tank more slowly: after a 20 ns dip to 0.5 to 0.8 V at slow_hot (band 00, vtune 0.1 V, ibias falling and returning with vdd) the tank dies and takes 10.7 to 12.0 ns to restart (Design review, W2). The buffer's and driver's bias come within 1% of their settled levels later, 8.4 to 14.0 ns and 22.4 to 35.2 ns after the ramp over the four corners, and vsw 67.2 to 127.4 ns after it (bias bench, CI run), and the varactor bias and the VCO group's current later still: 60 ns after the ramp the frequency at slow MOS with fast passives still read 1.8% under its settled value (Design review, F4). The tx bench starts from the operating point, releases rst_n at 4 ns and has its word taken at clk's first fall, 5.2 ns, while the tank is still starting; the first pulse comes at 26 ns. It does not show how soon after a supply ramp the first word may be loaded. That time is not measured.
+After a 1 ns supply ramp from zero, with ibias rising beside it, the tank reaches 90% of its settled swing in 3.19 to 7.06 ns (vco bench, CI run, schematic). The bias block answers the size of vdd's rise, not the level of its reference, so a supply that dips and returns restarts the tank more slowly: after a 20 ns dip to 0.5 to 0.8 V at slow_hot (band 00, vtune 0.1 V, ibias falling and returning with vdd) the tank dies and takes 10.7 to 12.0 ns to restart (the reviewer's dip runs, 2026-12-24, schematic; Design review, W2). The buffer's and driver's bias come within 1% of their settled levels later, 8.4 to 14.0 ns and 22.4 to 35.2 ns after the ramp over the four corners, and vsw 67.2 to 127.4 ns after it (bias bench, CI run, schematic), and the varactor bias and the VCO group's current later still: 60 ns after the ramp the frequency at slow MOS with fast passives still read 1.8% under its settled value (Design review, F4). The tx bench starts from the operating point, releases rst_n at 4 ns and has its word taken at clk's first fall, 5.2 ns, while the tank is still starting; the first pulse comes at 26 ns. It does not show how soon after a supply ramp the first word may be loaded. That time is not measured.
 
 ### Verification
 
